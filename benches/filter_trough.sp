@@ -1,0 +1,40 @@
+* filter_trough: load-step recovery at the trough of the 0.3 Vpp tone
+.include $ROOT/circuits/sakbb_opamp.sp
+.include $ROOT/circuits/sakbb.sp
+
+.param kick=20u
+
+vdd vdd 0 {vdd}
+vin src 0 dc 0.95 sin(0.95 0.15 200k 0 0 0)
+rsrc src in 1k
+xdut vdd 0 in out sakbb
+cload out 0 2p
+
+* 20 uA load step at the trough (t = 33.75 us), 1 ns edges
+istep out 0 pwl(0 0 33.75u 0 33.751u {kick} 34.5u {kick} 34.501u 0)
+
+.control
+save v(out) v(xdut.x1.x2.x2.a) v(xdut.x1.x2.x2.g)
+tran 0.1n 34u 30u 0.1n
+linearize v(out)
+set kicked_plot = $curplot
+let kicked = v(out)
+
+* same run without the step, so the tone can be subtracted
+alterparam kick=0
+reset
+tran 0.1n 34u 30u 0.1n
+let vsgz = v(xdut.x1.x2.x2.a) - v(xdut.x1.x2.x2.g)
+meas tran vsgz_rest find vsgz at=32.5u
+meas tran vsgz_trough min vsgz from=30u to=34u
+let vsgz_drop_mv = 1000 * (vsgz_rest - vsgz_trough)
+print vsgz_drop_mv
+linearize v(out)
+let response = {$kicked_plot}.kicked - v(out)
+meas tran kick_peak min response from=33.75u to=33.77u
+meas tran tail_max max response from=33.77u to=33.9u
+meas tran tail_min min response from=33.77u to=33.9u
+let trough_ring_pct = 100 * (tail_max - tail_min) / abs(kick_peak)
+print trough_ring_pct
+.endc
+.end

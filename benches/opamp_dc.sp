@@ -14,7 +14,8 @@ let vsg6 = v(vdd) - v(xdut.x2.out1)
 let vsgz = v(xdut.x2.x2.a) - v(xdut.x2.x2.g)
 let mz_vsg_error_mv = 1000 * (vsgz - vsg6)
 let mz_vds_mv = 1000 * abs(v(xdut.x2.x2.a) - v(xdut.x2.x2.b))
-print mz_vsg_error_mv mz_vds_mv
+let vsg6_mv = 1000 * vsg6
+print mz_vsg_error_mv mz_vds_mv vsg6_mv
 
 * pair and tail margins over saturation at both ends of the input range
 foreach level 0.8 1.1

@@ -13,7 +13,7 @@ tran 0.1n 5u 0 0.5n
 
 * settled levels ahead of each edge
 * The thresholds follow the output's own levels, because at ss_cold the follower tops out
-* near 1.17 V instead of 1.3 V.
+* below 1.3 V.
 meas tran low find v(out) at=0.99u
 meas tran high find v(out) at=2.99u
 let level20 = low+0.2*(high-low)

@@ -2,7 +2,7 @@
 
 .subckt sakbb_bias vdd vss vbn
 
-* reference resistor, about 20 uA at tt
+* reference resistor, about 24 uA at tt
 xr1 vdd vbn vss sky130_fd_pr__res_high_po w=0.69 l=110
 
 * diode at 0.7 uA/um keeps every vbn mirror near weak inversion, so VDsat stays low at ss_cold

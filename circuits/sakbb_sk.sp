@@ -3,8 +3,8 @@
 .subckt sakbb_sk in inp out vss
 
 * R1 is 1 kOhm short of R2, because the source impedance completes it
-xr1 in mid vss sky130_fd_pr__res_high_po w=0.35 l=40.29
-xr2 mid inp vss sky130_fd_pr__res_high_po w=0.35 l=41.28
+xr1 in mid vss sky130_fd_pr__res_high_po w=0.35 l=40.35
+xr2 mid inp vss sky130_fd_pr__res_high_po w=0.35 l=41.34
 
 * C1 stays under 3 pF at cap high
 xc1 mid out sky130_fd_pr__cap_mim_m3_1 w=36 l=36

@@ -2,21 +2,22 @@
 
 .subckt sakbb_stage2 vdd vss out1 vbn out
 
-* output device at 1 uA/um, L of 0.3 um for gain within the ss_cold headroom
-xm6 out out1 vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.3 nf=24 ad=52.2 as=56.55 pd=366.96 ps=397.54
+* output device, wide and at L of 0.26 um so that out1 leaves the pair its headroom at ss_cold
+xm6 out out1 vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.26 nf=24 ad=52.2 as=56.55 pd=366.96 ps=397.54
 
-* sink, 15x the reference diode
+* sink, 12x the reference diode, about 290 uA so that gm6 puts the output pole near 300 MHz
 xm7 out vbn vss vss sky130_fd_pr__nfet_01v8 w=360 l=2 nf=24 ad=52.2 as=56.55 pd=366.96 ps=397.54
 
 * Mz gate bias: a diode at M6's current density, source and well on vdd
 xm8 x vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xm9 x x vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.3 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xm9 x x vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.26 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 
 * Mz's gate follows node a above 100 kHz, so its VSG holds through the output swing
 xrg x g vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xcg g a sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
-* split Miller branch, Ca twice Cb so that a and b move by a third of out
+* split Miller branch, 1.9 pF in series for a 100 MHz crossover
+* Ca is twice Cb so that a and b move by only a third of out
 xca out1 a sky130_fd_pr__cap_mim_m3_1 w=53.3 l=53.3
 xcb b out sky130_fd_pr__cap_mim_m3_1 w=37.4 l=37.4
 
@@ -24,7 +25,8 @@ xcb b out sky130_fd_pr__cap_mim_m3_1 w=37.4 l=37.4
 xrb vdd a vss sky130_fd_pr__res_high_po w=0.35 l=230
 
 * nulling device in deep triode, Rz tracks 1/gm6
-xmz a g b vdd sky130_fd_pr__pfet_01v8 w=75 l=0.3 nf=6 ad=10.875 as=14.5 pd=76.74 ps=102.32
+* 75 um gives the flattest phase margin over the corners
+xmz a g b vdd sky130_fd_pr__pfet_01v8 w=75 l=0.26 nf=6 ad=10.875 as=14.5 pd=76.74 ps=102.32
 
 * wire and bottom-plate load
 cw1 out1 vss 10f

@@ -1,0 +1,24 @@
+* filter_thd: distortion of a 200 kHz tone
+.include $ROOT/circuits/sakbb_opamp.sp
+.include $ROOT/circuits/sakbb.sp
+
+* supply ramp
+vdd vdd 0 pwl(0 0 1u {vdd})
+vin src 0 sin(0.95 0.15 200k)
+rsrc src in 1k
+xdut vdd 0 in out sakbb
+cload out 0 2p
+
+.save v(out)
+
+* reltol tenfold tighter keeps the simulator's own harmonics below -100 dB
+.options reltol=1e-4
+
+.control
+tran 5n 50u 40u 5n
+
+* two periods from 40 us, since a start-up tail still shows in the harmonics at 20 us
+linearize v(out)
+wrdata filter_thd.txt v(out)
+.endc
+.end

@@ -1,0 +1,90 @@
+Design notes
+============
+
+This file keeps each failure met while sizing the first cut, with its cause and the fix
+that went in. Every figure is from the schematic. Scratch sweeps were single ngspice
+runs on the kit's combined models, or ``signoff sim`` on a copy of the project with one
+change. The figures after each fix come from ``signoff sim signoff/sakbb.toml BENCH
+--corner CORNER`` on the circuits as committed.
+
+DC gain short at ff_hot
+-----------------------
+
+The first cut had M6 and the load mirror at L = 0.25 um. An open-loop scratch run gave
+61.1 dB at tt and 58.0 dB at ff_hot, against the 60 dB row. Both stages were limited by
+their short pfets, since gds4 (after degeneration) and gds6 set each stage's output
+resistance. The kit's pfet_01v8 has an intrinsic gain near 21 at L = 0.18 um, 39 at
+0.25 um and 64 at 0.35 um.
+
+The load went to L = 0.3 um and 360 um wide (about 0.2 uA/um), which keeps its VSG low.
+M6, its gate diode and Mz went to L = 0.26 um. That length balances the gain against
+the THD at ss_cold, as described below. opamp_ol gives 65.0, 64.5 and 63.8 dB at tt,
+ss_cold and ff_hot. The plan budgeted 66 dB at tt with L of 0.18 to 0.25 um.
+
+THD at ss_cold
+--------------
+
+With every pfet at L = 0.3 um, filter_thd gave -44.0 dB at ss_cold against the -50 dB
+row, and -77 dB at tt and ff_hot. Moving the tone's centre showed the cause. The THD was
+-55.2 dB at 0.90 V, -44.0 dB at 0.95 V and -32.1 dB at 1.00 V. The input pair runs out
+of headroom at the crest. Its drain (out1) sits at vdd - VSG6, which was 1.11 V at
+1.62 V, and its source follows inp up to 1.1 V.
+
+Attempts at ss_cold (THD, then the pair's VDS over VDsat at inp = 1.1 V):
+
+#. Pair units 10 um instead of 20 um, for more VGS: -47.5 dB, +19.7 mV.
+#. Pair units 5 um: -49.5 dB, +32.1 mV, but the tail left saturation at inp = 0.8 V.
+#. Every pfet at L = 0.25 um: -52.4 dB, but 58.8 dB of gain at ff_hot.
+#. Only the load at L = 0.25 um: -41.6 dB. The diode side of the pair is not the limit.
+#. Only M6, its diode and Mz at L = 0.25 um: -62.3 dB and 62.1 dB of gain at ff_hot,
+   but 59.9 dB at the fast, hot, 1.62 V crossing.
+#. The same at L = 0.26 um: -58.0 dB, 63.8 dB at ff_hot, 61.6 dB at that crossing
+   (kept).
+
+VSG6 at ss_cold is now 1.085 V. The plan's budget was 1.09 V.
+
+Input pair and tail at the edges of the input range
+---------------------------------------------------
+
+Before the THD fix, opamp_dc showed the pair 10 to 16 mV under VDsat at inp = 1.1 V on
+ss_cold, and the tail 3 mV under it at inp = 0.8 V. The tail's margin came from running
+every vbn mirror at a third of its first current density. The bias diode went from
+10 um to 30 um, which moved the tail to +79 mV. The sink dropped from 15 to 12 times the
+reference with M6 at 360 um, so out1 rose. With M6 at L = 0.26 um the pair now clears
+VDsat by 33.6 mV at ss_cold (rows pair_saturation and tail_saturation).
+
+Gate diode density off after widening M6
+----------------------------------------
+
+Widening M6 and the gate diode together lowered VSGz by about 12 mV at ss_cold. Mz runs
+near weak inversion, so Rz rose by more than half and the follower's phase margin fell
+from 62 to 34 degrees at ss_cold. Rz sits well above 1/gm6 here (Rz·gm6 of 4.8 to 6.0),
+so the zero lies above the output pole. We widened Mz from 50 um to 75 um. filter_loop
+gives 73.6, 71.2 and 70.2 degrees at tt, ss_cold and ff_hot, with a gain margin of 12 dB
+or more. The planted fault relies on this sensitivity. Its sink, at a tenth of its
+width, takes the phase margin below zero at every corner.
+
+Nulling device modulated at the trough of the tone
+--------------------------------------------------
+
+With Mz's gate tied straight to the gate diode, the 0.3 Vpp tone pulled nodes a and b
+by about 42 mV either side of vdd at ss_cold, while the gate stayed fixed. VSGz fell by
+43 mV at the trough. A 20 uA load step at the trough then rang at about 8 MHz, with
+more amplitude than the kick itself. The same step at the zero crossing settled within
+20 ns.
+
+We fixed it in two ways. Ca is twice Cb, so a and b move by a third of out instead of
+half. Mz's gate is fed from the diode through 1 MOhm (res_high_po), with 1.5 pF (MIM) to
+node a, so above about 100 kHz the gate follows a. VSGz now drops by 25 to 29 mV at the
+trough. filter_trough reads 3.7 to 4.3 % ringing against the project's 20 % row.
+
+-3 dB corner on the edge at ss_cold
+-----------------------------------
+
+Placed at 1.928 MHz at tt, the first network gave 1.5948 MHz at ss_cold, under the
+1.6 MHz limit. The corner's spread depends on the op-amp's loading on inp as well as on
+the passives. It also moved as the op-amp changed. With the final op-amp, f3db at
+ss_cold is 0.8330 of tt and at ff_hot 1.2349 of tt. Equal margins at both ends then put
+tt at 1.932 MHz. filter_ac gives 1.9321, 1.6094 and 2.3860 MHz, each 0.58 to 0.59 %
+inside its limit. That is 0.21 % above the plan's 1.928 MHz. The corner must be
+centred again whenever the op-amp or its layout changes.

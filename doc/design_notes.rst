@@ -19,7 +19,8 @@ resistance. The kit's pfet_01v8 has an intrinsic gain near 21 at L = 0.18 um, 39
 The load went to L = 0.3 um and 360 um wide (about 0.2 uA/um), which keeps its VSG low.
 M6, its gate diode and Mz went to L = 0.26 um. That length balances the gain against
 the THD at ss_cold, as described below. opamp_ol gives 65.0, 64.5 and 63.8 dB at tt,
-ss_cold and ff_hot. The plan budgeted 66 dB at tt with L of 0.18 to 0.25 um.
+ss_cold and ff_hot. The architecture budgeted 66 dB at tt with L of 0.18 to 0.25 um (sakbb
+architecture, Budgets).
 
 THD at ss_cold
 --------------
@@ -41,7 +42,7 @@ Attempts at ss_cold (THD, then the pair's VDS over VDsat at inp = 1.1 V):
 #. The same at L = 0.26 um: -58.0 dB, 63.8 dB at ff_hot, 61.6 dB at that crossing
    (kept).
 
-VSG6 at ss_cold is now 1.085 V. The plan's budget was 1.09 V.
+VSG6 at ss_cold is now 1.085 V. The architecture's budget was 1.09 V.
 
 Input pair and tail at the edges of the input range
 ---------------------------------------------------
@@ -86,5 +87,6 @@ Placed at 1.928 MHz at tt, the first network gave 1.5948 MHz at ss_cold, under t
 the passives. It also moved as the op-amp changed. With the final op-amp, f3db at
 ss_cold is 0.8330 of tt and at ff_hot 1.2349 of tt. Equal margins at both ends then put
 tt at 1.932 MHz. filter_ac gives 1.9321, 1.6094 and 2.3860 MHz, each 0.58 to 0.59 %
-inside its limit. That is 0.21 % above the plan's 1.928 MHz. The corner must be
+inside its limit. That is 0.21 % above the architecture's 1.928 MHz (sakbb architecture, The -3 dB
+window). The corner must be
 centred again whenever the op-amp or its layout changes.

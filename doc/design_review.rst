@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading it against the
-specification and the kit's models, with hand calculation. A second review of the plan
-found three more cases. The table keeps each failing case, its severity, the fix and
-the run that covers it. Runs named as benches are in CI (``signoff run``) at tt,
-ss_cold and ff_hot on the schematic. ``make crossings`` is recorded in
-``runs/crossings.txt`` and is not part of CI.
+The architecture (sakbb architecture, all sections) was reviewed before any circuit
+existed, by reading it against the specification and the kit's models, with hand
+calculation. A second review of the architecture found three more cases (9 to 11). The
+table keeps each failing case, its severity, the fix and the run that covers it. Runs
+named as benches are in CI (``signoff run``) at tt, ss_cold and ff_hot on the schematic.
+``make crossings`` is recorded in ``runs/crossings.txt`` and is not part of CI.
 
 .. list-table::
    :header-rows: 1

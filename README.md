@@ -38,7 +38,7 @@ and cap low).
 | ugf (MHz) | opamp_ol | >= 50 | 105.2 | 116.5 | 112.8 | 105.2 | met on the schematic |
 | phase_margin (deg) | filter_loop | >= 55 | 73.6 | 71.2 | 70.2 | 70.2 | met on the schematic |
 | thd (dB) | filter_thd | <= -50 | -77.8 | -58.0 | -77.5 | -58.0 | met |
-| offset_sigma (mV, 30 seeds) | opamp_offset | <= 4 | 1.17 | 1.10 | 1.25 | 1.25 | met |
+| offset_sigma (mV, 30 seeds) | opamp_offset | <= 4 | 1.17 | 1.10 | 1.25 | 1.17 at tt | met |
 | power (mW), tt only | filter_power | <= 1.6 | 0.848 | | | 0.848 | met |
 | slew (V/us), stretch | opamp_slew | >= 30 | 50.9 | 37.8 | 69.4 | 37.8 | met on the schematic |
 | noise (uVrms), stretch | filter_noise | <= 120 | 58.1 | 51.8 | 60.8 | 60.8 | met |
@@ -48,7 +48,9 @@ and cap low).
 | function_rejection (dB) | filter_function | >= 20 | 28.6 | 32.0 | 24.9 | 24.9 | met |
 | model_f3db (%) | model | <= 3 | | | | | not built, pending |
 
-The slew figure is the slower edge (falling). The rising edge gives 80.0, 54.7 and
+The offset row is judged at tt, where CI runs its 30 fixed seeds. The ss_cold and
+ff_hot sigmas are from the same bench with 30 seeds at those corners. The slew figure is
+the slower edge (falling). The rising edge gives 80.0, 54.7 and
 110.5 V/us. The rows on the op-amp's open loop, loop margin and slew are meant for the
 extracted core. Until the core is drawn they are judged on the schematic, and
 signoff/pending says so.
@@ -117,7 +119,7 @@ applies to a copy of the project.
 
 ## Documents
 
-- doc/design_review.rst: the faults found in the plan, each with its fix and the run
+- doc/design_review.rst: the faults found in the architecture, each with its fix and the run
   that covers it.
 - doc/design_notes.rst: the failures met while sizing, with their causes and fixes.
 - signoff/pending: every row and part not met or not built yet.

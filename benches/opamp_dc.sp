@@ -15,7 +15,8 @@ let vsgz = v(xdut.x2.x2.a) - v(xdut.x2.x2.g)
 let mz_vsg_error_mv = 1000 * (vsgz - vsg6)
 let mz_vds_mv = 1000 * abs(v(xdut.x2.x2.a) - v(xdut.x2.x2.b))
 let vsg6_mv = 1000 * vsg6
-print mz_vsg_error_mv mz_vds_mv vsg6_mv
+let rz_gm6 = @m.xdut.x2.x2.xm6.msky130_fd_pr__pfet_01v8[gm] / @m.xdut.x2.x2.xmz.msky130_fd_pr__pfet_01v8[gds]
+print mz_vsg_error_mv mz_vds_mv vsg6_mv rz_gm6
 
 * pair and tail margins over saturation at both ends of the input range
 foreach level 0.8 1.1

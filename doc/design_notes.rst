@@ -59,7 +59,7 @@ Gate diode density off after widening M6
 
 Widening M6 and the gate diode together lowered VSGz by about 12 mV at ss_cold. Mz runs
 near weak inversion, so Rz rose by more than half and the follower's phase margin fell
-from 62 to 34 degrees at ss_cold. Rz sits well above 1/gm6 here (Rz·gm6 of 4.8 to 6.0),
+from 62 to 34 degrees at ss_cold. Rz sits well above 1/gm6 here (Rz·gm6 of 4.8 to 6.0 in opamp_dc),
 so the zero lies above the output pole. We widened Mz from 50 um to 75 um. filter_loop
 gives 73.6, 71.2 and 70.2 degrees at tt, ss_cold and ff_hot, with a gain margin of 12 dB
 or more. The planted fault relies on this sensitivity. Its sink, at a tenth of its

@@ -43,8 +43,9 @@ named as benches are in CI (``signoff run``) at tt, ss_cold and ff_hot on the sc
      - Break at the op-amp output pin with a two-injection probe.
      - filter_loop at every corner, gain margin printed beside pm_deg. A 10 mV step
        into the filter overshoots by 4.08, 4.05 and 4.07 % at tt, ss_cold and ff_hot,
-       against 4.06, 4.05 and 4.07 % for the network with an ideal follower (scratch
-       run, not in CI).
+       against 4.06, 4.05 and 4.07 % for the network with an ideal follower (a scratch
+       transient of the filter_ac circuit with a 1 ns step, not committed and not in
+       CI).
    * - 4
      - The -3 dB window fails at the crossings of the ranges, and the locked corners
        leave a margin of a few tenths of a percent.

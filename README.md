@@ -91,7 +91,8 @@ Mz sits between two Miller plates, out1 to node a (Ca) and node b to out (Cb), w
 res_high_po Rb holding a at vdd. Its channel therefore rests at vdd. Its gate is driven
 from a pfet_01v8 diode whose source and well are on vdd and which carries a copy of the
 bias current at M6's current density. VSG of Mz then equals VSG of M6 and Rz tracks
-1/gm6. Over the three corners Rz·gm6 stays between 4.8 and 6.0.
+1/gm6. Over the three corners Rz·gm6 stays between 4.8 and 6.0 (opamp_dc, printed as
+rz_gm6).
 
 Near the trough of a large output swing, a and b are pulled below vdd while the gate
 would stay put, and Rz would rise several times. Two things prevent this. Ca is twice Cb,
@@ -115,7 +116,8 @@ SIGNOFF OPEN means that everything that failed is on signoff/pending.
 The testbenches are plain ngspice decks in benches/. Waveform measurements (THD from a
 coherent record, single-bin DFT gain, -3 dB from an AC sweep) are in sakbb/measure.py,
 with tests in tests/. tests/faults/ holds the planted fault that the sign-off run
-applies to a copy of the project.
+applies to a copy of the project. sakbb has no logic, so it has no logic fault, logic
+testbench or OpenROAD flow.
 
 ## Documents
 

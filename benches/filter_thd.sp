@@ -2,9 +2,12 @@
 .include $ROOT/circuits/sakbb_opamp.sp
 .include $ROOT/circuits/sakbb.sp
 
+* common mode of the tone, moved by make headroom
+.param cm=0.95
+
 * supply ramp
 vdd vdd 0 pwl(0 0 1u {vdd})
-vin src 0 sin(0.95 0.15 200k)
+vin src 0 sin({cm} 0.15 200k)
 rsrc src in 1k
 xdut vdd 0 in out sakbb
 cload out 0 2p

@@ -1,20 +1,25 @@
 * filter_trough: load-step recovery at the trough of the 0.3 Vpp tone
-.include $ROOT/circuits/sakbb_opamp.sp
-.include $ROOT/circuits/sakbb.sp
+.include $ROOT/circuits/sakbb_bias.sp
+.include $ROOT/circuits/sakbb_ota.sp
+.include $ROOT/circuits/sakbb_sk.sp
 
 .param kick=20u
 
 vdd vdd 0 {vdd}
 vin src 0 dc 0.95 sin(0.95 0.15 200k 0 0 0)
 rsrc src in 1k
-xdut vdd 0 in out sakbb
+* sakbb from its blocks, so that the probes on node a and Mz's gate reach the extracted core
+xbias vdd 0 vbn sakbb_bias
+xota vdd 0 inp out vbn out sakbb_ota
+xsk in inp out 0 sakbb_sk
+cw1 out 0 20f
 cload out 0 2p
 
 * 20 uA load step at the trough (t = 33.75 us), 1 ns edges
 istep out 0 pwl(0 0 33.75u 0 33.751u {kick} 34.5u {kick} 34.501u 0)
 
 .control
-save v(out) v(xdut.x1.x2.x2.a) v(xdut.x1.x2.x2.g)
+save v(out) v(xota.x2.a) v(xota.x2.g)
 tran 0.1n 34u 30u 0.1n
 linearize v(out)
 set kicked_plot = $curplot
@@ -24,7 +29,7 @@ let kicked = v(out)
 alterparam kick=0
 reset
 tran 0.1n 34u 30u 0.1n
-let vsgz = v(xdut.x1.x2.x2.a) - v(xdut.x1.x2.x2.g)
+let vsgz = v(xota.x2.a) - v(xota.x2.g)
 meas tran vsgz_rest find vsgz at=32.5u
 meas tran vsgz_trough min vsgz from=30u to=34u
 let vsgz_drop_mv = 1000 * (vsgz_rest - vsgz_trough)

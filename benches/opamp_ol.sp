@@ -1,4 +1,5 @@
 * opamp_ol: open-loop gain and unity-gain frequency of sakbb_opamp
+.include $ROOT/circuits/sakbb_bias.sp
 .include $ROOT/circuits/sakbb_opamp.sp
 
 vdd vdd 0 {vdd}
@@ -26,5 +27,15 @@ meas ac phase_ugf find phase when gain=0 fall=1
 let ugf_mhz = ugf/1e6
 let ol_pm_deg = 180+phase_ugf
 print ugf_mhz ol_pm_deg
+
+* gain at both ends of the input range, where the tail and then the pair lose headroom
+alter vin dc = 0.8
+ac dec 10 1 100
+let gain_low = db(v(out)/(v(inp)-v(inn)))
+meas ac gain_low_db find gain_low at=10
+alter vin dc = 1.1
+ac dec 10 1 100
+let gain_high = db(v(out)/(v(inp)-v(inn)))
+meas ac gain_high_db find gain_high at=10
 .endc
 .end

@@ -2,10 +2,10 @@
 
 .subckt sakbb_sk in inp out vss
 
-* R near 42 kOhm centres the corner at 1.932 MHz, for equal margins at ss_cold and ff_hot
+* R near 41.5 kOhm centres the corner at 1.93 MHz on the extracted core, for equal margins at ss_cold and ff_hot
 * R1 is 1 kOhm short of R2, because the source impedance completes it
-xr1 in mid vss sky130_fd_pr__res_high_po w=0.35 l=40.35
-xr2 mid inp vss sky130_fd_pr__res_high_po w=0.35 l=41.34
+xr1 in mid vss sky130_fd_pr__res_high_po w=0.35 l=39.96
+xr2 mid inp vss sky130_fd_pr__res_high_po w=0.35 l=40.94
 
 * C1 = 2*C2 for Butterworth, and C1 stays under 3 pF at cap high
 xc1 mid out sky130_fd_pr__cap_mim_m3_1 w=36 l=36

@@ -20,11 +20,4 @@ xm4 out1 d2 s4 vdd sky130_fd_pr__pfet_01v8 w=360 l=0.3 nf=24 ad=52.2 as=56.55 pd
 xr3 vdd s3 vss sky130_fd_pr__res_high_po w=1.41 l=2
 xr4 vdd s4 vss sky130_fd_pr__res_high_po w=1.41 l=2
 
-* wire load
-cw1 tail vss 10f
-cw2 d2 vss 10f
-cw3 out1 vss 15f
-cw4 s3 vss 5f
-cw5 s4 vss 5f
-
 .ends sakbb_stage1

@@ -9,31 +9,26 @@ xm6 out out1 vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.26 nf=24 ad=52.2 as=56.55
 xm7 out vbn vss vss sky130_fd_pr__nfet_01v8 w=360 l=2 nf=24 ad=52.2 as=56.55 pd=366.96 ps=397.54
 
 * Mz gate bias: a diode at M6's current density, source and well on vdd
-xm8 x vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+* M8 is drawn in M7's row and M9 between Mz's fingers, all in 15 um fingers,
+* because Rz*gm6 follows the M8:M7 ratio and the VT of M9 against Mz
+xm8 x vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 xm9 x x vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.26 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 
-* Mz's gate follows node a above 100 kHz, so its VSG holds through the output swing
+* g filters the diode's noise, Rg*Cg near 1.4 us
+* Cg returns to vss, so g rises after a at power-up and Mz conducts from the start
 xrg x g vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xcg g a sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcg g vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * split Miller branch, 1.9 pF in series for a 100 MHz crossover
 * Ca is twice Cb so that a and b move by only a third of out
 xca out1 a sky130_fd_pr__cap_mim_m3_1 w=53.3 l=53.3
 xcb b out sky130_fd_pr__cap_mim_m3_1 w=37.4 l=37.4
 
-* Rb holds the channel of Mz at vdd, Rb*(Ca+Cb) near 2 us
-xrb vdd a vss sky130_fd_pr__res_high_po w=0.35 l=230
+* Rb holds the channel of Mz at vdd, Rb*(Ca+Cb) near 0.4 us for start-up
+xrb vdd a vss sky130_fd_pr__res_high_po w=0.35 l=46
 
 * nulling device in deep triode, Rz tracks 1/gm6
-* 75 um sets Rz near 5/gm6, for 70 to 74 degrees of phase margin over the corners
-xmz a g b vdd sky130_fd_pr__pfet_01v8 w=75 l=0.26 nf=6 ad=10.875 as=14.5 pd=76.74 ps=102.32
-
-* wire and bottom-plate load
-cw1 out1 vss 10f
-cw2 a vss 150f
-cw3 b vss 10f
-cw4 out vss 80f
-cw5 x vss 5f
-cw6 g vss 40f
+* 75 um sets Rz near 5/gm6, for 71 to 80 degrees of phase margin over the corners
+xmz a g b vdd sky130_fd_pr__pfet_01v8 w=75 l=0.26 nf=5 ad=13.05 as=13.05 pd=46.74 ps=46.74
 
 .ends sakbb_stage2

@@ -62,8 +62,8 @@ near weak inversion, so Rz rose by more than half and the follower's phase margi
 from 62 to 34 degrees at ss_cold. Rz sits well above 1/gm6 here (Rz·gm6 of 4.8 to 6.0 in opamp_dc),
 so the zero lies above the output pole. We widened Mz from 50 um to 75 um. filter_loop
 gives 73.6, 71.2 and 70.2 degrees at tt, ss_cold and ff_hot, with a gain margin of 12 dB
-or more. The planted fault relies on this sensitivity. Its sink, at a tenth of its
-width, takes the phase margin below zero at every corner.
+or more. The planted fault relies on this sensitivity. Its sink, at ten times its
+length, takes the phase margin below zero at every corner.
 
 Nulling device modulated at the trough of the tone
 --------------------------------------------------
@@ -76,8 +76,9 @@ more amplitude than the kick itself. The same step at the zero crossing settled 
 
 We fixed it in two ways. Ca is twice Cb, so a and b move by a third of out instead of
 half. Mz's gate is fed from the diode through 1 MOhm (res_high_po), with 1.5 pF (MIM) to
-node a, so above about 100 kHz the gate follows a. VSGz now drops by 25 to 29 mV at the
-trough. filter_trough reads 3.7 to 4.3 % ringing against the project's 20 % row.
+node a, so above about 100 kHz the gate follows a. VSGz then dropped by 25 to 29 mV at the
+trough, and filter_trough read 3.7 to 4.3 % ringing against the project's 20 % row.
+The start-up fix below later moved that capacitor to vss.
 
 -3 dB corner on the edge at ss_cold
 -----------------------------------
@@ -90,3 +91,87 @@ tt at 1.932 MHz. filter_ac gives 1.9321, 1.6094 and 2.3860 MHz, each 0.58 to 0.5
 inside its limit. That is 0.21 % above the architecture's 1.928 MHz (sakbb architecture, The -3 dB
 window). The corner must be
 centred again whenever the op-amp or its layout changes.
+
+
+Start-up ringing
+----------------
+
+From a 1 us supply ramp with the input at 0.95 V, the follower oscillated between about
+0.45 and 1.6 V for 6 to 18 us. Node a came up through Rb with Rb·(Ca+Cb) near 2 us, and
+Cg pulled Mz's gate along with it, so VSGz stayed under the threshold and the Miller
+branch was open. The swing then pumped a further down. filter_startup (1 us ramp, settle
+time to within 10 mV from the end of the ramp) read 12.9, 19.4 and 9.1 us at tt, ss_cold
+and ff_hot.
+
+Attempts, each a ``signoff sim`` of filter_startup on a copy with the one change:
+
+#. Rb at 46 um instead of 230 um, so a comes up in about 0.4 us: 5, 7.7 and 3.3 us.
+#. Cg to vss instead of to a, so g starts at 0 V and Mz conducts at once: 4, 7.7 and
+   0.1 us.
+#. Both (kept): 0.30, 0.54 and 0.10 us on the extracted core.
+
+With Cg on vss the gate no longer follows a at the trough. VSGz drops by 4.5, 6.9 and
+2.6 mV there, and filter_trough reads 4.4, 5.9 and 4.9 % at tt, ss_cold and ff_hot on the
+extracted core. ``make startup`` records 1, 10 and 100 us ramps in runs/startup.txt.
+
+Open-loop gain at the top of the input range
+--------------------------------------------
+
+The pair's VDS is (vdd - VSG6) - (vin - VGS1). At ss_cold VSG6 is 1.085 V, so out1 rests
+at 0.535 V and the pair's VDS is only 0.12 V with the input at 1.1 V. The pair's gds then
+rises from 7.6 to 34 uS, and opamp_ol's gain falls from 64.5 to 53.6 dB (row edge_gain,
+60 dB). The tail's end is fine, at 66.1 dB with the input at 0.8 V. The sum of both
+margins is set by VSG6 alone, so moving VGS1 only trades one end for the other.
+
+Three attempts are kept as patches in sweeps/attempts/. ``make attempts`` applies each
+to a copy and runs opamp_ol, filter_thd and filter_ac on the core's schematic, at the
+three corners, into runs/attempts/. Against the schematic as committed:
+
+#. M6 at 720 um with M9 and Mz doubled, for a lower VSG6: 58.7 dB at ss_cold, but THD
+   at ss_cold worsens to -53.9 dB and the open-loop phase margin at ff_hot drops to
+   64.5 degrees.
+#. Pair units at 10 um instead of 20 um, for more VGS1: 54.3 dB. The UGF falls to
+   69 MHz, and the tail's margin at 0.8 V drops from 80 to 43 mV (opamp_dc before its
+   margins were removed).
+#. M6 as pfet_01v8_lvt at L = 0.5 um: 58.7 dB at ss_cold, but the gain at the resting
+   point falls to 58.1 dB at ff_hot and THD to -44.9 dB at ss_cold, because the lvt
+   device's output resistance is low. At L = 0.35 um it gave 54.9 dB (scratch run).
+
+A longer M6 raises VSG6 (0.26 to 0.8 um moves it from 1.089 to 1.161 V at ss_cold), and
+a shorter one costs the gain at ff_hot. The row stays pending with 53.6 dB. The THD row
+holds at 0.95 V, but ``make headroom`` shows -48.2 dB at ss_cold with the common mode at
+1.00 V.
+
+Drawing sakbb_ota
+-----------------
+
+The Magic generators wrote empty cells at first. gencell needs a box in the edit cell,
+and it places the device as a child, so the script sets ``box 0 0 0 0`` before each
+call and copies that child out of the written GDS.
+
+The first extraction shorted inp, inn and vbn together. The row builder collected each
+gate line with ``+=`` on a box fetched from a dictionary, which builds a new box and left
+the stored one empty. Every gate stub then landed at the origin. The union is now
+stored back.
+
+The second shorted out1 to g. M6's gate line and Mz's gate line both run along the top
+of the output row, and their stubs sat at the same height. Stubs on one side of a row
+are now stacked 0.7 um apart, and every ring leaves room for two.
+
+Ca's straps arrive at the buses from the left and the others' from the right, so a
+strap to a bus right of another's target crossed it on met4. The buses of Ca's two nets
+now come first.
+
+The planted fault mz_bias_sink_tenth drew M8 at a tenth of its width. In M7's row, at
+1.5 um a finger, its strips would miss the row's tracks and the fault would fail LVS
+instead of the phase margin. It now draws M8 at ten times its length, a tenth of its
+W/L, in the schematic and in the layout script alike.
+
+-3 dB corner on the extracted core
+----------------------------------
+
+On the extracted core f3db read 1.9139, 1.5968 and 2.3589 MHz at tt, ss_cold and ff_hot.
+The drawn pair and the wiring at inp pulled ss_cold under its limit. R1 and R2 were
+shortened by 0.97 % (40.35 to 39.96 um and 41.34 to 40.94 um), which moves the corner
+up by 0.97 %. filter_ac gives 1.9318, 1.6119 and 2.3811 MHz, 0.74 and 0.79 % inside the
+two ends.

@@ -3,10 +3,14 @@ Design review
 
 The architecture (sakbb architecture, all sections) was reviewed before any circuit
 existed, by reading it against the specification and the kit's models, with hand
-calculation. A second review of the architecture found three more cases (9 to 11). The
-table keeps each failing case, its severity, the fix and the run that covers it. Runs
-named as benches are in CI (``signoff run``) at tt, ss_cold and ff_hot on the schematic.
-``make crossings`` is recorded in ``runs/crossings.txt`` and is not part of CI.
+calculation. A second review of the architecture found three more cases (9 to 11).
+Cases 12 to 18 were found by running the landed circuits at the three corners with
+scratch decks that are not part of the project, before the core was drawn, and by
+drawing it. The table keeps each failing case, its severity, the fix and the run that
+covers it. Runs named as benches are in CI (``signoff run``) at tt, ss_cold and ff_hot,
+with the op-amp core extracted from its layout. ``make crossings``, ``make mismatch``,
+``make startup`` and ``make headroom`` are recorded under ``runs/`` and are not part of
+CI.
 
 .. list-table::
    :header-rows: 1
@@ -33,9 +37,8 @@ named as benches are in CI (``signoff run``) at tt, ss_cold and ff_hot on the sc
      - Short, wide pfets near weak inversion for M6 and the load, low-density vbn
        mirrors. The load is at L = 0.3 um for gain and M6 at 0.26 um for headroom (see
        the design notes).
-     - opamp_dc at inp = 0.8 V and 1.1 V: the pair clears VDsat by 33.6 mV and the tail
-       by 79.6 mV at ss_cold (rows pair_saturation, tail_saturation). thd at ss_cold, -58.0 dB,
-       and ol_gain at ss_cold, 64.5 dB.
+     - opamp_ol with the input at 0.8 V and 1.1 V (row edge_gain, see case 13). thd at
+       ss_cold, -57.7 dB, and ol_gain at ss_cold, 64.5 dB.
    * - 3
      - A loop broken at inn leaves the network's positive path closed, and the opened
        loop reads a gain margin of -6 dB for a stable follower.
@@ -51,10 +54,10 @@ named as benches are in CI (``signoff run``) at tt, ss_cold and ff_hot on the sc
        leave a margin of a few tenths of a percent.
      - major
      - Limit of the untrimmed design. tt centred by simulation at all three corners
-       (1.9321 MHz, see the design notes).
-     - filter_ac at the three corners. ``make crossings``: 1.523 MHz slow and hot at
-       1.62 V, 2.526 MHz fast and cold, both outside the window. The crossings of
-       passives against transistors are not run yet.
+       (1.9318 MHz on the extracted core, see the design notes and case 18).
+     - filter_ac at the three corners. ``make crossings`` (runs/crossings.txt) covers six
+       crossings, including passives against transistors, and the window is missed at
+       five of them. signoff/pending keeps the case with its figures.
    * - 5
      - The model's agreement fails if it takes the op-amp's input capacitance from an
        open-loop run or its output as a resistor after A(s).
@@ -71,7 +74,7 @@ named as benches are in CI (``signoff run``) at tt, ss_cold and ff_hot on the sc
        4.1 mV sigma.
      - minor
      - Degeneration 1.41 um wide, every matched unit a separate instance.
-     - opamp_offset over 30 fixed seeds: 1.17 mV sigma at tt.
+     - opamp_offset over 30 fixed seeds: 1.39 mV sigma at tt on the extracted core.
    * - 8
      - Short pfets put the DC gain near 64 dB at ff_hot, close to the 60 dB row.
      - major
@@ -83,16 +86,17 @@ named as benches are in CI (``signoff run``) at tt, ss_cold and ff_hot on the sc
      - At the tone's trough the output swing pulls Mz's channel below its fixed gate, Rz
        rises several times and the loop rings.
      - major
-     - Ca twice Cb, and Mz's gate fed through 1 MOhm with 1.5 pF to node a.
-     - filter_trough: a 20 uA load step at the trough rings 4.3 % at ss_cold (row
+     - Ca twice Cb, so a and b move by a third of out. Mz's gate was first fed through
+       1 MOhm with 1.5 pF to node a. Case 12 moved that capacitor to vss.
+     - filter_trough: a 20 uA load step at the trough rings 5.9 % at ss_cold (row
        trough_ringing). With the gate tied to the diode it rang at 8 MHz (scratch run).
    * - 10
      - The unity-gain frequency is budgeted at tt and never run at the crossings, where
        slow and hot at 1.62 V falls near 48 MHz by hand estimate.
      - major
      - UGF of 105 MHz at tt. opamp_ol and filter_loop run at the crossings.
-     - ``make crossings``: 68.1 MHz and 78.8 degrees slow and hot at 1.62 V, 96.5 MHz
-       and 69.9 degrees fast and hot at 1.62 V.
+     - ``make crossings``: the lowest UGF and phase margin in runs/crossings.txt hold
+       with room (see the README).
    * - 11
      - Most of the characterization datasheet has no bench (CMRR, PSRR, common-mode
        gain, output resistance, follower THD by .four), so every row can pass while
@@ -101,3 +105,66 @@ named as benches are in CI (``signoff run``) at tt, ss_cold and ff_hot on the sc
      - Characterization benches at all three corners and a make target that writes the
        datasheet.
      - Not built yet, listed in ``signoff/pending``.
+   * - 12
+     - From a 1 us supply ramp the follower oscillates for 6 to 18 us at every corner.
+       Node a comes up slowly through Rb and Mz's gate follows it, so Mz stays off and
+       the Miller branch is open. No bench looked at start-up.
+     - major
+     - Rb at 46 um (Rb·(Ca+Cb) near 0.4 us) and Cg returned to vss, so Mz conducts from
+       the start. Attempts in the design notes.
+     - filter_startup, row startup (10 us): 0.54 us at ss_cold. ``make startup``
+       records 1, 10 and 100 us ramps (runs/startup.txt).
+   * - 13
+     - The pair's VDS shrinks as the input rises. At ss_cold with the input at 1.1 V the
+       open-loop gain falls to 53.6 dB, and THD reads -48 dB with the common mode at
+       1.00 V. pair_saturation and tail_saturation read device internals that an
+       extracted netlist lacks.
+     - major
+     - Rows on the open-loop gain with the input at 0.8 V and 1.1 V replace them. Three
+       attempts at more margin each cost another row (design notes), so the row is
+       pending with its figure.
+     - opamp_ol, row edge_gain: 53.6 dB at ss_cold, pending. ``make headroom``
+       records THD at ss_cold with the common mode at 0.90, 0.95 and 1.00 V
+       (runs/headroom.txt).
+   * - 14
+     - Mz's gate bias is matched to the wrong device. The sink sets gm6, so Rz·gm6
+       follows the M8:M7 ratio and the threshold of M9 against Mz, not M6's.
+     - major
+     - M8 drawn in M7's row in the same 15 um fingers and L, and M9 drawn between Mz's
+       fingers in equal 15 um fingers.
+     - ``make mismatch`` (runs/mismatch.txt): at ss_cold Rz·gm6 is 5.52 without
+       mismatch, with a sigma of 0.21 over 30 seeds, and the phase margin's worst seed
+       is 76.6 degrees.
+   * - 15
+     - ``sakbb.measure thd`` accepts a stated fundamental that is not the record's
+       dominant tone, and ``sakbb.measure f3db`` takes the first point as the passband
+       without checking that the sweep is flat there.
+     - minor
+     - Both refuse: thd when another bin is larger than the fundamental's, f3db when
+       the gain strays by more than 0.5 dB over the sweep's first decade or the corner
+       lies within a decade of its start.
+     - tests/test_measure.py, in CI through pytest.
+   * - 16
+     - Once the core is drawn, a probe on its inner nets inside an included level
+       (sakbb_opamp, sakbb) is not mapped to the extracted net, and reads of device
+       internals fail.
+     - major
+     - opamp_dc and filter_trough place sakbb_bias and sakbb_ota (and the network) at
+       deck level, and every inner net they read is labelled with its flat name in the
+       layout. Rz·gm6 moved to opamp_rz, run on the schematic by ``make mismatch``.
+     - opamp_dc and filter_trough in ``signoff run``.
+   * - 17
+     - With the layout key set, a fault that patches circuits/ alone no longer reaches
+       the simulation, and nothing checked the drawing itself.
+     - major
+     - mz_bias_sink_tenth patches the layout script as well and rebuilds the GDS. A
+       layout fault, miller_plates_swapped, draws Ca with its plates the other way
+       round.
+     - ``signoff run``: mz_bias_sink_tenth fails phase_margin, miller_plates_swapped
+       fails lvs of sakbb_ota.
+   * - 18
+     - The -3 dB corner had 0.6 % of margin at each end on the schematic, and the drawn
+       pair and wiring at inp add capacitance.
+     - major
+     - The network re-centred on the extracted core, R1 and R2 shortened by 0.97 %.
+     - filter_ac on the extracted core: 1.6119 and 2.3811 MHz at ss_cold and ff_hot.

@@ -30,6 +30,15 @@ FLAT_RATIO = 1e-9
 # root-mean-square variation (120 dB down) is absent.
 TONE_FLOOR = 1e-6
 
+# A sweep must start at least this factor (a decade) below its -3 dB crossing,
+# and its magnitude is checked flat over that span from its first point.
+PASSBAND_SPAN = 10.0
+
+# The most, in dB, that the magnitude over that span may stray from the first
+# point: a low-pass response leaves its passband level at least as the square of
+# frequency, so the first point then lies within about 0.005 dB of that level.
+PASSBAND_FLATNESS_DB = 0.5
+
 MINIMUM_SAMPLES = 4
 MINIMUM_SWEEP_POINTS = 3
 
@@ -152,12 +161,32 @@ def _tone(name, spectrum, root_mean_square, samples, bin_index, frequency):
     return component
 
 
+def _check_dominant(name, spectrum, samples, bin_index, frequency):
+    """Refuse a record whose largest non-DC bin is not the one of its stated fundamental."""
+    amplitudes = 2.0 * np.abs(spectrum) / samples
+    if samples % 2 == 0:
+        # The Nyquist bin holds a real tone whole, not as one of two mirrored halves.
+        amplitudes[-1] /= 2.0
+    fundamental_amplitude = amplitudes[bin_index]
+    others = amplitudes.copy()
+    others[[0, bin_index]] = 0.0
+    largest = int(np.argmax(others))
+    if others[largest] > fundamental_amplitude:
+        raise ValueError(
+            f"{name} holds a larger tone at {largest * frequency / bin_index:.6g} Hz "
+            f"(amplitude {others[largest]:.3g}) than at the stated fundamental "
+            f"{frequency:.6g} Hz (amplitude {fundamental_amplitude:.3g}): "
+            "give the record's dominant tone as the fundamental"
+        )
+
+
 def thd_db(t, v, fundamental_hz, harmonics=DEFAULT_HARMONICS):
     """Return the total harmonic distortion in dB of a tone at fundamental_hz.
 
     The record must be uniformly sampled and span a whole number of periods of
-    the fundamental from its first to its last sample. Harmonics 2 to harmonics
-    are summed in power against the fundamental, from DFT bins of the record.
+    the fundamental from its first to its last sample, and the fundamental must
+    be its largest tone. Harmonics 2 to harmonics are summed in power against
+    the fundamental, from DFT bins of the record.
     """
     if (
         isinstance(harmonics, bool)
@@ -179,6 +208,7 @@ def thd_db(t, v, fundamental_hz, harmonics=DEFAULT_HARMONICS):
     fundamental_component = _tone(
         "v", spectrum, root_mean_square, samples, periods, fundamental
     )
+    _check_dominant("v", spectrum, samples, periods, fundamental)
     harmonic_bins = periods * np.arange(2, harmonics + 1)
     harmonic_power = float(np.sum(np.abs(spectrum[harmonic_bins]) ** 2))
     if harmonic_power == 0.0:
@@ -208,13 +238,30 @@ def tone_gain_db(t, vin, vout, frequency_hz):
     return 20.0 * math.log10(abs(output_component) / abs(input_component))
 
 
+def _check_flat_start(frequency, level):
+    """Refuse a sweep whose magnitude is not flat from its first point up to a decade above it."""
+    count = int(np.count_nonzero(frequency < PASSBAND_SPAN * frequency[0]))
+    departure = np.abs(level[:count] - level[0])
+    index = int(np.argmax(departure))
+    if departure[index] > PASSBAND_FLATNESS_DB:
+        raise ValueError(
+            f"the gain is not flat at the start of the sweep: {level[index]:.4f} dB at "
+            f"{frequency[index]:.6g} Hz against {level[0]:.4f} dB at {frequency[0]:.6g} Hz, "
+            f"more than {PASSBAND_FLATNESS_DB:g} dB apart within a decade of the start; "
+            "start the sweep in the passband, at least a decade below the corner"
+        )
+
+
 def f3db_hz(freq, gain):
     """Return the -3 dB frequency in Hz of a low-pass sweep.
 
     gain is the linear transfer, real or complex, at each frequency of freq,
     which must increase. The reference is the gain at the lowest frequency; the
     result is the first downward crossing of the reference less 3.0103 dB,
-    interpolated linearly in dB against log frequency.
+    interpolated linearly in dB against log frequency. The sweep must start in
+    the passband: its magnitude below a decade above the lowest frequency must
+    stay within PASSBAND_FLATNESS_DB of the reference, and the crossing must lie
+    at least a decade above the lowest frequency.
     """
     frequency = _vector("freq", freq)
     transfer = _vector("gain", gain, allow_complex=True)
@@ -247,11 +294,19 @@ def f3db_hz(freq, gain):
             f"{level[0]:.4f} dB at {frequency[0]:.6g} Hz; its lowest is "
             f"{level[lowest]:.4f} dB at {frequency[lowest]:.6g} Hz"
         )
+    _check_flat_start(frequency, level)
     index = int(below[0])
     start = math.log10(frequency[index - 1])
     end = math.log10(frequency[index])
     fraction = (target - level[index - 1]) / (level[index] - level[index - 1])
-    return 10.0 ** (start + fraction * (end - start))
+    corner = 10.0 ** (start + fraction * (end - start))
+    if corner < PASSBAND_SPAN * frequency[0]:
+        raise ValueError(
+            f"the -3 dB crossing at {corner:.6g} Hz lies less than a decade above the "
+            f"sweep's first frequency {frequency[0]:.6g} Hz: start the sweep at least "
+            "a decade below the corner"
+        )
+    return corner
 
 
 _NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")

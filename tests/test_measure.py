@@ -8,7 +8,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sakbb.measure import HALF_POWER_DB, f3db_hz, read_wrdata, thd_db, tone_gain_db
+from sakbb.measure import (
+    HALF_POWER_DB,
+    PASSBAND_FLATNESS_DB,
+    f3db_hz,
+    read_wrdata,
+    thd_db,
+    tone_gain_db,
+)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -221,6 +228,7 @@ THD_FAILURES = {
     "fractional harmonics": dict(harmonics=2.5),
     "boolean harmonics": dict(harmonics=True),
     "two-dimensional": dict(t=GOOD_TIME.reshape(1, -1), v=thd_case()["v"].reshape(1, -1)),
+    "fundamental not the dominant tone": dict(fundamental_hz=2.0 * FUNDAMENTAL),
 }
 
 
@@ -254,6 +262,40 @@ def test_thd_messages_name_the_fault():
         thd_db(**thd_case(**THD_FAILURES["no fundamental"]))
     with pytest.raises(ValueError, match="non-finite"):
         thd_db(**thd_case(**THD_FAILURES["nan value"]))
+
+
+def test_thd_refuses_a_fundamental_that_is_not_the_dominant_tone():
+    time = coherent_time(FUNDAMENTAL, 4, 50)
+    values = distorted(time, [0.15, 0.003])
+    with pytest.raises(ValueError, match=r"larger tone at 200000 Hz .* fundamental 400000 Hz"):
+        thd_db(time, values, 2.0 * FUNDAMENTAL)
+
+
+def test_thd_refuses_a_larger_tone_between_harmonics():
+    time = coherent_time(FUNDAMENTAL, 4, 50)
+    values = distorted(time, [0.1, 0.001]) + tone(time, 1.5 * FUNDAMENTAL, 0.12)
+    with pytest.raises(ValueError, match="larger tone at 300000 Hz"):
+        thd_db(time, values, FUNDAMENTAL)
+
+
+def test_thd_with_a_harmonic_just_below_or_above_the_fundamental():
+    time = coherent_time(FUNDAMENTAL, 4, 50)
+    values = distorted(time, [0.15, 0.149])
+    assert thd_db(time, values, FUNDAMENTAL) == pytest.approx(
+        20.0 * math.log10(0.149 / 0.15), abs=0.001
+    )
+    with pytest.raises(ValueError, match="larger tone at 400000 Hz"):
+        thd_db(time, distorted(time, [0.15, 0.151]), FUNDAMENTAL)
+
+
+def test_thd_takes_a_tone_in_the_nyquist_bin_at_its_amplitude():
+    # 20 samples a period put the Nyquist frequency at the tenth harmonic, which a cosine fills.
+    time = coherent_time(FUNDAMENTAL, 4, 20)
+    values = distorted(time, [0.15, 0.0015]) + tone(time, 10 * FUNDAMENTAL, 0.1, phase=math.pi / 2)
+    assert thd_db(time, values, FUNDAMENTAL) == pytest.approx(-40.0, abs=0.01)
+    values = distorted(time, [0.15, 0.0015]) + tone(time, 10 * FUNDAMENTAL, 0.2, phase=math.pi / 2)
+    with pytest.raises(ValueError, match="larger tone at 2e\\+06 Hz"):
+        thd_db(time, values, FUNDAMENTAL)
 
 
 # tone_gain_db
@@ -433,6 +475,60 @@ def test_f3db_rejects_bad_input(name):
         f3db_hz(frequency, gain)
 
 
+@pytest.mark.parametrize("response", [butterworth_second_order, first_order])
+@pytest.mark.parametrize("low", [3e6, 20e6])
+def test_f3db_refuses_a_sweep_starting_above_the_corner(response, low):
+    frequency = sweep(low=low)
+    with pytest.raises(ValueError, match="not flat at the start of the sweep"):
+        f3db_hz(frequency, response(frequency))
+
+
+@pytest.mark.parametrize("response", [butterworth_second_order, first_order])
+@pytest.mark.parametrize("low", [CORNER / 10.0, CORNER / 4.0, 0.9 * CORNER])
+def test_f3db_refuses_a_sweep_starting_within_a_decade_below_the_corner(response, low):
+    frequency = sweep(low=low)
+    with pytest.raises(ValueError, match="not flat at the start of the sweep"):
+        f3db_hz(frequency, response(frequency))
+
+
+@pytest.mark.parametrize(
+    "response, low", [(butterworth_second_order, CORNER / 20.0), (first_order, CORNER / 40.0)]
+)
+def test_f3db_of_a_sweep_starting_a_decade_and_more_below_the_corner(response, low):
+    frequency = sweep(low=low)
+    assert f3db_hz(frequency, response(frequency)) == pytest.approx(CORNER, rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_f3db_flatness_limit_over_the_first_decade(sign):
+    frequencies = np.logspace(3, 7, 41)
+    levels = np.where(frequencies < 1e5, 0.0, -40.0 * np.log10(frequencies / 1e5) - 3.5)
+    levels[9] = sign * 0.9 * PASSBAND_FLATNESS_DB
+    expected = crossing(frequencies, levels, 20)
+    assert f3db_hz(frequencies, levels_to_gain(levels)) == pytest.approx(expected, rel=1e-9)
+    levels[9] = sign * 1.1 * PASSBAND_FLATNESS_DB
+    with pytest.raises(ValueError, match="not flat"):
+        f3db_hz(frequencies, levels_to_gain(levels))
+    # The point a decade above the first lies outside the span checked flat.
+    levels[9] = 0.0
+    levels[10] = sign * 1.1 * PASSBAND_FLATNESS_DB
+    assert f3db_hz(frequencies, levels_to_gain(levels)) == pytest.approx(expected, rel=1e-9)
+
+
+def test_f3db_crossing_limit_a_decade_above_the_start():
+    # One point a decade leaves only the first point in the span checked flat.
+    frequencies = np.array([1e3, 1e5, 1e7])
+    levels = [0.0, -5.0, -20.0]
+    assert f3db_hz(frequencies, levels_to_gain(levels)) == pytest.approx(
+        crossing(frequencies, levels, 1), rel=1e-9
+    )
+    assert crossing(frequencies, levels, 1) > 1e4
+    levels = [0.0, -7.0, -20.0]
+    assert crossing(frequencies, levels, 1) < 1e4
+    with pytest.raises(ValueError, match="less than a decade above"):
+        f3db_hz(frequencies, levels_to_gain(levels))
+
+
 def test_f3db_a_decreasing_sweep_names_the_order():
     with pytest.raises(ValueError, match="not increasing"):
         f3db_hz(*F3DB_FAILURES["decreasing"])
@@ -504,8 +600,8 @@ def write_tones_file(path, passband_gain=0.97, stopband_gain=0.05):
     return write_wrdata(path, time, vin, time, vout)
 
 
-def write_ac_file(path, response=butterworth_second_order):
-    frequency = sweep()
+def write_ac_file(path, response=butterworth_second_order, low=1e3):
+    frequency = sweep(low=low)
     gain = response(frequency)
     return write_wrdata(path, frequency, gain.real, gain.imag)
 
@@ -524,6 +620,23 @@ def test_cli_thd_harmonics_option(tmp_path):
     )
     quiet = figures(run_measure("thd", path, "--fundamental", "200e3", "--harmonics", "3"))
     assert quiet["thd_db"] < -100.0
+
+
+def test_cli_thd_refuses_a_fundamental_that_is_not_the_dominant_tone(tmp_path):
+    path = write_thd_file(tmp_path / "thd.txt")
+    result = run_measure("thd", path, "--fundamental", "400e3")
+    assert_fails(result)
+    assert "larger tone at 200000 Hz" in result.stderr
+    result = run_measure("thd", CASES / "rc_tone.txt", "--fundamental", "500e3")
+    assert_fails(result)
+    assert "larger tone at 100000 Hz" in result.stderr
+
+
+def test_cli_thd_with_a_harmonic_just_below_the_fundamental(tmp_path):
+    path = write_thd_file(tmp_path / "thd.txt", amplitudes=(0.15, 0.149))
+    assert figures(run_measure("thd", path, "--fundamental", "200e3"))["thd_db"] == pytest.approx(
+        20.0 * math.log10(0.149 / 0.15), abs=0.001
+    )
 
 
 def test_cli_tones(tmp_path):
@@ -546,6 +659,18 @@ def test_cli_f3db(tmp_path):
     assert set(values) == {"f3db_mhz"}
     assert values["f3db_mhz"] == pytest.approx(CORNER / 1e6, rel=1e-3)
     path = write_ac_file(tmp_path / "ac_first.txt", response=first_order)
+    assert figures(run_measure("f3db", path))["f3db_mhz"] == pytest.approx(CORNER / 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("low", [3e6, CORNER / 10.0])
+def test_cli_f3db_refuses_a_sweep_not_flat_at_its_start(tmp_path, low):
+    result = run_measure("f3db", write_ac_file(tmp_path / "ac.txt", low=low))
+    assert_fails(result)
+    assert "not flat at the start of the sweep" in result.stderr
+
+
+def test_cli_f3db_of_a_sweep_starting_a_decade_and_more_below_the_corner(tmp_path):
+    path = write_ac_file(tmp_path / "ac.txt", low=CORNER / 20.0)
     assert figures(run_measure("f3db", path))["f3db_mhz"] == pytest.approx(CORNER / 1e6, rel=1e-3)
 
 
@@ -676,6 +801,10 @@ CLI_FAILURES = {
         THD_ARGUMENTS,
         lambda path: write_thd_file(path, samples_per_period=16),
     ),
+    "thd stated fundamental not the dominant tone": (
+        ("thd", "--fundamental", "400e3"),
+        write_thd_file,
+    ),
     "thd flat": (
         THD_ARGUMENTS,
         lambda path: write_wrdata(path, GOOD_TIME, np.full(GOOD_TIME.size, 0.95)),
@@ -708,6 +837,11 @@ CLI_FAILURES = {
     ),
     "f3db decreasing sweep": (F3DB_ARGUMENTS, garble(write_ac_file, lambda lines: lines[::-1])),
     "f3db never crossed": (F3DB_ARGUMENTS, garble(write_ac_file, lambda lines: lines[:200])),
+    "f3db sweep starts above the corner": (F3DB_ARGUMENTS, lambda path: write_ac_file(path, low=3e6)),
+    "f3db sweep starts within a decade of the corner": (
+        F3DB_ARGUMENTS,
+        lambda path: write_ac_file(path, low=CORNER / 4.0),
+    ),
     "f3db inf": (
         F3DB_ARGUMENTS,
         garble(write_ac_file, lambda lines: lines[:3] + [replace_field(lines[3], 1, "inf")] + lines[4:]),

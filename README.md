@@ -19,56 +19,90 @@ follows 1/gm6 over process and temperature.
                            -> stage 2: M6 and sink, split Miller plates Ca, Cb with Mz between
 ```
 
-The -3 dB corner is placed at 1.932 MHz at tt, so that the kit's process, supply and
-temperature spread keeps it between 1.6 and 2.4 MHz at the slow-cold and fast-hot
-corners without trimming.
+The -3 dB corner is placed at 1.932 MHz at tt on the extracted core, so that the kit's
+process, supply and temperature spread keeps it between 1.6 and 2.4 MHz at the slow-cold
+and fast-hot corners without trimming.
+
+The op-amp core, sakbb_ota, is drawn by layout/sakbb_ota.py and signed off on its own in
+signoff/sakbb_ota.toml. The bias generator and the network stay schematic.
+
+![sakbb_ota layout](doc/sakbb_ota_layout.png)
+
+The layout (rendered by `make layout-png`) is 28,621 um2. The Miller plates Ca (left, four 26.65 um units) and Cb and Cg
+(right) sit beside the device rows. The rows from the bottom are the resistors, the
+sinks (M5, M7 and M8), the input pair, the load mirror, and M6 with Mz and M9. The
+15 met3 buses on the left carry every net, and each is labelled with its flat name.
+The MIM top plates are on the nodes that the schematics put first: out1 for Ca, b for
+Cb and g for Cg. out1 is the first stage's high-impedance output, so it takes the top
+plate, and the bottom plate's capacitance to the substrate lands on a, which Rb holds,
+and on out, which M6 drives.
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, made by
-`signoff sim signoff/sakbb.toml BENCH --corner CORNER` on the circuits of this revision.
-CI runs the same benches in `signoff run signoff/sakbb.toml`. The corners are tt
+Every figure below comes from `signoff run signoff/sakbb.toml` on this revision, with
+sakbb_ota extracted from its layout (capacitance only) and the bias generator and
+network from their schematics, unless the row says otherwise. The corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 85 C, res
 and cap low).
 
-| Row | Bench | Limit | tt | ss_cold | ff_hot | Worst | Status |
-|---|---|---|---|---|---|---|---|
-| f3db (MHz) | filter_ac | 1.6 to 2.4 | 1.9321 | 1.6094 | 2.3860 | 2.3860 | met |
-| ol_gain (dB) | opamp_ol | >= 60 | 65.0 | 64.5 | 63.8 | 63.8 | met on the schematic |
-| ugf (MHz) | opamp_ol | >= 50 | 105.2 | 116.5 | 112.8 | 105.2 | met on the schematic |
-| phase_margin (deg) | filter_loop | >= 55 | 73.6 | 71.2 | 70.2 | 70.2 | met on the schematic |
-| thd (dB) | filter_thd | <= -50 | -77.8 | -58.0 | -77.5 | -58.0 | met |
-| offset_sigma (mV, 30 seeds) | opamp_offset | <= 4 | 1.17 | 1.10 | 1.25 | 1.17 at tt | met |
-| power (mW), tt only | filter_power | <= 1.6 | 0.848 | | | 0.848 | met |
-| slew (V/us), stretch | opamp_slew | >= 30 | 50.9 | 37.8 | 69.4 | 37.8 | met on the schematic |
-| noise (uVrms), stretch | filter_noise | <= 120 | 58.1 | 51.8 | 60.8 | 60.8 | met |
-| function_passband_tt (dB) | filter_function | -0.5 to 0.5 | 0.0018 | | | 0.0018 | met |
-| function_rejection_tt (dB) | filter_function | >= 20 | 28.6 | | | 28.6 | met |
-| function_passband (dB) | filter_function | -0.5 to 0.5 | 0.0018 | -0.0026 | 0.0017 | -0.0026 | met |
-| function_rejection (dB) | filter_function | >= 20 | 28.6 | 32.0 | 24.9 | 24.9 | met |
-| model_f3db (%) | model | <= 3 | | | | | not built, pending |
+| Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| f3db (MHz) | filter_ac | 1.6 to 2.4 | 1.9320 | 1.6120 | 2.3813 | met |
+| ol_gain (dB) | opamp_ol | >= 60 | 65.0 | 64.5 | 63.9 | met |
+| ugf (MHz) | opamp_ol | >= 50 | 92.5 | 92.9 | 102.4 | met |
+| phase_margin (deg) | filter_loop | >= 55 | 75.8 | 79.3 | 71.6 | met |
+| thd (dB) | filter_thd | <= -50 | -78.7 | -57.8 | -78.1 | met |
+| offset_sigma (mV, 30 seeds) | opamp_offset | <= 4 | 1.39 | 1.31 | 1.51 | met |
+| power (mW), tt only | filter_power | <= 1.6 | 0.851 | | | met |
+| startup (us) | filter_startup | <= 10 | 0.29 | 0.53 | 0.10 | met |
+| slew (V/us), stretch | opamp_slew | >= 30 | 49.5 | 37.7 | 65.5 | met |
+| noise (uVrms), stretch | filter_noise | <= 120 | 57.7 | 51.6 | 60.5 | met |
+| function_passband_tt (dB) | filter_function | -0.5 to 0.5 | 0.0008 | | | met |
+| function_rejection_tt (dB) | filter_function | >= 20 | 28.6 | | | met |
+| function_passband (dB) | filter_function | -0.5 to 0.5 | 0.0008 | -0.0030 | -0.0002 | met |
+| function_rejection (dB) | filter_function | >= 20 | 28.6 | 31.9 | 24.9 | met |
+| model_f3db (%) | model | <= 3 | | | | not built, pending |
 
 The offset row is judged at tt, where CI runs its 30 fixed seeds. The ss_cold and
-ff_hot sigmas are from the same bench with 30 seeds at those corners. The slew figure is
-the slower edge (falling). The rising edge gives 80.0, 54.7 and
-110.5 V/us. The rows on the op-amp's open loop, loop margin and slew are meant for the
-extracted core. Until the core is drawn they are judged on the schematic, and
-signoff/pending says so.
+ff_hot sigmas are from `make mismatch` (runs/mismatch.txt), which also gives the
+systematic offset. The slew figure is the slower edge (falling). The rising edge gives
+71.3, 47.2 and 99.0 V/us. The drawn core alone (`signoff run signoff/sakbb_ota.toml`)
+passes drc, lvs, pex, its planted layout fault and ol_gain at the three corners.
 
 The project adds rows of its own for the design review's findings:
 
-| Row | Bench | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| feedback_cap (pF), C1 | filter_ac | <= 3 | 2.61 | 2.93 | 2.31 |
-| trough_ringing (%) | filter_trough | <= 20 | 3.7 | 4.3 | 4.1 |
-| mz_tracking (mV), VSGz - VSG6 | opamp_dc | -30 to 30 | -7.4 | -15.4 | 2.7 |
-| pair_saturation (mV), inp 0.8 and 1.1 V | opamp_dc | >= 0 | 291 | 33.6 | 543 |
-| tail_saturation (mV), inp 0.8 and 1.1 V | opamp_dc | >= 0 | 83.7 | 79.6 | 76.7 |
+| Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| feedback_cap (pF), C1 | filter_ac | <= 3 | 2.61 | 2.93 | 2.31 | met |
+| trough_ringing (%) | filter_trough | <= 20 | 4.5 | 5.9 | 4.9 | met |
+| mz_tracking (mV), VSGz - VSG6 | opamp_dc | -30 to 30 | -2.3 | -9.7 | 6.8 | met |
+| gain_low_input (dB), input at 0.8 V | opamp_ol | >= 60 | 65.5 | 66.1 | 64.1 | met |
+| gain_high_input (dB), input at 1.1 V | opamp_ol | >= 60 | 64.2 | 53.6 | 63.4 | missed, pending |
 
-`make crossings` runs the op-amp and loop benches at crossings of the ranges outside
-the locked corners and records them in runs/crossings.txt. The op-amp holds its rows
-there. The untrimmed -3 dB corner does not: it reads 1.523 MHz slow and hot at 1.62 V,
-and 2.526 MHz fast and cold.
+The open-loop gain with the input at 1.1 V is short at ss_cold, where the pair has 34 mV
+over VDsat. The design notes give the cause and three attempts, and runs/attempts
+records them. THD at ss_cold holds with the tone about 0.95 V (-57.8 dB) and 0.90 V
+(-66.8 dB), but reads -47.7 dB about 1.00 V (`make headroom`, runs/headroom.txt).
+
+### Other runs
+
+These are recorded under runs/ by make targets on the extracted core and are not part
+of CI.
+
+- `make startup` (runs/startup.txt): from supply ramps of 1, 10 and 100 us the output
+  settles to within 10 mV by 0.53 us after the end of the ramp at worst (ss_cold, 1 us
+  ramp). From the slower ramps it has settled before the ramp ends.
+- `make crossings` (runs/crossings.txt): six corners that cross the locked ones, with
+  the passives against the transistors and the supply against the temperature. The
+  op-amp's resting gain (61.6 dB or more), UGF (59 MHz or more) and the loop's phase
+  margin (69 degrees or more) hold. The untrimmed -3 dB corner does not: it reads
+  2.683 MHz at ss, 1.62 V, -40 C with res and cap low, and 1.427 MHz at ff, 1.98 V,
+  85 C with res and cap high. The gain with the input at 1.1 V reads 51.3 dB at ss,
+  1.62 V, -40 C and 59.9 dB at ff, 1.62 V, 85 C.
+- `make mismatch` (runs/mismatch.txt): 30 fixed seeds of the offset at the three
+  corners, and of the loop and Rz·gm6 at ss_cold, beside their systematic figures.
+
+One clean run of `.ci/run` took CI_TIME.
 
 ## Blocks
 
@@ -77,7 +111,7 @@ and 2.526 MHz fast and cold.
 | sakbb_bias | circuits/sakbb_bias.sp | vdd vss vbn | res_high_po into a diode-connected nfet_01v8 |
 | sakbb_stage1 | circuits/sakbb_stage1.sp | vdd vss inp inn vbn out1 | nfet_01v8_lvt pair, nfet_01v8 tail, pfet_01v8 mirror with res_high_po degeneration |
 | sakbb_stage2 | circuits/sakbb_stage2.sp | vdd vss out1 vbn out | M6, sink, split MIM Miller branch with Mz, Mz's gate bias |
-| sakbb_ota | circuits/sakbb_ota.sp | vdd vss inp inn vbn out | stage 1 and stage 2 |
+| sakbb_ota | circuits/sakbb_ota.sp | vdd vss inp inn vbn out | stage 1 and stage 2, drawn by layout/sakbb_ota.py |
 | sakbb_opamp | circuits/sakbb_opamp.sp | vdd vss inp inn out | bias and core |
 | sakbb_sk | circuits/sakbb_sk.sp | in inp out vss | R1, R2 (res_high_po), C1, C2 (cap_mim_m3_1) |
 | sakbb | circuits/sakbb.sp | vdd vss in out | op-amp as a follower with the network |
@@ -91,37 +125,50 @@ Mz sits between two Miller plates, out1 to node a (Ca) and node b to out (Cb), w
 res_high_po Rb holding a at vdd. Its channel therefore rests at vdd. Its gate is driven
 from a pfet_01v8 diode whose source and well are on vdd and which carries a copy of the
 bias current at M6's current density. VSG of Mz then equals VSG of M6 and Rz tracks
-1/gm6. Over the three corners Rz·gm6 stays between 4.8 and 6.0 (opamp_dc, printed as
-rz_gm6).
+1/gm6. Rz·gm6 is 5.5 at ss_cold with a sigma of 0.21 over 30 seeds (opamp_rz, run
+on the schematic by `make mismatch`). M8 is drawn in M7's row and M9 between Mz's
+fingers, in the same 15 um fingers, because the ratio of M8 to M7 and the threshold of
+M9 against Mz set Rz·gm6.
 
 Near the trough of a large output swing, a and b are pulled below vdd while the gate
-would stay put, and Rz would rise several times. Two things prevent this. Ca is twice Cb,
-and the gate is fed through 1 MOhm with 1.5 pF to node a, so the gate follows a above
-100 kHz. doc/design_notes.rst has the details, and filter_trough checks the loop at the
-trough.
+stays put. Ca is twice Cb, so a and b move by only a third of out, and VSGz drops by
+6.9 mV at ss_cold. filter_trough checks the loop there. The gate is fed from the diode
+through 1 MOhm with 1.5 pF to vss, and Rb is short enough to bring a up in about 0.4 us,
+so Mz conducts from the start of a supply ramp. doc/design_notes.rst has the details.
 
 ## Using it
 
-sakbb needs ngspice and the SKY130 kit under $PDK_ROOT, Python 3 with numpy and pytest,
-and the sign-off tool `signoff`, which is installed on the machine and is not part of
-this repository. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+sakbb needs ngspice, Magic (for the kit's device generators) and the SKY130 kit under
+$PDK_ROOT, Python 3 with numpy and pytest, a Python with the klayout module
+($PYTHON_EXE), and the sign-off tool `signoff`, which is installed on the machine and is
+not part of this repository. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 | Command | What it does |
 |---|---|
+| `make gds` | draws sakbb_ota into build/gds/sakbb_ota.gds (the GDS is never committed) |
+| `make layout-png` | renders the layout into doc/sakbb_ota_layout.png |
 | `make sim` | runs the whole filter's benches at tt and prints their figures |
-| `make test` | runs pytest, `signoff run signoff/sakbb.toml`, and prints signoff/pending |
-| `make crossings` | runs each block's shortest bench at the crossings, writes runs/crossings.txt |
+| `make test` | runs pytest, builds the GDS, runs `signoff run` on signoff/sakbb_ota.toml and signoff/sakbb.toml, and prints signoff/pending |
+| `make startup` | filter_startup from 1, 10 and 100 us ramps, writes runs/startup.txt |
+| `make headroom` | THD at ss_cold about 0.90, 0.95 and 1.00 V, and the open-loop gains, writes runs/headroom.txt |
+| `make crossings` | each block's shortest bench at the corners of sweeps/crossings.toml, writes runs/crossings.txt |
+| `make mismatch` | 30 fixed seeds of offset, loop and Rz·gm6, writes runs/mismatch.txt |
+| `make attempts` | the recorded attempts at the gain with the input at 1.1 V, writes runs/attempts/ |
 
 The testbenches are plain ngspice decks in benches/. Waveform measurements (THD from a
 coherent record, single-bin DFT gain, -3 dB from an AC sweep) are in sakbb/measure.py,
-with tests in tests/. tests/faults/ holds the planted fault that the sign-off run
-applies to a copy of the project. sakbb has no logic, so it has no logic fault, logic
-testbench or OpenROAD flow.
+with tests in tests/. tests/faults/ holds the planted faults that the sign-off runs
+apply to a copy of the project: mz_bias_sink_tenth (M8 at a tenth of its W/L, in the
+schematic and the layout script, fails phase_margin) and miller_plates_swapped (Ca drawn
+with its plates the other way round, fails lvs of sakbb_ota). sakbb has no logic, so it
+has no logic fault, logic testbench or OpenROAD flow. sweeps/ holds the configurations
+of the crossing and mismatch runs and the patches of the recorded attempts.
 
 ## Documents
 
 - doc/design_review.rst: the faults found in the architecture, each with its fix and the run
   that covers it.
-- doc/design_notes.rst: the failures met while sizing, with their causes and fixes.
+- doc/design_notes.rst: the failures met while sizing and drawing, with their causes and
+  fixes.
 - signoff/pending: every row and part not met or not built yet.

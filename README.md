@@ -102,7 +102,7 @@ of CI.
 - `make mismatch` (runs/mismatch.txt): 30 fixed seeds of the offset at the three
   corners, and of the loop and Rz·gm6 at ss_cold, beside their systematic figures.
 
-One clean run of `.ci/run` took CI_TIME.
+One clean run of `.ci/run`, in a fresh clone with an empty HOME, took 5 min 24 s on this machine (8 cores), of which `signoff run signoff/sakbb.toml` is about 5 min.
 
 ## Blocks
 

@@ -119,7 +119,7 @@ Open-loop gain at the top of the input range
 
 The pair's VDS is (vdd - VSG6) - (vin - VGS1). At ss_cold VSG6 is 1.085 V, so out1 rests
 at 0.535 V and the pair's VDS is only 0.12 V with the input at 1.1 V. The pair's gds then
-rises from 7.6 to 34 uS, and opamp_ol's gain falls from 64.5 to 53.6 dB (row edge_gain,
+rises from 7.6 to 34 uS, and opamp_ol's gain falls from 64.5 to 53.6 dB (row gain_high_input,
 60 dB). The tail's end is fine, at 66.1 dB with the input at 0.8 V. The sum of both
 margins is set by VSG6 alone, so moving VGS1 only trades one end for the other.
 

@@ -27,7 +27,7 @@ CI.
      - blocker
      - Split Miller branch. Rb holds Mz's channel at vdd, and its gate comes from a
        pfet diode at M6's current density with source and well on vdd.
-     - opamp_dc: Mz at VDS = 0 with VSGz within 16 mV of VSG6 at every corner (row
+     - opamp_dc: Mz at VDS = 0 with VSGz within 9.7 mV of VSG6 at every corner (row
        mz_tracking). filter_loop at every corner. filter_function powers up from a
        supply ramp.
    * - 2
@@ -37,8 +37,9 @@ CI.
      - Short, wide pfets near weak inversion for M6 and the load, low-density vbn
        mirrors. The load is at L = 0.3 um for gain and M6 at 0.26 um for headroom (see
        the design notes).
-     - opamp_ol with the input at 0.8 V and 1.1 V (row edge_gain, see case 13). thd at
-       ss_cold, -57.7 dB, and ol_gain at ss_cold, 64.5 dB.
+     - opamp_ol with the input at 0.8 V and 1.1 V (rows gain_low_input and
+       gain_high_input, see case 13). thd at ss_cold, -57.8 dB, and ol_gain at
+       ss_cold, 64.5 dB.
    * - 3
      - A loop broken at inn leaves the network's positive path closed, and the opened
        loop reads a gain margin of -6 dB for a stable follower.
@@ -80,7 +81,7 @@ CI.
      - major
      - Gain from the long nfets and the degenerated load, pfets at L = 0.26 and
        0.3 um.
-     - opamp_ol: 63.8 dB at ff_hot, 61.6 dB fast and hot at 1.62 V (``make
+     - opamp_ol: 63.9 dB at ff_hot, 61.6 dB fast and hot at 1.62 V (``make
        crossings``).
    * - 9
      - At the tone's trough the output swing pulls Mz's channel below its fixed gate, Rz
@@ -123,7 +124,7 @@ CI.
      - Rows on the open-loop gain with the input at 0.8 V and 1.1 V replace them. Three
        attempts at more margin each cost another row (design notes), so the row is
        pending with its figure.
-     - opamp_ol, row edge_gain: 53.6 dB at ss_cold, pending. ``make headroom``
+     - opamp_ol, row gain_high_input: 53.6 dB at ss_cold, pending. ``make headroom``
        records THD at ss_cold with the common mode at 0.90, 0.95 and 1.00 V
        (runs/headroom.txt).
    * - 14

@@ -40,6 +40,7 @@ let current_ratio = i(vprobe)/(1-i(vprobe))
 let loop = (voltage_ratio*current_ratio-1)/(voltage_ratio+current_ratio+2)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
+wrdata filter_loop.txt loop_db loop_phase
 
 * phase margin
 meas ac crossover when loop_db=0 fall=1

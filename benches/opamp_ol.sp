@@ -27,6 +27,7 @@ meas ac phase_ugf find phase when gain=0 fall=1
 let ugf_mhz = ugf/1e6
 let ol_pm_deg = 180+phase_ugf
 print ugf_mhz ol_pm_deg
+wrdata opamp_ol.txt gain phase
 
 * gain at both ends of the input range, where the tail and then the pair lose headroom
 alter vin dc = 0.8

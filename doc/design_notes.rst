@@ -175,3 +175,36 @@ The drawn pair and the wiring at inp pulled ss_cold under its limit. R1 and R2 w
 shortened by 0.97 % (40.35 to 39.96 um and 41.34 to 40.94 um), which moves the corner
 up by 0.97 %. filter_ac gives 1.9318, 1.6119 and 2.3811 MHz, 0.74 and 0.79 % inside the
 two ends.
+
+System model
+------------
+
+The model bench fits the op-amp's two-stage form to open-loop runs of the core alone
+and places it in the network. The first fit took the nodes one at a time, each KCL
+linear in its elements, from out inwards. At tt it gave Cc near 3 pF and Rz near
+0.7 kOhm, and the model's follower peaked by 4 % at 1 MHz, 2.1 % off the transistors'
+-3 dB corner. A fit of all nodes at once matched the open-loop gain better but kept the
+same Cc.
+
+Ammeters in series with Ca and Cb, in a scratch copy of the schematic, read 5.71 and
+2.82 pF, so the plates were right and the output node held a current that the form
+lacked. Another scratch run put an ammeter in M7's drain: the sink looks like 1.3 pF
+below a few MHz. M7's Cgd moves vbn by about 1 % of out at 10 MHz, and gm7, twelve
+times the bias diode's, answers. That current has nearly the phase of Cb's, so the
+output's fit took it for Miller current.
+
+The bench now adds a run with a test current into vbn, and the form takes vbn as a node
+with M7's Cgd and gm7. The bias node is judged on that run alone, because the test
+current also moves the tail, which the form leaves out. Ca, Cb and Rb keep the values of
+their own KCL, and one fit over all runs sets the rest. The fitted A(jf) now stays within
+0.3 dB of the run from 10 kHz to 100 MHz, and the model's corner within 0.28 % of the
+transistors' at every corner.
+
+The fit still reads Ca and Cb about 13 % under the ammeters (5.18 and 2.57 pF at tt on
+the extracted core, against 5.71 and 2.82 pF plus 0.27 and 0.14 pF of extracted edge).
+We have not found the cause. The fitted A(jf) and the corner hold all the same, because the
+fit moves gm1 and Rz with the plates.
+
+Two bench slips cost a run each. wrdata reads ``-i(vin) -i(vinp)`` as one difference,
+so the network deck writes named vectors. A ``save`` line ahead of ``.noise`` leaves the
+noise analysis with no data, so the op-amp deck runs its noise first.

@@ -3,14 +3,15 @@ Design review
 
 The architecture (sakbb architecture, all sections) was reviewed before any circuit
 existed, by reading it against the specification and the kit's models, with hand
-calculation. A second review of the architecture found three more cases (9 to 11).
-Cases 12 to 18 were found by running the landed circuits at the three corners with
-scratch decks that are not part of the project, before the core was drawn, and by
-drawing it. The table keeps each failing case, its severity, the fix and the run that
-covers it. Runs named as benches are in CI (``signoff run``) at tt, ss_cold and ff_hot,
-with the op-amp core extracted from its layout. ``make crossings``, ``make mismatch``,
-``make startup`` and ``make headroom`` are recorded under ``runs/`` and are not part of
-CI.
+calculation. A second review of the architecture found three more cases (9 to 11). Cases
+12 to 18 were found by running the landed circuits at the three corners with scratch
+decks that are not part of the project, before the core was drawn, and by drawing it.
+Cases 19 and 20 come from the last review of the drawn core, and case 21 from fitting
+the system model. The table keeps each failing case, its severity, the fix and the run
+that covers it. Runs named as benches are in CI (``signoff run``) at tt, ss_cold and
+ff_hot, with the op-amp core extracted from its layout. ``make crossings``, ``make
+mismatch``, ``make startup``, ``make headroom`` and ``make attempts`` are recorded under
+``runs/``, and ``make datasheet`` writes doc/datasheet.md. None of them is part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -63,8 +64,14 @@ CI.
      - The model's agreement fails if it takes the op-amp's input capacitance from an
        open-loop run or its output as a resistor after A(s).
      - major
-     - Measure the follower's loading on inp and model the op-amp as gm1, Cc, Rz, gm6.
-     - Not run yet. The model bench comes with the model.
+     - The model bench measures the follower's loading on inp as Im(Y)/ω at 2 MHz,
+       and models the op-amp as the nodes of its two-stage form (out1, a, b, out and
+       vbn), fitted to open-loop runs of the core alone. The output is the node out of
+       that form, so C1's current returns into the op-amp as it does on transistors.
+     - model in ``signoff run``, row model_f3db: 0.25, 0.23 and 0.28 % at tt, ss_cold
+       and ff_hot (``make datasheet``). The loading reads 75, 82 and 74 fF on the
+       extracted core. Left out, the same fit at tt reads 2.037 MHz against 1.932 MHz
+       on transistors (a scratch evaluation of the tt fit).
    * - 6
      - C1 drawn at 2.8 pF exceeds 3 pF at cap high.
      - minor
@@ -103,9 +110,11 @@ CI.
        gain, output resistance, follower THD by .four), so every row can pass while
        it is missing.
      - major
-     - Characterization benches at all three corners and a make target that writes the
-       datasheet.
-     - Not built yet, listed in ``signoff/pending``.
+     - Characterization benches at all three corners, each with a project row that
+       shows the block works, and ``make datasheet``, which writes doc/datasheet.md.
+     - opamp_cmrr, opamp_psrr, filter_psrr, opamp_zout, opamp_four and filter_step
+       in ``signoff run`` (rows cmrr, psrr_pos, psrr_neg, filter_psrr_pos,
+       zout_follower, thd_follower, step_overshoot and step_settling).
    * - 12
      - From a 1 us supply ramp the follower oscillates for 6 to 18 us at every corner.
        Node a comes up slowly through Rb and Mz's gate follows it, so Mz stays off and
@@ -169,3 +178,36 @@ CI.
      - major
      - The network re-centred on the extracted core, R1 and R2 shortened by 0.97 %.
      - filter_ac on the extracted core: 1.6119 and 2.3811 MHz at ss_cold and ff_hot.
+   * - 19
+     - PSRR- of the whole filter is about -17 dB at 200 kHz and +2 dB at 2 MHz at tt,
+       against about -60 dB for the bare follower, because C2 and the wire loads return
+       to vss, the filter's signal reference.
+     - minor
+     - No change to the network. The datasheet gives PSRR for the op-amp and the
+       filter, and states that vss must be the mixer's and the ADC's reference ground.
+     - opamp_psrr and filter_psrr in ``signoff run``. ``make datasheet``: filter
+       PSRR- of -16.6 dB at 200 kHz and +1.7 dB at 2 MHz at tt.
+   * - 20
+     - Rb puts a pole-zero doublet into the open loop. The first estimate gave a bump
+       of 1.6 dB near 30 kHz. On the extracted core the gain rises 4.3 dB above its DC
+       value near 110 kHz at tt (3.9 to 4.6 dB over the corners), which could leave a
+       slow tail in the step response.
+     - minor
+     - None needed. The doublet lies where the follower's loop gain is near 69 dB.
+     - filter_step in ``signoff run`` (row step_settling): a 100 mV step settles to
+       0.1 mV in 0.52 to 0.77 us and stays there for the 60 us of the record. The
+       open-loop plot of the datasheet shows the doublet.
+   * - 21
+     - Fitted node by node, the two-stage form put Cc near 3 pF and Rz near 0.7 kOhm,
+       and the model's follower peaked by 4 % at 1 MHz, 2.1 % off the transistors'
+       corner. M7's Cgd couples out into vbn, and the sink answers with gm7, which
+       loads out like a picofarad below the bias node's pole. That current looks like
+       Cb's, so the output's fit mixed them up.
+     - major
+     - The model bench adds a run with a test current into vbn, the form takes vbn as
+       a node (M7's Cgd and gm7, the bias node's resistance and capacitance), and one
+       fit over all runs follows the node-by-node guess, with Ca, Cb and Rb held at
+       the values of their own KCL.
+     - model: open_loop_misfit_db (the fitted A(jf) against the run, 10 kHz to
+       100 MHz) of 0.27, 0.27 and 0.29 dB, and row model_f3db.
+

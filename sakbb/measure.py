@@ -180,13 +180,12 @@ def _check_dominant(name, spectrum, samples, bin_index, frequency):
         )
 
 
-def thd_db(t, v, fundamental_hz, harmonics=DEFAULT_HARMONICS):
-    """Return the total harmonic distortion in dB of a tone at fundamental_hz.
+def harmonics_of(t, v, fundamental_hz, harmonics=DEFAULT_HARMONICS):
+    """Return the fundamental's amplitude and harmonics 2 to harmonics as fractions of it.
 
     The record must be uniformly sampled and span a whole number of periods of
     the fundamental from its first to its last sample, and the fundamental must
-    be its largest tone. Harmonics 2 to harmonics are summed in power against
-    the fundamental, from DFT bins of the record.
+    be its largest tone.
     """
     if (
         isinstance(harmonics, bool)
@@ -210,10 +209,24 @@ def thd_db(t, v, fundamental_hz, harmonics=DEFAULT_HARMONICS):
     )
     _check_dominant("v", spectrum, samples, periods, fundamental)
     harmonic_bins = periods * np.arange(2, harmonics + 1)
-    harmonic_power = float(np.sum(np.abs(spectrum[harmonic_bins]) ** 2))
+    return 2.0 * abs(fundamental_component) / samples, (
+        np.abs(spectrum[harmonic_bins]) / abs(fundamental_component)
+    )
+
+
+def thd_db(t, v, fundamental_hz, harmonics=DEFAULT_HARMONICS):
+    """Return the total harmonic distortion in dB of a tone at fundamental_hz.
+
+    The record must be uniformly sampled and span a whole number of periods of
+    the fundamental from its first to its last sample, and the fundamental must
+    be its largest tone. Harmonics 2 to harmonics are summed in power against
+    the fundamental, from DFT bins of the record.
+    """
+    _, ratios = harmonics_of(t, v, fundamental_hz, harmonics)
+    harmonic_power = float(np.sum(ratios**2))
     if harmonic_power == 0.0:
         return -math.inf
-    return 10.0 * math.log10(harmonic_power / abs(fundamental_component) ** 2)
+    return 10.0 * math.log10(harmonic_power)
 
 
 def tone_gain_db(t, vin, vout, frequency_hz):

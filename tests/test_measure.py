@@ -12,6 +12,7 @@ from sakbb.measure import (
     HALF_POWER_DB,
     PASSBAND_FLATNESS_DB,
     f3db_hz,
+    harmonics_of,
     read_wrdata,
     thd_db,
     tone_gain_db,
@@ -127,6 +128,20 @@ def test_thd_of_known_second_and_third_harmonics():
     result = thd_db(time, distorted(time, amplitudes), FUNDAMENTAL)
     assert result == pytest.approx(expected_thd(amplitudes), abs=0.01)
     assert result == pytest.approx(-33.0103, abs=0.01)
+
+
+@pytest.mark.parametrize("second, third", [(3e-3, 6e-4), (6e-4, 3e-3)])
+def test_harmonics_of_gives_each_harmonic_in_its_place(second, third):
+    time = coherent_time(FUNDAMENTAL, 2, 200)
+    amplitude, ratios = harmonics_of(time, distorted(time, [0.15, second, third]), FUNDAMENTAL, 4)
+    assert amplitude == pytest.approx(0.15, rel=1e-9)
+    assert ratios == pytest.approx([second / 0.15, third / 0.15, 0.0], abs=1e-12)
+
+
+def test_harmonics_of_refuses_a_record_off_its_periods():
+    time = np.linspace(0.0, 1.5 / FUNDAMENTAL, 301)
+    with pytest.raises(ValueError):
+        harmonics_of(time, distorted(time, [0.15, 3e-3]), FUNDAMENTAL)
 
 
 def test_thd_halving_a_harmonic_moves_it_by_six_db():

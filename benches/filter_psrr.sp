@@ -1,0 +1,33 @@
+* filter_psrr: supply rejection of the whole filter
+.include $ROOT/circuits/sakbb_opamp.sp
+.include $ROOT/circuits/sakbb.sp
+
+* The filter's vss pin, which is also the return of C2 and of the wire loads, has its own
+* source against node 0, so that the input and the load stay referred to node 0.
+vdd vdd 0 dc {vdd} ac 0
+vss vss 0 dc 0 ac 0
+vin src 0 dc 0.95
+rsrc src in 1k
+xdut vdd vss in out sakbb
+cload out 0 2p
+
+.control
+save v(out)
+
+* vdd run, then vss run
+alter vdd acmag=1
+ac dec 100 100 10meg
+alter vdd acmag=0
+alter vss acmag=1
+ac dec 100 100 10meg
+
+let positive = db(ac1.v(out))
+let negative = db(ac2.v(out))
+meas ac filter_psrr_pos_db find positive at=1k
+meas ac filter_psrr_neg_db find negative at=1k
+meas ac filter_psrr_pos_200k_db find positive at=200k
+meas ac filter_psrr_neg_200k_db find negative at=200k
+meas ac filter_psrr_pos_2m_db find positive at=2meg
+meas ac filter_psrr_neg_2m_db find negative at=2meg
+.endc
+.end

@@ -1,0 +1,175 @@
+import math
+
+import numpy as np
+import pytest
+
+from sakbb.datasheet import (
+    fill_template,
+    group_delay,
+    limit_margin,
+    parse_sim_log,
+    worst_corner,
+    worst_margin,
+)
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+
+def reversed_mapping(mapping):
+    return dict(reversed(list(mapping.items())))
+
+
+# Group delay
+
+def test_group_delay_of_a_pure_delay():
+    delay = 50e-9
+    frequency = np.logspace(3, 7, 401)
+    response = 0.7 * np.exp(-2j * math.pi * frequency * delay)
+    assert np.allclose(group_delay(frequency, response), delay, rtol=1e-9, atol=0)
+
+
+def test_group_delay_of_a_first_order_low_pass():
+    corner = 1e6
+    tau = 1.0 / (2 * math.pi * corner)
+    frequency = np.logspace(3, 8, 2001)
+    omega = 2 * math.pi * frequency
+    response = 1.0 / (1.0 + 1j * omega * tau)
+    expected = tau / (1.0 + (omega * tau) ** 2)
+    assert np.allclose(group_delay(frequency, response), expected, rtol=1e-3, atol=0)
+    at_corner = np.argmin(np.abs(frequency - corner))
+    assert group_delay(frequency, response)[at_corner] == pytest.approx(tau / 2, rel=1e-3)
+
+
+@pytest.mark.parametrize(
+    "frequency, response",
+    [
+        ([1e3, 2e3, 3e3], [1, 1]),
+        ([1e3, 3e3, 2e3], [1, 1, 1]),
+        ([0, 1e3, 2e3], [1, 1, 1]),
+        ([1e3, 2e3, 3e3], [1, 0, 1]),
+        ([1e3, 2e3, 3e3], [1, math.nan, 1]),
+        ([1e3, 2e3], [1, 1]),
+    ],
+    ids=["lengths", "not increasing", "zero frequency", "zero response", "nan", "too short"],
+)
+def test_group_delay_refuses_a_bad_sweep(frequency, response):
+    with pytest.raises(ValueError):
+        group_delay(np.array(frequency, dtype=float), np.array(response, dtype=complex))
+
+
+# Margin against a limit
+
+@pytest.mark.parametrize(
+    "value, minimum, maximum, expected",
+    [
+        (65.0, 60, None, 5.0),
+        (-57.8, None, -50, 7.8),
+        (1.612, 1.6, 2.4, 0.012),
+        (2.381, 1.6, 2.4, 0.019),
+        (53.6, 60, None, -6.4),
+        (2.5, 1.6, 2.4, -0.1),
+    ],
+)
+def test_limit_margin(value, minimum, maximum, expected):
+    assert limit_margin(value, minimum, maximum) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize(
+    "value, minimum, maximum",
+    [
+        (1.0, None, None),
+        (math.nan, 0, None),
+        ("1.0", 0, None),
+        (None, 0, None),
+        (True, 0, None),
+        (1.0, 2, 1),
+        (1.0, None, math.inf),
+    ],
+    ids=["no limit", "nan", "text", "none", "bool", "crossed limits", "infinite limit"],
+)
+def test_limit_margin_refuses_bad_input(value, minimum, maximum):
+    with pytest.raises(ValueError):
+        limit_margin(value, minimum, maximum)
+
+
+# Worst corner
+
+def test_worst_corner_highest_thd_in_both_orders():
+    thd = {"tt": -78.66, "ss_cold": -57.82, "ff_hot": -78.1}
+    assert worst_corner(thd, higher_is_worse=True) == "ss_cold"
+    assert worst_corner(reversed_mapping(thd), higher_is_worse=True) == "ss_cold"
+
+
+def test_worst_corner_lowest_gain_in_both_orders():
+    gain = {"tt": 65.03, "ss_cold": 64.48, "ff_hot": 63.85}
+    assert worst_corner(gain, higher_is_worse=False) == "ff_hot"
+    assert worst_corner(reversed_mapping(gain), higher_is_worse=False) == "ff_hot"
+
+
+@pytest.mark.parametrize(
+    "figures",
+    [{}, {"tt": math.nan}, {"tt": 1.0, "ss_cold": "2.0"}, {"tt": None}],
+    ids=["empty", "nan", "text", "none"],
+)
+def test_worst_corner_refuses_bad_figures(figures):
+    with pytest.raises(ValueError):
+        worst_corner(figures, higher_is_worse=True)
+
+
+def test_worst_margin_of_a_window_in_both_orders():
+    f3db = {"tt": 1.932, "ss_cold": 1.612, "ff_hot": 2.381}
+    for figures in (f3db, reversed_mapping(f3db)):
+        corner, margin = worst_margin(figures, minimum=1.6, maximum=2.4)
+        assert corner == "ss_cold"
+        assert margin == pytest.approx(0.012, abs=1e-12)
+
+
+def test_worst_margin_of_a_maximum_in_both_orders():
+    power = {"tt": 0.851, "ss_cold": 0.581, "ff_hot": 1.211}
+    for figures in (power, reversed_mapping(power)):
+        assert worst_margin(figures, maximum=1.6) == ("ff_hot", pytest.approx(0.389))
+
+
+# Log and template
+
+LOG = """\
+filter_ac tt: c1_pf=2.6136, f3db_mhz=1.932
+opamp_offset tt mismatch: vos_mv=-2.3734..3.1634(sigma 1.39)
+opamp_slew tt: sr_rise_vus=71.34, sr_vus=49.511..71.34
+row f3db, met on the schematic: 1.932 MHz (at least 1.6, at most 2.4) at tt
+Not a sign-off. Schematic of sakbb_sk, sakbb_bias; runs in build/datasheet/spec
+"""
+
+
+def test_parse_sim_log():
+    figures = parse_sim_log(LOG, CORNERS)
+    assert figures["filter_ac"][("tt", "")]["f3db_mhz"].value == 1.932
+    assert figures["opamp_offset"][("tt", "mismatch")]["vos_mv"].value == 1.39
+    assert figures["opamp_slew"][("tt", "")]["sr_vus"].value is None
+    assert set(figures) == {"filter_ac", "opamp_offset", "opamp_slew"}
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "filter_ac tt: ngspice: Error: no such vector",
+        "filter_ac tt: f3db_mhz=1.9x",
+        "filter_ac tt: f3db_mhz=nan",
+        "filter_ac typical: f3db_mhz=1.932",
+        "filter_ac tt f3db_mhz=1.932",
+        "Error: something went wrong",
+        "filter_ac tt: c1_pf=2.6136\nfilter_ac tt: c1_pf=2.6136",
+    ],
+    ids=["failed run", "garbled number", "nan", "unknown corner", "no colon", "stray", "twice"],
+)
+def test_parse_sim_log_refuses_a_bad_line(line):
+    with pytest.raises(ValueError):
+        parse_sim_log(line + "\n", CORNERS)
+
+
+def test_fill_template():
+    assert fill_template("a {{x}} b {{y}}", {"x": "1", "y": "2\n"}) == "a 1 b 2"
+    with pytest.raises(ValueError):
+        fill_template("a {{x}} b {{z}}", {"x": "1"})
+    with pytest.raises(ValueError):
+        fill_template("a {{x}}", {"x": "1", "y": "2"})

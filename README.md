@@ -154,7 +154,7 @@ follower parameters, the filter's PSRR, and the changes from the bipolar origina
 that vss is the filter's signal reference (C2 returns to it), so it must be the same
 ground as the mixer's and the ADC's reference.
 
-One clean run of `.ci/run`, in a fresh clone with an empty HOME, took 5 min 24 s on this machine (8 cores), of which `signoff run signoff/sakbb.toml` is about 5 min.
+One clean run of `.ci/run`, in a fresh clone with an empty HOME, took 6 min 3 s on this machine (8 cores), of which `signoff run signoff/sakbb.toml` is about 5.5 min.
 
 ## Blocks
 

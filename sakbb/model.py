@@ -377,7 +377,8 @@ PARAMETERS = (
 )
 
 
-# The Miller plates and Rb keep the values of their own KCL fits, which hold exactly.
+# The Miller plates and Rb keep their node-by-node values. Left free, the joint fit
+# trades them against gm1 and Rz and drifts far from the drawn plates.
 HELD = ("ca", "cb", "rb")
 
 

@@ -1,27 +1,13 @@
 #!/usr/bin/env python3
 """Draw the sakbb_ota core and write build/gds/sakbb_ota.gds."""
 
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parents[1]
-OUT = ROOT / "build" / "gds"
-DEVICES = OUT / "devices"
-
-NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
-NSDM, PSDM = (93, 44), (94, 20)
-LICON, LI, MCON = (66, 44), (67, 20), (67, 44)
-MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
-MET3_LABEL = (70, 5)
-BOUNDARY = (235, 4)
+from kit import (DIFF, LI, LICON, MCON, MET1, MET2, MET3, MET3_LABEL, MET4, NSDM, NWELL, PSDM, TAP,
+                 Canvas, Placed, centre_x, snap)
 
 # Device cells from the kit's Magic generators: name, generator, parameters.
 # Widths are per finger. Guard rings are drawn here around each row instead.
-FET = "sky130_fd_pr__{}"
 GENERATED = {
     "pair_top": ("nfet_01v8_lvt", dict(w=10, l=1, nf=2, topc=1, botc=0)),
     "pair_bottom": ("nfet_01v8_lvt", dict(w=10, l=1, nf=2, topc=0, botc=1)),
@@ -55,120 +41,12 @@ STUB_PITCH = 700
 ROW_GAP = 3000
 
 
-def generate():
-    """Write every device cell with Magic, one GDS each."""
-    DEVICES.mkdir(parents=True, exist_ok=True)
-    lines = [
-        "proc device {name kind params} {",
-        "  load $name",
-        "  box 0 0 0 0",
-        "  set p [sky130::${kind}_defaults]",
-        "  foreach {key value} $params { dict set p $key $value }",
-        "  if {[dict exists $p guard]} { dict set p guard 0 }",
-        "  magic::gencell sky130::$kind ${name}_device {*}$p",
-        "  gds write $name.gds",
-        "}",
-    ]
-    for name, (kind, params) in GENERATED.items():
-        flat = " ".join(f"{key} {value}" for key, value in params.items())
-        lines.append(f"device {name} {FET.format(kind)} {{{flat}}}")
-    lines.append("quit -noprompt")
-    script = DEVICES / "generate.tcl"
-    script.write_text("\n".join(lines) + "\n")
-    rc = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
-        cwd=DEVICES, capture_output=True, text=True, timeout=600,
-    )
-    missing = [name for name in GENERATED if not (DEVICES / f"{name}.gds").exists()]
-    if result.returncode != 0 or missing:
-        sys.stderr.write(result.stdout + result.stderr)
-        raise SystemExit(f"magic did not write {missing or 'its cells'}")
-
-
-class Device:
-    """A generated cell copied into the layout, with its pins in its own frame."""
-
-    def __init__(self, layout, name):
-        source = db.Layout()
-        source.read(str(DEVICES / f"{name}.gds"))
-        child = next(source.cell(name).each_inst()).cell
-        self.cell = layout.create_cell(name)
-        self.cell.copy_tree(child)
-        self.box = self.cell.bbox()
-
-        def boxes(layer):
-            index = layout.find_layer(*layer)
-            if index is None:
-                return []
-            return [shape.bbox() for shape in self.cell.shapes(index).each()]
-
-        diff = boxes(DIFF)
-        self.diff = diff[0] if diff else None
-        metal1 = boxes(MET1)
-        if self.diff:
-            self.strips = sorted((b for b in metal1 if b.height() > b.width()), key=lambda b: b.left)
-            self.top_bars = sorted((b for b in metal1 if b.bottom >= self.diff.top), key=lambda b: b.left)
-            self.bottom_bars = sorted((b for b in metal1 if b.top <= self.diff.bottom), key=lambda b: b.left)
-        else:
-            self.top_pads = sorted((b for b in metal1 if b.bottom > 0), key=lambda b: b.left)
-            self.bottom_pads = sorted((b for b in metal1 if b.top < 0), key=lambda b: b.left)
-        metal4 = sorted(boxes(MET4), key=lambda b: b.area(), reverse=True)
-        if metal4:
-            self.plate, self.bottom_strip = metal4[0], metal4[1]
-
-
-class Placed:
-    def __init__(self, top, device, x, y):
-        self.device = device
-        self.shift = db.Vector(x, y)
-        top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(self.shift)))
-
-    def __getattr__(self, name):
-        value = getattr(self.device, name)
-        if isinstance(value, db.Box):
-            return value.moved(self.shift)
-        if isinstance(value, list):
-            return [box.moved(self.shift) for box in value]
-        return value
-
-
-class Drawing:
+class Drawing(Canvas):
     def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("sakbb_ota")
-        self.devices = {}
+        super().__init__("sakbb_ota")
         self.tracks = []        # (net, y, x_right) on met2, run to the net's bus
         self.straps = []        # (net, y, x_end) on met4, run to the net's bus
         self.rings = []
-
-    def device(self, name):
-        if name not in self.devices:
-            self.devices[name] = Device(self.layout, name)
-        return self.devices[name]
-
-    def rect(self, layer, left, bottom, right, top):
-        index = self.layout.layer(*layer)
-        self.top.shapes(index).insert(db.Box(int(left), int(bottom), int(right), int(top)))
-
-    def square(self, layer, x, y, size):
-        self.rect(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-    def via1(self, x, y):
-        self.square(MET1, x, y, 320)
-        self.square(VIA1, x, y, 150)
-        self.square(MET2, x, y, 320)
-
-    def via2(self, x, y):
-        self.square(MET2, x, y, 370)
-        self.square(VIA2, x, y, 200)
-        self.square(MET3, x, y, 400)
-
-    def via3(self, x, y):
-        self.square(MET3, x, y, 400)
-        self.square(VIA3, x, y, 200)
-        self.square(MET4, x, y, 400)
 
     def track(self, net, y, x_right):
         self.tracks.append((net, y, x_right))
@@ -206,14 +84,6 @@ class Drawing:
             self.rect(MET1, side.left, side.bottom + 400, side.right, side.top - 400)
         self.rings.append(outer)
         return outer
-
-
-def snap(value):
-    return int(round(value / 5.0)) * 5
-
-
-def centre_x(box):
-    return snap((box.left + box.right) / 2)
 
 
 class Row:
@@ -295,15 +165,15 @@ def short_dummy(drawing, placed):
 
 
 def draw():
-    generate()
     drawing = Drawing()
+    drawing.generate(GENERATED)
     layout, top = drawing.layout, drawing.top
     bus_x = {net: index * BUS_PITCH + BUS_WIDTH // 2 for index, net in enumerate(BUSES)}
     rows_left = len(BUSES) * BUS_PITCH + 3000
 
     def place(name, left, bottom):
         device = drawing.device(name)
-        return Placed(top, device, left - device.box.left, bottom - device.box.bottom)
+        return drawing.place(name, left - device.box.left, bottom - device.box.bottom)
 
     # resistors: degeneration pair, Rb, Rg, with no ring (the substrate ties are the rows').
     # The degeneration pair sits higher, so its tracks clear those of Rb and Rg.
@@ -404,9 +274,7 @@ def draw():
         drawing.rect(MET4, min(x, x_end) - 200, y - 400, max(x, x_end) + 200, y + 400)
         drawing.via3(x, y)
 
-    top.shapes(layout.layer(*BOUNDARY)).insert(top.bbox())
-    OUT.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUT / "sakbb_ota.gds"))
+    drawing.write()
 
 
 def capacitors(drawing, name, count, top_net, bottom_net, bottom, left_of=None, right_of=None):

@@ -9,10 +9,6 @@ xdut vdd 0 in out sakbb
 cload out 0 2p
 
 .control
-op
-let c1_pf = 1e12 * @c.xdut.x2.xc1.c1[capacitance]
-print c1_pf
-
 ac dec 100 1k 100meg
 wrdata filter_ac.txt v(out)
 .endc

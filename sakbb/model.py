@@ -25,7 +25,10 @@ class Network:
     """The Sallen-Key network with its source, lumped as the kit models it.
 
     Each res_high_po carries half its body capacitance at either end, so the
-    node capacitances to vss (c_in, c_mid, c_inp) are exact lumps.
+    node capacitances to vss (c_in, c_pole, c_mid, c_inp) are exact lumps.
+    R1 is r1_pole from in to the stopband pole's node, which c_pole holds to
+    vss, and the rest of r1 on to mid. A network without the pole has r1_pole
+    of zero.
     """
 
     source: float
@@ -35,6 +38,12 @@ class Network:
     c_in: float
     c_mid: float
     c_inp: float
+    r1_pole: float = 0.0
+    c_pole: float = 0.0
+
+    @property
+    def has_pole(self):
+        return self.r1_pole > 0.0
 
     @property
     def c2(self):
@@ -196,10 +205,16 @@ def open_loop_gain(opamp, frequency):
 
 def filter_circuit(network, opamp):
     """The whole filter: source, network, follower op-amp with its input loading."""
-    circuit = Circuit(FILTER_NODES)
+    if network.has_pole:
+        circuit = Circuit(FILTER_NODES[:1] + ("pole",) + FILTER_NODES[1:])
+    else:
+        circuit = Circuit(FILTER_NODES)
     circuit.conductance("in", None, 1.0 / network.source)
     circuit.capacitor("in", None, network.c_in)
-    circuit.conductance("in", "mid", 1.0 / network.r1)
+    for first, second, resistance in _r1_pieces(network):
+        circuit.conductance(first, second, 1.0 / resistance)
+    if network.has_pole:
+        circuit.capacitor("pole", None, network.c_pole)
     circuit.capacitor("mid", None, network.c_mid)
     circuit.capacitor("mid", "out", network.c1)
     circuit.conductance("mid", "inp", 1.0 / network.r2)
@@ -207,6 +222,13 @@ def filter_circuit(network, opamp):
     circuit.conductance("inp", None, opamp.g_input)
     _stamp_opamp(circuit, opamp, "inp", "out")
     return circuit
+
+
+def _r1_pieces(network):
+    """R1 as (node, node, resistance), split at the pole's node where there is one."""
+    if not network.has_pole:
+        return [("in", "mid", network.r1)]
+    return [("in", "pole", network.r1_pole), ("pole", "mid", network.r1 - network.r1_pole)]
 
 
 def filter_response(network, opamp, frequency):
@@ -246,11 +268,7 @@ def output_noise_density(network, opamp, frequency, temperature_c):
     thermal = 4.0 * BOLTZMANN * (temperature_c + ZERO_CELSIUS)
     circuit = filter_circuit(network, opamp)
     out = circuit.nodes["out"]
-    sources = (
-        ("in", None, network.source),
-        ("in", "mid", network.r1),
-        ("mid", "inp", network.r2),
-    )
+    sources = [("in", None, network.source)] + _r1_pieces(network) + [("mid", "inp", network.r2)]
     power = np.zeros(len(frequency))
     for first, second, resistance in sources:
         injection = circuit.vector(first)
@@ -350,24 +368,42 @@ def sndr(
 def network_from_admittances(frequency, drive_in, drive_inp, source):
     """Network from two AC runs of sakbb_sk at one frequency, one port driven at a time.
 
-    drive_in and drive_inp each hold (i_in, i_inp, i_out, v_mid): currents into
-    the network at its ports and the voltage of the inner node, with the driven
-    port at 1 V and the other two held at 0.
+    drive_in and drive_inp each hold (i_in, i_inp, i_out, v_mid), or (i_in,
+    i_inp, i_out, v_mid, v_pole) for a network with the stopband pole: currents
+    into the network at its ports and the voltages of its inner nodes, with the
+    driven port at 1 V and the other two held at 0.
     """
     omega = 2.0 * math.pi * frequency
-    current_in, current_inp, current_out, v_mid = drive_in
+    current_in, current_inp, current_out, v_mid = drive_in[:4]
+    v_pole = drive_in[4] if len(drive_in) > 4 else None
     g2 = (-current_inp / v_mid).real
     c1 = (-current_out / (1j * omega * v_mid)).real
-    # i_in = g1 (1 - v_mid) + j omega c_in, two real unknowns in one complex equation
-    across = 1.0 - v_mid
+
+    # i_in = g1 (1 - v_first) + j omega c_in, two real unknowns in one complex equation
+    first = v_mid if v_pole is None else v_pole
+    across = 1.0 - first
     g1 = current_in.real / across.real
     c_in = (current_in.imag - g1 * across.imag) / omega
-    leaving = g1 * (v_mid - 1.0) + g2 * v_mid + 1j * omega * c1 * v_mid
-    c_mid = (-leaving / (1j * omega * v_mid)).real
-    current_in_b, current_inp_b, current_out_b, v_mid_b = drive_inp
-    c_inp = ((current_inp_b - g2 * (1.0 - v_mid_b)) / (1j * omega)).real
+
+    if v_pole is None:
+        leaving = g1 * (v_mid - 1.0) + g2 * v_mid + 1j * omega * c1 * v_mid
+        c_mid = (-leaving / (1j * omega * v_mid)).real
+        r1, r1_pole, c_pole = 1.0 / g1, 0.0, 0.0
+    else:
+        # mid: g_rest (v_pole - v_mid) = (g2 + j omega (c1 + c_mid)) v_mid, again two real unknowns
+        span = v_pole - v_mid
+        target = (g2 + 1j * omega * c1) * v_mid
+        matrix = np.array([[span.real, omega * v_mid.imag], [span.imag, -omega * v_mid.real]])
+        g_rest, c_mid = np.linalg.solve(matrix, np.array([target.real, target.imag]))
+        arriving = g1 * (1.0 - v_pole) - g_rest * span
+        c_pole = (arriving / (1j * omega * v_pole)).real
+        r1, r1_pole = 1.0 / g1 + 1.0 / g_rest, 1.0 / g1
+
+    v_mid_b = drive_inp[3]
+    c_inp = ((drive_inp[1] - g2 * (1.0 - v_mid_b)) / (1j * omega)).real
     return Network(
-        source=source, r1=1.0 / g1, r2=1.0 / g2, c1=c1, c_in=c_in, c_mid=c_mid, c_inp=c_inp
+        source=source, r1=r1, r2=1.0 / g2, c1=c1, c_in=c_in, c_mid=c_mid, c_inp=c_inp,
+        r1_pole=r1_pole, c_pole=c_pole,
     )
 
 

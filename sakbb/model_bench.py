@@ -108,8 +108,8 @@ def complex_columns(path, count):
 
 
 def fit_network(folder):
-    frequency, drive_in = complex_columns(folder / "network_in.txt", 4)
-    _, drive_inp = complex_columns(folder / "network_inp.txt", 4)
+    frequency, drive_in = complex_columns(folder / "network_in.txt", 5)
+    _, drive_inp = complex_columns(folder / "network_inp.txt", 5)
     return model.network_from_admittances(
         frequency[0],
         [vector[0] for vector in drive_in],
@@ -191,6 +191,8 @@ def run():
         "f3db_error_pct": error,
         "r1_kohm": network.r1 / 1e3,
         "r2_kohm": network.r2 / 1e3,
+        "r1_pole_kohm": network.r1_pole / 1e3,
+        "c_pole_pf": network.c_pole * 1e12,
         "c1_pf": network.c1 * 1e12,
         "c2_pf": network.c2 * 1e12,
         "gm1_ms": opamp.gm1 * 1e3,

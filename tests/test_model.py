@@ -313,6 +313,70 @@ def test_network_from_admittances_returns_every_element(r1, r2, c_in, c_mid):
     assert fitted.c2 == pytest.approx(network.c_inp, rel=1e-9, abs=0)
 
 
+def port_runs_with_pole(network, frequency):
+    """Port currents, v_mid and v_pole with one port at 1 V, the others at 0, by nodal solve."""
+    s = 2j * math.pi * frequency
+    ga, gb, g2 = 1.0 / network.r1_pole, 1.0 / (network.r1 - network.r1_pole), 1.0 / network.r2
+    inner = np.array([
+        [ga + gb + s * network.c_pole, -gb],
+        [-gb, gb + g2 + s * (network.c1 + network.c_mid)],
+    ])
+    runs = []
+    for v_in, v_inp in ((1.0, 0.0), (0.0, 1.0)):
+        v_pole, v_mid = np.linalg.solve(inner, np.array([ga * v_in, g2 * v_inp]))
+        runs.append((
+            ga * (v_in - v_pole) + s * network.c_in * v_in,
+            g2 * (v_inp - v_mid) + s * network.c_inp * v_inp,
+            -s * network.c1 * v_mid,
+            v_mid,
+            v_pole,
+        ))
+    return runs
+
+
+@pytest.mark.parametrize(
+    "r1_pole, c_pole, c_mid",
+    [(2.9e3, 0.72e-12, 0.37e-12), (6.1e3, 0.37e-12, 0.72e-12)],
+)
+def test_network_from_admittances_returns_the_pole(r1_pole, c_pole, c_mid):
+    network = model.Network(
+        source=SOURCE, r1=9.3e3, r2=10.5e3, c1=9.1e-12, c_in=0.21e-12, c_mid=c_mid, c_inp=4.3e-12,
+        r1_pole=r1_pole, c_pole=c_pole,
+    )
+    drive_in, drive_inp = port_runs_with_pole(network, CORNER)
+    fitted = model.network_from_admittances(CORNER, drive_in, drive_inp, SOURCE)
+    for name in ("source", "r1", "r2", "c1", "c_in", "c_mid", "c_inp", "r1_pole", "c_pole"):
+        assert getattr(fitted, name) == pytest.approx(getattr(network, name), rel=1e-9, abs=0), name
+
+
+def test_an_empty_pole_leaves_the_filter_as_it_was():
+    plain = butterworth_network()
+    split = replace(plain, r1_pole=0.3 * plain.r1, c_pole=1e-21)
+    frequency = np.logspace(4, 8, 41)
+    opamp = typical_opamp()
+    assert np.allclose(
+        model.filter_response(split, opamp, frequency), model.filter_response(plain, opamp, frequency),
+        rtol=1e-6, atol=0,
+    )
+    assert model.integrated_noise(split, opamp, 27.0) == pytest.approx(
+        model.integrated_noise(plain, opamp, 27.0), rel=1e-6, abs=0
+    )
+
+
+def test_the_pole_rolls_off_as_its_rc():
+    """Far above the corner an ideal follower passes in only through the pole and C1 to out."""
+    plain = butterworth_network()
+    pole = replace(plain, r1_pole=0.3 * plain.r1, c_pole=10e-12)
+    opamp = ideal_opamp()
+    frequency = np.array([200e6, 400e6])
+    with_pole = np.abs(model.filter_response(pole, opamp, frequency))
+    without = np.abs(model.filter_response(plain, opamp, frequency))
+    # one more pole: the ratio halves for each doubling of frequency
+    ratio = with_pole / without
+    assert ratio[1] / ratio[0] == pytest.approx(0.5, rel=0.05, abs=0)
+    assert ratio[0] < 0.2
+
+
 # Noise
 
 def noiseless(opamp):

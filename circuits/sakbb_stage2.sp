@@ -9,7 +9,7 @@ xm6 out out1 vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.26 nf=24 ad=52.2 as=56.55
 xm7 out vbn vss vss sky130_fd_pr__nfet_01v8 w=360 l=2 nf=24 ad=52.2 as=56.55 pd=366.96 ps=397.54
 
 * Mz gate bias: a diode at M6's current density, source and well on vdd
-* M8 is drawn in M7's row and M9 between Mz's fingers, all in 15 um fingers,
+* M8 is drawn inside M7's row and M9 with a finger on either side of Mz, all in 15 um fingers,
 * because Rz*gm6 follows the M8:M7 ratio and the VT of M9 against Mz
 xm8 x vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 xm9 x x vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.26 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16

@@ -16,6 +16,7 @@ LICON, LI, MCON = (66, 44), (67, 20), (67, 44)
 MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
 LI_LABEL, MET1_LABEL, MET2_LABEL, MET3_LABEL, MET4_LABEL = (67, 5), (68, 5), (69, 5), (70, 5), (71, 5)
 BOUNDARY = (235, 4)
+RING_WIDTH = 340
 
 
 def generate(cell, devices):
@@ -158,6 +159,37 @@ class Canvas:
         self.square(MET3, x, y, 400)
         self.square(VIA3, x, y, 200)
         self.square(MET4, x, y, 400)
+
+    def tap_ring(self, inner, well=False):
+        """Tap ring around inner, strapped on met1 all round: p taps, or n taps in an n-well."""
+        width = RING_WIDTH
+        outer = inner.enlarged(width, width)
+        sides = [
+            db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+            db.Box(outer.left, inner.top, outer.right, outer.top),
+            db.Box(outer.left, outer.bottom, inner.left, outer.top),
+            db.Box(inner.right, outer.bottom, outer.right, outer.top),
+        ]
+        implant = NSDM if well else PSDM
+        for side in sides:
+            for layer in (TAP, LI, MET1):
+                self.rect(layer, side.left, side.bottom, side.right, side.top)
+            grown = side.enlarged(125, 125)
+            self.rect(implant, grown.left, grown.bottom, grown.right, grown.top)
+        if well:
+            grown = outer.enlarged(300, 300)
+            self.rect(NWELL, grown.left, grown.bottom, grown.right, grown.top)
+
+        middle = width // 2
+        points = []
+        for x in range(outer.left + 600, outer.right - 500, 510):
+            points += [(x, outer.bottom + middle), (x, outer.top - middle)]
+        for y in range(outer.bottom + 600, outer.top - 500, 510):
+            points += [(outer.left + middle, y), (outer.right - middle, y)]
+        for x, y in points:
+            self.square(LICON, x, y, 170)
+            self.square(MCON, x, y, 170)
+        return outer
 
     def write(self):
         self.top.shapes(self.layout.layer(*BOUNDARY)).insert(self.top.bbox())

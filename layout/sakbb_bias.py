@@ -3,7 +3,7 @@
 
 import klayout.db as db
 
-from kit import LI, LICON, MCON, MET1, MET2, MET2_LABEL, PSDM, TAP, Canvas, centre_x, snap
+from kit import MET1, MET2, MET2_LABEL, RING_WIDTH, Canvas, centre_x, snap
 
 # Device cells from the kit's Magic generators, widths per finger.
 # The reference is straight pieces in series, listed piece by piece in the schematic too.
@@ -18,36 +18,8 @@ GENERATED = {
 
 UNIT_GAP = 400
 RING_MARGIN = 600
-RING_WIDTH = 340
 RAIL_WIDTH = 500
 STRAP = 600
-
-
-def ring(canvas, inner):
-    """P-tap ring around inner, with li and met1 on all four sides."""
-    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
-    sides = [
-        db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
-        db.Box(outer.left, inner.top, outer.right, outer.top),
-        db.Box(outer.left, outer.bottom, inner.left, outer.top),
-        db.Box(inner.right, outer.bottom, outer.right, outer.top),
-    ]
-    for side in sides:
-        for layer in (TAP, LI, MET1):
-            canvas.rect(layer, side.left, side.bottom, side.right, side.top)
-        grown = side.enlarged(125, 125)
-        canvas.rect(PSDM, grown.left, grown.bottom, grown.right, grown.top)
-
-    middle = RING_WIDTH // 2
-    points = []
-    for x in range(outer.left + 600, outer.right - 500, 510):
-        points += [(x, outer.bottom + middle), (x, outer.top - middle)]
-    for y in range(outer.bottom + 600, outer.top - 500, 510):
-        points += [(outer.left + middle, y), (outer.right - middle, y)]
-    for x, y in points:
-        canvas.square(LICON, x, y, 170)
-        canvas.square(MCON, x, y, 170)
-    return outer
 
 
 def via_column(canvas, x, bottom, top):
@@ -84,7 +56,7 @@ def draw():
     rail_top = row_box.bottom - 200
     inner = db.Box(row_box.left - RING_MARGIN, rail_top - RAIL_WIDTH - RING_MARGIN,
                    row_box.right + RING_MARGIN, max(row_box.top, line.top) + RING_MARGIN)
-    outer = ring(canvas, inner)
+    outer = canvas.tap_ring(inner)
     rail = db.Box(outer.left, rail_top - RAIL_WIDTH, right_dummy.strips[-1].right, rail_top)
     canvas.rect(MET1, rail.left, rail.bottom, rail.right, rail.top)
 

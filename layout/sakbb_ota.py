@@ -1,106 +1,139 @@
 #!/usr/bin/env python3
 """Draw the sakbb_ota core and write build/gds/sakbb_ota.gds."""
 
+import argparse
+
 import klayout.db as db
 
-from kit import (DIFF, LI, LICON, MCON, MET1, MET2, MET3, MET3_LABEL, MET4, NSDM, NWELL, PSDM, TAP,
-                 Canvas, Placed, centre_x, snap)
+from kit import (MCON, MET1, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, RING_WIDTH, VIA1, VIA2, VIA3, Canvas,
+                 Placed, centre_x, snap)
+from rails import rail_table
+
+CAPM = (89, 44)
 
 # Device cells from the kit's Magic generators: name, generator, parameters.
 # Widths are per finger. Guard rings are drawn here around each row instead.
+# The degeneration cell holds a dummy, R3, R4 and a dummy, left to right.
+# M7 is drawn as two halves with M8 between them, and LVS merges the halves.
+# Mz is one device, so that its inner strips are shared, with a finger of M9 on either side.
+# M6's gate is contacted at both ends of its fingers.
+# ccov +5 leaves each MIM's top-plate contact as a narrow strip on the plate's left edge,
+# because Magic counts met4 over the plate as extra capacitance.
 GENERATED = {
     "pair_top": ("nfet_01v8_lvt", dict(w=10, l=1, nf=2, topc=1, botc=0)),
     "pair_bottom": ("nfet_01v8_lvt", dict(w=10, l=1, nf=2, topc=0, botc=1)),
     "tail": ("nfet_01v8", dict(w=10, l=2, nf=18, topc=1, botc=0)),
-    "sink": ("nfet_01v8", dict(w=15, l=2, nf=24, topc=1, botc=0)),
+    "sink": ("nfet_01v8", dict(w=15, l=2, nf=12, topc=1, botc=0)),
     "sink_replica": ("nfet_01v8", dict(w=15, l=2, nf=2, topc=1, botc=0)),
     "load": ("pfet_01v8", dict(w=15, l=0.3, nf=2, topc=1, botc=0)),
-    "driver": ("pfet_01v8", dict(w=15, l=0.26, nf=24, topc=1, botc=0)),
-    "null": ("pfet_01v8", dict(w=15, l=0.26, nf=1, topc=1, botc=0)),
+    "driver": ("pfet_01v8", dict(w=15, l=0.26, nf=24, topc=1, botc=1)),
+    "null": ("pfet_01v8", dict(w=15, l=0.26, nf=5, topc=1, botc=0)),
     "replica": ("pfet_01v8", dict(w=15, l=0.26, nf=1, topc=0, botc=1)),
-    "degeneration": ("res_high_po_1p41", dict(l=2, nx=2)),
+    "degeneration": ("res_high_po_1p41", dict(l=2, nx=4)),
     "hold": ("res_high_po_0p35", dict(l=23, nx=2)),
     "filter": ("res_high_po_0p35", dict(l=50, nx=20)),
-    "miller_a": ("cap_mim_m3_1", dict(w=26.65, l=26.65)),
-    "miller_b": ("cap_mim_m3_1", dict(w=18.7, l=18.7)),
-    "gate_hold": ("cap_mim_m3_1", dict(w=27, l=27)),
+    "miller_a": ("cap_mim_m3_1", dict(w=26.65, l=26.65, ccov="+5")),
+    "miller_b": ("cap_mim_m3_1", dict(w=18.7, l=18.7, ccov="+5")),
+    "gate_hold": ("cap_mim_m3_1", dict(w=27, l=27, ccov="+5")),
 }
 
-# Buses on met3, left to right, each labelled with the extracted netlist's flat name
-# Ca's nets come first, since its straps arrive from the left and the others' from the right.
-BUSES = ["out1", "x2_a", "vss", "vdd", "vbn", "inp", "inn", "x1_tail", "x1_d2", "x1_s3", "x1_s4",
-         "x2_x", "x2_g", "out", "x2_b"]
-BUS_PITCH = 1200
-BUS_WIDTH = 400
+# Units a side of M3 and M4 (w 360 in the schematic)
+MIRROR_UNITS = 12
 
-TRACK_PITCH = 1000
+# Branch currents at ff_hot in A, from opamp_currents on the schematic (make rails, runs/currents.txt)
+BRANCH = {"M5": 176.85e-6, "M7": 371.8e-6, "M8": 31.449e-6, "M6": 371.8e-6,
+          "M3": 88.559e-6, "M4": 88.293e-6, "M9": 31.449e-6}
+
+# Buses on met3 left of the rows, left to right, with their widths.
+# inp sits between vss and the rows, away from vbn and out.
+LEFT_BUSES = [("out1", 1000), ("x2_a", 400), ("x2_b", 400), ("x2_g", 400), ("x2_x", 800), ("x1_d2", 1000),
+              ("x1_tail", 1200), ("vbn", 400), ("out", 3000), ("vdd", 2000), ("inn", 400), ("vss", 2000),
+              ("inp", 400)]
+RIGHT_BUSES = [("vdd", 2000), ("vss", 2000)]
+BUS_SPACE = 800
+RAILS = ("vdd", "vss")
+
+TRACK_SPACE = 500
 UNIT_GAP = 400
 RING_MARGIN = 600
-RING_WIDTH = 340
 STUB_PITCH = 700
-ROW_GAP = 3000
-
+ROW_GAP = 2000
+CAP_GAP = 1000
+CAP_SPACING = 1500
+LINE_WIDTH = 800
+LINE_PITCH = 1300
+STRAP_WIDTH = 3000
 
 class Drawing(Canvas):
     def __init__(self):
         super().__init__("sakbb_ota")
-        self.tracks = []        # (net, y, x_right) on met2, run to the net's bus
-        self.straps = []        # (net, y, x_end) on met4, run to the net's bus
+        self.tracks = []        # dicts: net, y, width, low, high, taps, row
+        self.lines = []         # (net, y, x_end) on met4, run to the net's left bus
         self.rings = []
 
-    def track(self, net, y, x_right):
-        self.tracks.append((net, y, x_right))
+    def track(self, net, y, width, low, high, row, taps=()):
+        entry = dict(net=net, y=y, width=width, low=low, high=high, row=row, taps=list(taps))
+        self.tracks.append(entry)
+        return entry
 
-    def ring(self, box, well):
-        """Tap ring around box: p taps on vss, or n taps on vdd in an n-well over the box."""
-        inner = box.enlarged(RING_MARGIN, RING_MARGIN + STUB_PITCH)
-        outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
-        sides = [
-            db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
-            db.Box(outer.left, inner.top, outer.right, outer.top),
-            db.Box(outer.left, outer.bottom, inner.left, outer.top),
-            db.Box(inner.right, outer.bottom, outer.right, outer.top),
-        ]
-        implant = NSDM if well else PSDM
-        for side in sides:
-            self.rect(TAP, side.left, side.bottom, side.right, side.top)
-            self.rect(LI, side.left, side.bottom, side.right, side.top)
-            grown = side.enlarged(125, 125)
-            self.rect(implant, grown.left, grown.bottom, grown.right, grown.top)
-        if well:
-            grown = outer.enlarged(300, 300)
-            self.rect(NWELL, grown.left, grown.bottom, grown.right, grown.top)
+    def via_array(self, cut_layer, lower, upper, box, cut, pitch, margin):
+        """Fill box with cuts at pitch, margin in from its edges, and cover it on both metals."""
+        for layer in (lower, upper):
+            self.rect(layer, box.left, box.bottom, box.right, box.top)
+        across = max(1, (box.width() - 2 * margin - cut) // pitch + 1)
+        up = max(1, (box.height() - 2 * margin - cut) // pitch + 1)
+        x0 = snap(box.center().x - (across - 1) * pitch / 2)
+        y0 = snap(box.center().y - (up - 1) * pitch / 2)
+        for i in range(across):
+            for j in range(up):
+                self.square(cut_layer, x0 + i * pitch, y0 + j * pitch, cut)
+        return across * up
 
-        # contacts along every side, and met1 down the two vertical sides
-        middle = RING_WIDTH // 2
-        for x in range(outer.left + 600, outer.right - 500, 510):
-            self.square(LICON, x, outer.bottom + middle, 170)
-            self.square(LICON, x, outer.top - middle, 170)
-        for y in range(outer.bottom + 600, outer.top - 500, 510):
-            for x in (outer.left + middle, outer.right - middle):
-                self.square(LICON, x, y, 170)
-                self.square(MCON, x, y, 170)
-        for side in sides[2:]:
-            self.rect(MET1, side.left, side.bottom + 400, side.right, side.top - 400)
+    def ring(self, box, well, top_stubs=1, bottom_stubs=1):
+        """Tap ring around box, strapped on met1 all round: p taps on vss, or n taps on vdd in an n-well."""
+        inner = db.Box(box.left - RING_MARGIN, box.bottom - RING_MARGIN - STUB_PITCH * max(1, bottom_stubs),
+                       box.right + RING_MARGIN, box.top + RING_MARGIN + STUB_PITCH * max(1, top_stubs))
+        outer = self.tap_ring(inner, well)
         self.rings.append(outer)
         return outer
+
+
+def alternating(name, even, odd):
+    """Nets of a generated device's strips, left to right, from its finger count."""
+    fingers = GENERATED[name][1]["nf"]
+    return [even if index % 2 == 0 else odd for index in range(fingers + 1)]
+
+
+def strip_weights(count):
+    """Fingers beside each of count strips: the outer strips serve one, the inner ones two."""
+    return [(index > 0) + (index < count - 1) for index in range(count)]
+
+
+def mcons_on(placed, strip):
+    count = 0
+    for box in placed.device.cell.shapes(placed.device.cell.layout().layer(*MCON)).each():
+        if strip.contains(box.bbox().moved(placed.shift).center()):
+            count += 1
+    return max(count, 1)
 
 
 class Row:
     """Devices side by side with their diffusion tops level, one gate line a side per net."""
 
-    def __init__(self, drawing, x, diff_top):
+    def __init__(self, drawing, name, x, diff_top):
         self.drawing = drawing
+        self.name = name
         self.x = x
         self.diff_top = diff_top
-        self.placed = []      # (placed, strip nets, gate net, gate side)
+        self.placed = []      # (placed, strip nets, gate net, gate side, currents, label)
 
-    def add(self, name, strips, gate, side="top", gap=UNIT_GAP):
+    def add(self, name, strips, gate, side="top", gap=UNIT_GAP, currents=None, label=None):
+        """Place a device; currents maps a net to the current that the device puts into it."""
         device = self.drawing.device(name)
         x = self.x - device.box.left
         y = self.diff_top - device.diff.top
         placed = Placed(self.drawing.top, device, x, y)
-        self.placed.append((placed, strips, gate, side))
+        self.placed.append((placed, strips, gate, side, currents or {}, label or name))
         self.x = x + device.box.right + gap
         return placed
 
@@ -110,33 +143,56 @@ class Row:
             box += placed.box
         return box
 
+    def gate_lines(self):
+        lines = {}
+        for placed, strips, gate, side, *_ in self.placed:
+            if gate is None:
+                continue
+            for bar_side in ("top", "bottom") if side == "both" else (side,):
+                for bar in placed.top_bars if bar_side == "top" else placed.bottom_bars:
+                    lines[gate, bar_side] = lines.get((gate, bar_side), db.Box()) + bar
+        return lines
+
+    def stubs(self, side):
+        return sum(1 for _, line_side in self.gate_lines() if line_side == side)
+
     def finish(self, tracks, well, ring=None):
-        """Tracks of the listed nets across the diffusion, vias on the strips, gate lines and ring."""
+        """Tracks of the listed nets (net, width) across the diffusion, vias on the strips, gate lines and ring."""
         drawing = self.drawing
-        track_y = {net: self.diff_top - 700 - index * TRACK_PITCH for index, net in enumerate(tracks)}
         if ring is None:
-            ring = drawing.ring(self.box(), well)
+            ring = drawing.ring(self.box(), well, self.stubs("top"), self.stubs("bottom"))
+        track_y, y = {}, self.diff_top - 700
+        for net, width in tracks:
+            track_y[net] = (snap(y - width / 2), width)
+            y -= width + TRACK_SPACE
         body = "vdd" if well else "vss"
-        reach = {body: ring.right}
-        for placed, strips, gate, side in self.placed:
-            for strip, net in zip(placed.strips, strips):
-                drawing.via1(centre_x(strip), track_y[net])
-                reach[net] = max(reach.get(net, 0), centre_x(strip) + 160)
-        for net, y in track_y.items():
-            drawing.track(net, y, reach.get(net, 0))
+        entries = {net: drawing.track(net, ty, width, None, None, self.name)
+                   for net, (ty, width) in track_y.items()}
+
+        for placed, strips, gate, side, currents, label in self.placed:
+            weights = strip_weights(len(placed.strips))
+            for net in set(strips):
+                total = sum(w for w, n in zip(weights, strips) if n == net)
+                for strip, strip_net, weight in zip(placed.strips, strips, weights):
+                    if strip_net != net:
+                        continue
+                    ty, width = track_y[net]
+                    x = centre_x(strip)
+                    if width < 600:
+                        drawing.via1(x, ty)
+                        cuts = 1
+                    else:
+                        column = db.Box(x - 160, ty - width // 2, x + 160, ty + width // 2)
+                        cuts = drawing.via_array(VIA1, MET1, MET2, column, 150, 320, 55)
+                    entries[net]["taps"].append(dict(
+                        x=x, amps=currents.get(net, 0.0) * weight / total, vias=cuts,
+                        mcons=mcons_on(placed, strip), strip=strip, device=label))
         for x in (ring.left + RING_WIDTH // 2, ring.right - RING_WIDTH // 2):
-            drawing.via1(x, track_y[body])
+            drawing.via1(x, track_y[body][0])
 
         # gate lines, one per net and side, with a via on a stub beyond the first bar
-        lines = {}
-        for placed, strips, gate, side in self.placed:
-            bars = placed.top_bars if side == "top" else placed.bottom_bars
-            if gate is None or not bars:
-                continue
-            for bar in bars:
-                lines[gate, side] = lines.get((gate, side), db.Box()) + bar
         stubs = {"top": 0, "bottom": 0}
-        for (gate, side), line in lines.items():
+        for (gate, side), line in self.gate_lines().items():
             drawing.rect(MET1, line.left, line.bottom, line.right, line.top)
             x = centre_x(db.Box(line.left, 0, line.left + 320, 0))
             offset = 250 + STUB_PITCH * stubs[side]
@@ -148,13 +204,13 @@ class Row:
                 stub_y = line.bottom - offset
                 drawing.rect(MET1, line.left, stub_y - 160, line.left + 320, line.top)
             drawing.via1(x, stub_y)
-            drawing.track(gate, stub_y, x + 160)
+            drawing.track(gate, stub_y, 320, x - 160, x + 160, self.name)
         return ring
 
 
-def diff_top_above(level, device):
+def diff_top_over(level, device, bottom_stubs=1):
     """Diffusion top of a row whose ring starts a row gap above level."""
-    box_bottom = level + ROW_GAP + RING_WIDTH + RING_MARGIN + STUB_PITCH
+    box_bottom = level + ROW_GAP + RING_WIDTH + RING_MARGIN + STUB_PITCH * max(1, bottom_stubs)
     return box_bottom + device.diff.top - device.box.bottom
 
 
@@ -164,144 +220,284 @@ def short_dummy(drawing, placed):
     drawing.rect(MET1, strips[0].left, strips[0].top - 300, strips[-1].right, max(b.top for b in bars))
 
 
-def draw():
+def draw(rails_rst=None):
     drawing = Drawing()
     drawing.generate(GENERATED)
     layout, top = drawing.layout, drawing.top
-    bus_x = {net: index * BUS_PITCH + BUS_WIDTH // 2 for index, net in enumerate(BUSES)}
-    rows_left = len(BUSES) * BUS_PITCH + 3000
+
+    bus_x, bus_width, x = {}, {}, 0
+    for net, width in LEFT_BUSES:
+        bus_x[net], bus_width[net] = x + width // 2, width
+        x += width + BUS_SPACE
+    rows_left = x + 2200
 
     def place(name, left, bottom):
         device = drawing.device(name)
         return drawing.place(name, left - device.box.left, bottom - device.box.bottom)
 
-    # resistors: degeneration pair, Rb, Rg, with no ring (the substrate ties are the rows').
-    # The degeneration pair sits higher, so its tracks clear those of Rb and Rg.
-    degeneration = place("degeneration", rows_left, 12000)
-    hold = place("hold", degeneration.box.right + 3000, 0)
-    rg = place("filter", hold.box.right + 3000, 0)
+    # M7 in two halves with M8 between them, on vbn
+    sinks = Row(drawing, "sinks", rows_left, diff_top_over(3000 - ROW_GAP, drawing.device("sink")))
+    half = BRANCH["M7"] / 2
+    for name in ("sink", "sink_replica", "sink"):
+        if name == "sink":
+            sinks.add("sink", alternating("sink", "vss", "out"), "vbn",
+                      currents={"vss": half, "out": -half}, label="M7")
+        else:
+            sinks.add("sink_replica", alternating("sink_replica", "vss", "x2_x"), "vbn",
+                      currents={"vss": BRANCH["M8"], "x2_x": -BRANCH["M8"]}, label="M8")
+    ring = sinks.finish([("vss", 5000), ("out", 3000), ("x2_x", 600)], well=False)
+
+    # input pair, two units a side cross-coupled, dummies at the ends, and the tail beside it
+    pair = drawing.device("pair_top")
+    pair_unit = BRANCH["M3"] / 2, BRANCH["M4"] / 2
+    lower = Row(drawing, "pair", rows_left, diff_top_over(ring.top, pair))
+    upper = Row(drawing, "pair", rows_left, 0)
+    for row, order in ((upper, ("inp", "inn")), (lower, ("inn", "inp"))):
+        if row is upper:
+            row.diff_top = lower.diff_top + pair.box.height() + STUB_PITCH * 3 + 1000
+        short_dummy(drawing, row.add("pair_top", alternating("pair_top", "vss", "vss"), None, label="pair dummy"))
+        for gate in order:
+            if gate == "inp":
+                row.add("pair_top", alternating("pair_top", "x1_tail", "out1"), "inp", "top",
+                        currents={"out1": -pair_unit[1], "x1_tail": pair_unit[1]}, label="M1")
+            else:
+                row.add("pair_bottom", alternating("pair_bottom", "x1_tail", "x1_d2"), "inn", "bottom",
+                        currents={"x1_d2": -pair_unit[0], "x1_tail": pair_unit[0]}, label="M2")
+        short_dummy(drawing, row.add("pair_top", alternating("pair_top", "vss", "vss"), None, gap=1500,
+                                     label="pair dummy"))
+    lower.add("tail", alternating("tail", "vss", "x1_tail"), "vbn",
+              currents={"vss": BRANCH["M5"], "x1_tail": -BRANCH["M5"]}, label="M5")
+    ring = drawing.ring(upper.box() + lower.box(), False, upper.stubs("top"), lower.stubs("bottom"))
+    for row in (upper, lower):
+        row.finish([("vss", 2600), ("x1_tail", 1500), ("out1", 800), ("x1_d2", 800)], well=False, ring=ring)
+    pair_top = ring.top
+
+    # Rb and Rg right of the sinks and the pair, wired at their bottom ends below the rows
+    resistors_left = max(r.right for r in drawing.rings) + 2500
+    hold = place("hold", resistors_left, -3000)
+    rg = place("filter", hold.box.right + 2500, 0)
 
     def pad_via(pad, net, offset):
         cy = snap((pad.bottom + pad.top) / 2) + offset
         drawing.via1(centre_x(pad), cy)
-        drawing.track(net, cy, centre_x(pad) + 160)
+        drawing.track(net, cy, 320, centre_x(pad) - 160, centre_x(pad) + 160, "resistors")
 
-    # R3 and R4 from vdd to s3 and s4
-    pad_via(degeneration.top_pads[0], "vdd", 0)
-    pad_via(degeneration.top_pads[1], "vdd", 0)
-    pad_via(degeneration.bottom_pads[0], "x1_s3", -500)
-    pad_via(degeneration.bottom_pads[1], "x1_s4", 500)
+    pads = hold.top_pads
+    drawing.rect(MET1, pads[0].left, pads[0].top - 600, pads[1].right, pads[0].top)
+    pad_via(hold.bottom_pads[0], "vdd", -500)
+    pad_via(hold.bottom_pads[1], "x2_a", 500)
 
-    # Rb from vdd to a, two pieces joined at the bottom
-    pads = hold.bottom_pads
-    drawing.rect(MET1, pads[0].left, pads[0].bottom, pads[1].right, pads[0].bottom + 600)
-    pad_via(hold.top_pads[0], "vdd", -500)
-    pad_via(hold.top_pads[1], "x2_a", 500)
-
-    # Rg from x to g, twenty pieces in series
     tops, bottoms = rg.top_pads, rg.bottom_pads
     for index in range(0, len(tops) - 1, 2):
         drawing.rect(MET1, tops[index].left, tops[index].top - 600, tops[index + 1].right, tops[index].top)
     for index in range(1, len(bottoms) - 1, 2):
         drawing.rect(MET1, bottoms[index].left, bottoms[index].bottom, bottoms[index + 1].right, bottoms[index].bottom + 600)
     pad_via(bottoms[0], "x2_x", 500)
-    pad_via(bottoms[-1], "x2_g", -300)
-    resistor_top = max(degeneration.box.top, hold.box.top, rg.box.top)
+    pad_via(bottoms[-1], "x2_g", -500)
 
-    # M5, M7 and M8 in one row on vbn
-    row = Row(drawing, rows_left, diff_top_above(resistor_top, drawing.device("sink")))
-    row.add("tail", ["vss" if i % 2 == 0 else "x1_tail" for i in range(19)], "vbn")
-    row.add("sink", ["vss" if i % 2 == 0 else "out" for i in range(25)], "vbn")
-    row.add("sink_replica", ["vss", "x2_x", "vss"], "vbn")
-    ring = row.finish(["vss", "x1_tail", "out", "x2_x"], well=False)
-
-    # input pair, two units a side cross-coupled, dummies at the ends
-    pair = drawing.device("pair_top")
-    lower = Row(drawing, rows_left, diff_top_above(ring.top, pair))
-    upper = Row(drawing, rows_left, lower.diff_top + pair.box.height() + 2 * STUB_PITCH + 1000)
-    for row, order in ((upper, ("inp", "inn")), (lower, ("inn", "inp"))):
-        short_dummy(drawing, row.add("pair_top", ["vss", "vss", "vss"], None))
-        for gate in order:
-            if gate == "inp":
-                row.add("pair_top", ["x1_tail", "out1", "x1_tail"], "inp", "top")
-            else:
-                row.add("pair_bottom", ["x1_tail", "x1_d2", "x1_tail"], "inn", "bottom")
-        short_dummy(drawing, row.add("pair_top", ["vss", "vss", "vss"], None))
-    ring = drawing.ring(upper.box() + lower.box(), well=False)
-    for row in (upper, lower):
-        row.finish(["vss", "x1_tail", "out1", "x1_d2"], well=False, ring=ring)
-
-    # M3 and M4 interdigitated, twelve units each
-    row = Row(drawing, rows_left, diff_top_above(ring.top, drawing.device("load")))
-    for unit in range(24):
-        if unit % 2 == 0:
-            row.add("load", ["x1_s3", "x1_d2", "x1_s3"], "x1_d2")
-        else:
-            row.add("load", ["x1_s4", "out1", "x1_s4"], "x1_d2")
-    ring = row.finish(["vdd", "x1_s3", "x1_d2", "out1", "x1_s4"], well=True)
-
-    # M6, then Mz with M9 between its fingers
-    row = Row(drawing, rows_left, diff_top_above(ring.top, drawing.device("driver")))
-    row.add("driver", ["vdd" if i % 2 == 0 else "out" for i in range(25)], "out1", gap=1500)
-    for name in ("null", "null", "replica", "null", "replica", "null", "null"):
+    # M6, Mz between the two fingers of M9, then M3 and M4 interdigitated with end dummies
+    level = max(pair_top, hold.box.top, rg.box.top)
+    driver = drawing.device("driver")
+    upper_row = Row(drawing, "loads", rows_left, diff_top_over(level, driver))
+    upper_row.add("driver", alternating("driver", "vdd", "out"), "out1", "both", gap=1500,
+                  currents={"vdd": -BRANCH["M6"], "out": BRANCH["M6"]}, label="M6")
+    for name in ("replica", "null", "replica"):
         if name == "null":
-            row.add("null", ["x2_a", "x2_b"], "x2_g", "top")
+            upper_row.add("null", alternating("null", "x2_a", "x2_b"), "x2_g", "top", label="Mz")
         else:
-            row.add("replica", ["vdd", "x2_x"], "x2_x", "bottom")
-    row.finish(["vdd", "out", "x2_a", "x2_b", "x2_x"], well=True)
-    rows_right = max(ring.right for ring in drawing.rings)
+            upper_row.add("replica", alternating("replica", "vdd", "x2_x"), "x2_x", "bottom",
+                          currents={"vdd": -BRANCH["M9"] / 2, "x2_x": BRANCH["M9"] / 2}, label="M9")
+    upper_row.x += 1100
+    short_dummy(drawing, upper_row.add("load", alternating("load", "vdd", "vdd"), None, label="load dummy"))
+    for index in range(2 * MIRROR_UNITS):
+        if index % 2 == 0:
+            unit = BRANCH["M3"] / MIRROR_UNITS
+            upper_row.add("load", alternating("load", "x1_s3", "x1_d2"), "x1_d2",
+                          currents={"x1_s3": -unit, "x1_d2": unit}, label="M3")
+        else:
+            unit = BRANCH["M4"] / MIRROR_UNITS
+            upper_row.add("load", alternating("load", "x1_s4", "out1"), "x1_d2",
+                          currents={"x1_s4": -unit, "out1": unit}, label="M4")
+    short_dummy(drawing, upper_row.add("load", alternating("load", "vdd", "vdd"), None, label="load dummy"))
+    ring = upper_row.finish([("vdd", 1500), ("out", 2500), ("out1", 1000), ("x1_d2", 1000), ("x2_a", 320),
+                             ("x2_b", 320), ("x2_x", 600), ("x1_s3", 600), ("x1_s4", 600)], well=True)
 
-    # Miller capacitors: Ca left of the buses, Cb and the gate capacitor right of the rows.
+    # R3 and R4 between two dummies beside the mirror, strapped up to vdd and down to s3 and s4
+    by_net = {t["net"]: t for t in drawing.tracks if t["row"] == "loads" and t["net"] in ("vdd", "x1_s3", "x1_s4")}
+    degeneration = drawing.device("degeneration")
+    vdd_low = by_net["vdd"]["y"] - by_net["vdd"]["width"] // 2
+    s3_high = by_net["x1_s3"]["y"] + by_net["x1_s3"]["width"] // 2
+    middle = snap((vdd_low + s3_high) / 2 - (degeneration.box.top + degeneration.box.bottom) / 2)
+    block = drawing.place("degeneration", ring.right + 2500 - degeneration.box.left, middle)
+    for index, (top_pad, bottom_pad) in enumerate(zip(block.top_pads, block.bottom_pads)):
+        strap = db.Box(top_pad.left, top_pad.bottom, top_pad.right, by_net["vdd"]["y"] + 300)
+        drawing.rect(MET1, strap.left, strap.bottom, strap.right, strap.top)
+        cuts = drawing.via_array(VIA1, MET1, MET2, db.Box(strap.left, by_net["vdd"]["y"] - 300, strap.right,
+                                                          by_net["vdd"]["y"] + 300), 150, 360, 85)
+        if index in (0, len(block.top_pads) - 1):
+            # dummies: both ends on vdd
+            drawing.rect(MET1, bottom_pad.left, bottom_pad.bottom, bottom_pad.right, top_pad.top)
+            continue
+        net = "x1_s3" if index == 1 else "x1_s4"
+        current = BRANCH["M3"] if index == 1 else BRANCH["M4"]
+        entry = by_net[net]
+        strap_low = entry["y"] - entry["width"] // 2
+        drawing.rect(MET1, bottom_pad.left, strap_low, bottom_pad.right, bottom_pad.top)
+        low_cuts = drawing.via_array(VIA1, MET1, MET2, db.Box(bottom_pad.left, strap_low, bottom_pad.right,
+                                                              entry["y"] + entry["width"] // 2), 150, 360, 85)
+        name = "R3" if index == 1 else "R4"
+        by_net["vdd"]["taps"].append(dict(x=centre_x(strap), amps=-current, vias=cuts,
+                                          mcons=mcons_on(block, top_pad), strip=None, device=name))
+        entry["taps"].append(dict(x=centre_x(strap), amps=current, vias=low_cuts,
+                                  mcons=mcons_on(block, bottom_pad), strip=None, device=name))
+    rows_right = max([block.box.right, rg.box.right] + [r.right for r in drawing.rings])
+
+    # Miller plates and Cg over the rows, in three bands, straps to the buses on met4.
     # Top plates on out1, b and g, so the bottom plates' substrate capacitance lands on
     # a (held by Rb), out (driven by M6) and vss, never on the first stage's output.
-    capacitors(drawing, "miller_a", 4, "out1", "x2_a", left_of=-3000, bottom=0)
-    stack_top = capacitors(drawing, "miller_b", 4, "x2_b", "out", right_of=rows_right + 4000, bottom=0)
-    capacitors(drawing, "gate_hold", 1, "x2_g", "vss", right_of=rows_right + 4000, bottom=stack_top + 3000)
+    y = min(hold.box.bottom, rg.box.bottom)
+    y = capacitor_band(drawing, rows_left, y, [("miller_b", 4, "x2_b", "out")])
+    y = capacitor_band(drawing, rows_left, y, [("gate_hold", 1, "x2_g", "vss"), ("miller_a", 2, "out1", "x2_a")])
+    y = capacitor_band(drawing, rows_left, y, [("miller_a", 2, "out1", "x2_a")])
+    caps_right = max(b.right for b in drawing.cap_boxes)
 
-    # buses and their taps
-    lowest = min([y for _, y, _ in drawing.tracks] + [y for _, y, _ in drawing.straps]) - 1000
-    highest = max([y for _, y, _ in drawing.tracks] + [y for _, y, _ in drawing.straps]) + 1000
-    for net, x in bus_x.items():
-        drawing.rect(MET3, x - BUS_WIDTH // 2, lowest, x + BUS_WIDTH // 2, highest)
-        label = db.Text(net, db.Trans(db.Vector(x, (lowest + highest) // 2)))
-        top.shapes(layout.layer(*MET3_LABEL)).insert(label)
-    for net, y, x_right in drawing.tracks:
-        x = bus_x[net]
-        drawing.rect(MET2, x - 185, y - 160, x_right, y + 160)
-        drawing.via2(x, y)
-    for net, y, x_end in drawing.straps:
-        x = bus_x[net]
-        drawing.rect(MET4, min(x, x_end) - 200, y - 400, max(x, x_end) + 200, y + 400)
-        drawing.via3(x, y)
+    # right buses for the rails, so that every rail track is fed from both ends
+    x = max(rows_right, caps_right) + 2500
+    right_x = {}
+    for net, width in RIGHT_BUSES:
+        right_x[net] = x + width // 2
+        x += width + BUS_SPACE
+
+    lowest = min([t["y"] - t["width"] for t in drawing.tracks] + [y for _, y, _ in drawing.lines]) - 1500
+    highest = max([t["y"] + t["width"] for t in drawing.tracks] + [y for _, y, _ in drawing.lines]
+                  + [r.top for r in drawing.rings] + [b.top for b in drawing.cap_boxes]) + 1500
+    straps = {"vss": lowest - STRAP_WIDTH // 2, "vdd": highest + STRAP_WIDTH // 2}
+
+    # tracks on met2 from the left bus, and the rails on to the right bus
+    for entry in drawing.tracks:
+        net, ty, width = entry["net"], entry["y"], entry["width"]
+        xs = [t["x"] for t in entry["taps"]]
+        both = net in RAILS and entry["taps"]
+        left = bus_x[net] - bus_width[net] // 2 if net in bus_x else min(xs) - 160
+        if both:
+            right = right_x[net] + dict(RIGHT_BUSES)[net] // 2
+        else:
+            right = max([x + 160 for x in xs] + ([entry["high"]] if entry["high"] is not None else []))
+        entry["left"], entry["right"] = left, right
+        drawing.rect(MET2, left, ty - width // 2, right, ty + width // 2)
+        entry["feeds"] = {}
+        for side, buses in (("left", bus_x), ("right", right_x if both else {})):
+            if net not in buses:
+                continue
+            bw = bus_width[net] if side == "left" else dict(RIGHT_BUSES)[net]
+            if width < 800 or bw < 800:
+                drawing.via2(buses[net], ty)
+                cuts = 1
+            else:
+                box = db.Box(buses[net] - bw // 2, ty - width // 2, buses[net] + bw // 2, ty + width // 2)
+                cuts = drawing.via_array(VIA2, MET2, MET3, box, 200, 450, 100)
+            entry["feeds"][side] = (buses[net], cuts)
+
+    # buses, rail straps and labels
+    spans = {}
+    for entry in drawing.tracks:
+        if entry["net"] in bus_x:
+            low, high = spans.get(entry["net"], (entry["y"], entry["y"]))
+            spans[entry["net"]] = (min(low, entry["y"] - 1000), max(high, entry["y"] + 1000))
+    for net, ly, _ in drawing.lines:
+        low, high = spans.get(net, (ly, ly))
+        spans[net] = (min(low, ly - 1000), max(high, ly + 1000))
+    for net in RAILS:
+        low, high = spans[net]
+        spans[net] = (min(low, straps[net] - STRAP_WIDTH // 2), max(high, straps[net] + STRAP_WIDTH // 2))
+    for net, (low, high) in spans.items():
+        drawing.rect(MET3, bus_x[net] - bus_width[net] // 2, low, bus_x[net] + bus_width[net] // 2, high)
+    rail_span = {}
+    for net, width in RIGHT_BUSES:
+        ys = [t["y"] for t in drawing.tracks if t["net"] == net] + [straps[net]]
+        rail_span[net] = (min(ys) - STRAP_WIDTH, max(ys) + STRAP_WIDTH)
+        drawing.rect(MET3, right_x[net] - width // 2, rail_span[net][0], right_x[net] + width // 2, rail_span[net][1])
+    strap_cuts = {}
+    for net in RAILS:
+        sy = straps[net]
+        left, right = bus_x[net] - bus_width[net] // 2, right_x[net] + dict(RIGHT_BUSES)[net] // 2
+        drawing.rect(MET4, left, sy - STRAP_WIDTH // 2, right, sy + STRAP_WIDTH // 2)
+        cuts = []
+        for cx, width in ((bus_x[net], bus_width[net]), (right_x[net], dict(RIGHT_BUSES)[net])):
+            box = db.Box(cx - width // 2, sy - STRAP_WIDTH // 2, cx + width // 2, sy + STRAP_WIDTH // 2)
+            cuts.append(drawing.via_array(VIA3, MET3, MET4, box, 200, 450, 100))
+        strap_cuts[net] = cuts
+    for net, ly, x_end in drawing.lines:
+        drawing.rect(MET4, bus_x[net] - 200, ly - LINE_WIDTH // 2, x_end, ly + LINE_WIDTH // 2)
+        drawing.via3(bus_x[net], ly)
+
+    # labels: ports where their current enters, inner nets on their buses or tracks
+    port_y = {}
+    for net in bus_x:
+        rows = {"vss": "sinks", "vdd": "loads", "out": "loads"}
+        candidates = [t["y"] for t in drawing.tracks if t["net"] == net and t["row"] == rows.get(net)]
+        port_y[net] = candidates[0] if candidates else (spans[net][0] + spans[net][1]) // 2
+        top.shapes(layout.layer(*MET3_LABEL)).insert(db.Text(net, db.Trans(db.Vector(bus_x[net], port_y[net]))))
+    for entry in drawing.tracks:
+        if entry["net"] not in bus_x and entry["row"] == "loads":
+            drawing.label(MET2_LABEL, entry["net"], entry["left"] + 200, entry["y"])
 
     drawing.write()
+    box = top.bbox()
+    print(f"sakbb_ota: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um, "
+          f"area {box.width() * box.height() / 1e6:.0f} um2")
+
+    if rails_rst:
+        table = rail_table(drawing, bus_x, bus_width, right_x, port_y, straps, strap_cuts, STRAP_WIDTH)
+        with open(rails_rst, "w") as handle:
+            handle.write(table)
 
 
-def capacitors(drawing, name, count, top_net, bottom_net, bottom, left_of=None, right_of=None):
-    """A column of MIM units; the top plates and bottom plates are strapped on met4 to their buses."""
-    device = drawing.device(name)
-    height = device.box.height()
-    y = bottom
-    for _ in range(count):
-        if left_of is not None:
-            x = left_of - device.box.right
-        else:
-            x = right_of - device.box.left
-        unit = Placed(drawing.top, device, x, y - device.box.bottom)
-        plate, strip = unit.plate, unit.bottom_strip
-        above = unit.box.top + 1500
-        if left_of is not None:
-            # bottom strip on the right faces the buses, the plate goes over the unit's top
-            drawing.straps.append((bottom_net, snap((strip.bottom + strip.top) / 2), strip.left))
-            drawing.rect(MET4, plate.left, plate.top - 400, plate.left + 800, above + 400)
-            drawing.straps.append((top_net, above, plate.left))
-        else:
-            drawing.straps.append((top_net, snap((plate.bottom + plate.top) / 2), plate.right))
-            drawing.rect(MET4, strip.left, strip.top - 400, strip.right, above + 400)
-            drawing.straps.append((bottom_net, above, strip.right))
-        y = unit.box.top + 3000
-    return y
+def capacitor_band(drawing, left, bottom, groups):
+    """MIM units side by side over the rows; group k's straps run on met4 at level k above and below."""
+    if not hasattr(drawing, "cap_boxes"):
+        drawing.cap_boxes = []
+    levels = len(groups)
+    units_bottom = bottom + CAP_GAP + levels * LINE_PITCH
+    x, tops = left, []
+    placed_groups = []
+    for name, count, top_net, bottom_net in groups:
+        device = drawing.device(name)
+        units = []
+        for _ in range(count):
+            unit = Placed(drawing.top, device, x - device.box.left, units_bottom - device.box.bottom)
+            units.append(unit)
+            drawing.cap_boxes.append(unit.box)
+            x = unit.box.right + CAP_SPACING
+        placed_groups.append((units, top_net, bottom_net))
+        tops.append(units[0].box.top)
+    units_top = max(tops)
+    for level, (units, top_net, bottom_net) in enumerate(placed_groups):
+        top_y = units_top + LINE_PITCH // 2 + level * LINE_PITCH
+        bottom_y = units_bottom - LINE_PITCH // 2 - level * LINE_PITCH
+        far = 0
+        for unit in units:
+            plate, strip = plate_strips(drawing, unit)
+            drawing.rect(MET4, plate.left, plate.top - 400, plate.right, top_y + LINE_WIDTH // 2)
+            drawing.rect(MET4, strip.left, bottom_y - LINE_WIDTH // 2, strip.right, strip.bottom + 400)
+            far = max(far, strip.right, plate.right)
+        drawing.lines.append((top_net, top_y, far))
+        drawing.lines.append((bottom_net, bottom_y, far))
+    return units_top + levels * LINE_PITCH + CAP_GAP
+
+
+def plate_strips(drawing, unit):
+    """The unit's top-plate contact (met4 over its capm) and bottom-plate strip (met4 beside it)."""
+    cell = unit.device.cell
+    layout = drawing.layout
+    capm = [s.bbox() for s in cell.shapes(layout.layer(*CAPM)).each()]
+    metal4 = [s.bbox() for s in cell.shapes(layout.layer(*MET4)).each()]
+    plate = next(b for b in metal4 if any(b.overlaps(c) for c in capm))
+    strip = next(b for b in metal4 if not any(b.overlaps(c) for c in capm))
+    return plate.moved(unit.shift), strip.moved(unit.shift)
 
 
 if __name__ == "__main__":
-    draw()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--rails", help="write the rail table as reStructuredText to this file")
+    draw(parser.parse_args().rails)

@@ -208,3 +208,116 @@ fit moves gm1 and Rz with the plates.
 Two bench slips cost a run each. wrdata reads ``-i(vin) -i(vinp)`` as one difference,
 so the network deck writes named vectors. A ``save`` line ahead of ``.noise`` leaves the
 noise analysis with no data, so the op-amp deck runs its noise first.
+
+Bias generator in straight pieces
+---------------------------------
+
+The reference was one 110 um res_high_po (0.69 um wide) in the schematic. Drawn as eleven
+straight pieces of 10 um it would carry eleven pairs of contact heads instead of one, and
+a scratch run of bias_ref on the schematic read 19.97 uA at tt against 21.87 uA, 8.7 %
+low. The pieces are 9 um, and the schematic lists the same eleven pieces as the layout.
+bias_ref then reads 21.84 uA at tt on the schematic and on the extraction alike. The
+reference is 0.74 of tt at ss_cold and 1.32 of tt at ff_hot, narrower than the 0.72 to
+1.5 that the budgets assumed.
+
+The diode's sources land on a 0.5 um met1 rail that meets the ring at the cell's left
+edge, where the vss pin is, so the macro can tie them to the sinks' rail at that one
+point. Figured by hand from the drawn shapes at ff_hot (28.8 uA), the drop from the
+farthest source to the pin is 0.16 mV, and every via and rail of the cell carries under
+10 % of its rating.
+
+Stopband floor and the network drawn
+------------------------------------
+
+The first cut's response stopped falling near 40 MHz and climbed to -39.1 dB near
+170 MHz, because C1 carries the input to the output, whose impedance rises. A pole ahead
+of the network fixes it. Our first split put the pole halfway along R1 with an 18 um
+plate, which left -50.9 dB at ff_hot against the -50 dB row. Past the passband the leak
+through C1 falls with the pole's time constant and also with the resistance between the
+pole and mid, and a split halfway gives that second factor away. R1 is now split after
+the first of its four pieces, with a whole 25 um plate there (a pole near 12 MHz). The
+response then falls steadily to 1 GHz, and filter_stopband reads its worst gain at
+40 MHz.
+
+Each res_high_po piece has a head of about 685 Ohm at 0.35 um with a temperature
+coefficient of -0.43e-3/K, against +0.514e-3/K for the body, so every piece that we add
+widens the -3 dB spread a little. The ratio of ff_hot to ss_cold went from 1.4772 with
+one piece a resistor to 1.482 with four. The window allows 1.50. Fewer, longer pieces are
+the first thing to try if it gets tighter.
+
+C1 drawn as two 25.5 um units read 2.970 pF at ss_cold on the extraction, 1 % under its
+3 pF row. The plates are now 25 um, so C1 reads 2.54, 2.86 and 2.25 pF at tt, ss_cold and
+ff_hot (network_ac), and the resistors were lengthened to hold the corner. Every top
+plate is strapped by narrow met4 (the generator's ccov of 5). One 25 um unit extracted
+alone carries 5.94 fF of Magic's met4-over-plate excess at ccov 5 (0.47 % of the plate)
+and 55.3 fF at full coverage. On the drawn network the excess adds 12.6 fF to C1 (0.53 %)
+and lowers the corner by about 0.4 % against the kit's model.
+
+The stacks that take mid and pole up to met4 left 0.4 um squares of met3, under the
+0.24 um2 minimum area, so each stack that passes through met3 draws a 0.5 um square
+there. network_ac was refused at first because its deck never used ``{vdd}``. Its ports
+now rest at ``{vdd/2}``, and the network is linear, so the level does not move c1_pf. The
+fault network_c2_as_c1 drew C2 at 36 um, which the generator cannot draw (it stops at
+30 um a side), so it now draws C2 as two units in the schematic and the layout script.
+
+Core redrawn over its plates
+----------------------------
+
+The core went from 28,621 to 12,505 um2 with the plates over the device rows (Cb over
+M7, Cg over the pair, Ca over the tail, Rg, M6 and the mirror) and no met3 under a plate
+but its own. The phase margin at ff_hot fell from 71.6 to 65.5 degrees. About 2 degrees
+of that is the met4 excess over the old plates going away, which had made the old
+figure high. Most of the rest is Ca's bottom plate over the rows, which roughly doubled
+node a's capacitance to other nets (a scratch netlist without those couplings gave back
+4.6 degrees). The core now puts about 14 fF on inp instead of 34 fF, which moved the
+corner up by 0.77 %, and the network was centred again on it.
+
+Rails of the core
+-----------------
+
+The sinks' 580 uA at ff_hot returned through one 0.32 um met2 track and one via2, 121 %
+of the via's rating at 90 C. Every rail that carries bias current is now a wide met2
+track across its row, fed from both ends. vdd and vss have a second met3 bus on the right,
+joined to the left one by a 3 um met4 strap. The table below is written by ``make rails``
+from the drawn shapes and the branch currents of opamp_currents at ff_hot. Every element
+is at 10 % of its rating or less, against the 50 % that we allow, and no net drops more
+than 1.8 mV from end to end.
+
+.. include:: rails.rst
+
+Loop moved by wire resistance
+-----------------------------
+
+``make wires`` runs the filter's supply current, UGF, falling slew, phase margin and
+corner at the three corners with every leaf extracted with wire resistance, beside the
+capacitance-only run (runs/wires.txt). The supply current, the slew and the corner move
+by 0.4 to 1.2 %. The UGF moves by +1.96 to +3.04 % and the phase margin by -2.51 to
+-3.60 %, against the 2 % that we allow, so this is a design failure that stays open in
+signoff/pending.
+
+The rails are not the cause. In a scratch copy of the rc netlist of filter_loop at tt,
+with every resistor at a device terminal of the core shorted and the tracks, buses, vias
+and straps kept, the loop reads 70.44 degrees at 84.0 MHz, against 70.51 degrees at
+84.15 MHz with capacitance only and 68.68 degrees at 86.27 MHz as extracted. Shorting one
+net's terminal resistors at a time gives back 0.57 degrees on out1 (M6's gate fingers,
+1.6 to 8 kOhm each), 0.42 on Mz's strips, 0.32 on the Miller plates' terminals and 0.16
+on x1_d2. Magic puts about 200 Ohm at the outer source or drain strip of a generated
+device and 4 to 40 Ohm at an inner one of the same shape, and 464 Ohm at a terminal of
+Ca's met3 bottom plate. Shorting only the two 200 Ohm strips at Mz's ends takes the
+crossover from 86.27 to 83.30 MHz. We have not found out how much of this the silicon
+would have.
+
+Three layouts are recorded by ``make attempts`` (sweeps/attempts/wires_*.patch on a copy,
+runs/attempts/wires_*.txt), with the kept one in runs/wires.txt:
+
+#. Mz as five one-finger cells with M9's two fingers between them, and M6's gate
+   contacted at one end (the first redraw): UGF +7.4 % and phase margin -4.8 % at tt.
+#. Mz as one five-finger device with a finger of M9 on either side, so that its inner
+   strips are shared, and M6's gate contacted at both ends (kept): UGF +2.5 % and phase
+   margin -2.6 % at tt, -3.6 % at ss_cold.
+#. Mz and M9 in 7.5 um fingers (ten and four), so that Mz's end strips carry a tenth of
+   its current each: UGF +3.0 % and phase margin -2.7 % at tt, -3.9 % at ss_cold.
+
+A scratch run with M6 in 48 fingers of 7.5 um, for a quarter of its gate resistance,
+gave -2.7 % at tt and -3.8 % at ss_cold, no better. The phase margin with wire
+resistance is still 64.4 degrees or more, against the 55 degree row.

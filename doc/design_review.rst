@@ -7,7 +7,9 @@ calculation. A second review of the architecture found three more cases (9 to 11
 12 to 18 were found by running the landed circuits at the three corners with scratch
 decks that are not part of the project, before the core was drawn, and by drawing it.
 Cases 19 and 20 come from the last review of the drawn core, and case 21 from fitting
-the system model. The table keeps each failing case, its severity, the fix and the run
+the system model. Cases 22 to 29 come from a review of the drawn core, the model and the
+filter past its passband, with scratch runs that are not part of the project, and from
+the review of the plan to draw every block. The table keeps each failing case, its severity, the fix and the run
 that covers it. Runs named as benches are in CI (``signoff run``) at tt, ss_cold and
 ff_hot, with the op-amp core extracted from its layout. ``make crossings``, ``make
 mismatch``, ``make startup``, ``make headroom`` and ``make attempts`` are recorded under
@@ -210,4 +212,73 @@ mismatch``, ``make startup``, ``make headroom`` and ``make attempts`` are record
        the values of their own KCL.
      - model: open_loop_misfit_db (the fitted A(jf) against the run, 10 kHz to
        100 MHz) of 0.27, 0.27 and 0.29 dB, and row model_f3db.
-
+   * - 22
+     - The sinks' 451 uA (tt) and 580 uA (ff_hot) returned through one 0.32 um met2 track
+       fed from one end and one via2, 121 % of the via's rating at 90 C. With wire
+       resistance extracted vss rose 12 to 16 mV, and the UGF at tt fell from 92.5 to
+       83.7 MHz. The sign-off extracts capacitance only, so none of this showed.
+     - major
+     - Every rail on a bias-current path is a wide met2 track across its row, fed from
+       both ends, with via arrays and a second vdd and vss bus joined by a met4 strap.
+     - The rail table in the design notes (``make rails``): every element at 10 % of
+       its rating or less at ff_hot, at most 1.8 mV from end to end. ``make wires``
+       (runs/wires.txt): the supply current moves by 1.0 % or less, but the UGF and the
+       phase margin move by up to 3.0 and 3.6 % through the core's device terminals,
+       over the 2 % budget, and stay in signoff/pending.
+   * - 23
+     - Magic counts the met4 over a MIM's top plate as extra capacitance between the
+       plates, which the kit's model already holds. With full contact coverage Ca and Cb
+       read about 5 % high, and C1 would read 0.12 to 0.15 pF high and fail its 3 pF row
+       at cap high.
+     - blocker
+     - Every top plate is strapped by narrow met4 (the generator's ccov of 5). The
+       excess that remains is stated beside the figures that it moves.
+     - One 25 um unit extracted alone: 5.94 fF of excess (0.47 %) against 55.3 fF at full
+       coverage. feedback_cap in ``signoff run signoff/sakbb_sk.toml``.
+   * - 24
+     - 54 % of the core's 28,621 um2 held only straps and tracks, and 133 um met4 straps
+       crossed the device rows.
+     - minor
+     - The plates sit over the device rows, and no met3 runs under a plate but its own.
+     - The area, printed by layout/sakbb_ota.py and by lvs: 12,505 um2.
+   * - 25
+     - The load mirror had no end dummies, R3 and R4 sat 95 um from the mirror, M8 was an
+       island at the end of M7's row, and the rings' horizontal sides were on li.
+     - minor
+     - End dummies on the mirror, R3 and R4 between two dummies beside it, M7 in two
+       halves with M8 between them, every ring strapped on met1 all round.
+     - offset_sigma in ``signoff run``.
+   * - 26
+     - The response stopped falling near 40 MHz and climbed to -39.1 dB near 170 MHz,
+       where an ADC's clock and alias bands sit, because C1 carries the input to the
+       output, whose impedance rises. function_rejection looks at 10 MHz only.
+     - major
+     - A pole ahead of the network: R1's first piece with one 25 um plate to vss, near
+       12 MHz. The network was centred again with it in place.
+     - Project row stopband (filter_stopband): at most -50 dB from 40 MHz to 1 GHz at
+       every corner.
+   * - 27
+     - filter_ac read C1 through a device-internal probe. Once the network is drawn its
+       devices are renumbered, the probe fails, and a failed probe voids filter_ac with
+       f3db in it.
+     - blocker
+     - filter_ac reads the output alone. C1 is read from the drawn network's ports, in a
+       bench of the network alone.
+     - feedback_cap (network_ac) in ``signoff run signoff/sakbb_sk.toml``.
+   * - 28
+     - C1 as Im(Y)/w at the out port reads 1.81 to 1.86 pF for 2.62 pF at 2 MHz, so a row
+       on it could never fail. network_c2_as_c1 patched circuits/ alone and would stop
+       reaching the simulation once the network is drawn.
+     - major
+     - network_ac drives out and reads the current into in and inp, both held at AC
+       ground, at 10 kHz, where C1 alone carries it. The fault patches the layout script
+       too and rebuilds the GDS.
+     - feedback_cap; network_c2_as_c1 fails model_corner in ``signoff run``.
+   * - 29
+     - The bias diode's gm/ID is about 16/V, so each mV of vss between it and the sinks
+       moves every mirror by about 1.6 %.
+     - minor
+     - The diode's source is sakbb_bias's vss pin, on the cell's left edge, which will
+       face the core's sinks, so that the macro ties it to their rail at one point.
+     - The bias generator's rail figures in the design notes: 0.16 mV at most from the
+       diode's sources to its vss pin at ff_hot. The tie in the macro is not drawn yet.

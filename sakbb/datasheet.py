@@ -20,7 +20,11 @@ DOC = ROOT / "doc"
 TEMPLATE = DOC / "datasheet_template.md"
 CHANGES = DOC / "datasheet_changes.md"
 OUTPUT = DOC / "datasheet.md"
-LAYOUT_PNG = DOC / "sakbb_ota_layout.png"
+LAYOUTS = {
+    "sakbb_ota": "The op-amp core, with the Miller plates and Cg over the device rows.",
+    "sakbb_bias": "The bias generator, eleven pieces of the reference above the diode and its dummies.",
+    "sakbb_sk": "The network, R1 and R2 side by side between the pole's plate and C2, and C1's two units above.",
+}
 CROSSINGS = ROOT / "runs" / "crossings.txt"
 
 MODEL_BENCH = "model"
@@ -29,7 +33,7 @@ THD_FUNDAMENTAL = 200e3
 THD_HARMONICS = 9
 
 RUN_NOTE = (
-    "From `make datasheet` (signoff sim at the three corners on the extracted core, "
+    "From `make datasheet` (signoff sim at the three corners on the extracted leaves, "
     "log in build/datasheet/sim.log)."
 )
 
@@ -220,7 +224,7 @@ def row_source(row, specification):
     if row.bench == MODEL_BENCH:
         return "model"
     if row.bench in specification.benches:
-        return "extracted core"
+        return "extracted leaves"
     raise ValueError(
         f"row {row.name} reads bench {row.bench}, which is neither in {CONFIG.name} nor the model"
     )
@@ -812,13 +816,14 @@ def plot_f3db_corners(corners, figures, specification):
 
 
 def layout_image():
-    if not LAYOUT_PNG.is_file():
-        raise ValueError(f"{LAYOUT_PNG}: missing, run make layout-png")
-    return _image(
-        LAYOUT_PNG.name, "sakbb_ota layout",
-        "The op-amp core sakbb_ota as drawn by layout/sakbb_ota.py, rendered by "
-        "`make layout-png`.",
-    )
+    images = []
+    for cell, caption in LAYOUTS.items():
+        path = DOC / f"{cell}_layout.png"
+        if not path.is_file():
+            raise ValueError(f"{path}: missing, run make layout-png")
+        images.append(_image(path.name, f"{cell} layout",
+                             f"{caption} Drawn by layout/{cell}.py, rendered by `make layout-png`."))
+    return "\n\n".join(images)
 
 
 # Document

@@ -21,7 +21,7 @@ no clock and no trim.
 
 The op-amp's nulling resistor is a triode pfet_01v8 (Mz) biased at the current density
 of the output device M6, so the compensation zero follows 1/gm6 over process and
-temperature. The -3 dB corner is placed at 1.932 MHz at tt on the extracted core, and the
+temperature. The -3 dB corner is placed at 1.933 MHz at tt on the extracted leaves, and the
 kit's process, supply and temperature spread keeps it between 1.6 and 2.4 MHz at the
 slow-cold and fast-hot corners without trimming. R1 is 1 kOhm shorter than R2, because the
 1 kOhm source (the mixer) completes it.
@@ -60,26 +60,27 @@ The rows of the specification, with their limits:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Margin |
 |---|---|---|---|---|---|---|
-| f3db (MHz) | 1.6 to 2.4 | 1.932 | 1.612 | 2.381 | extracted core | 0.012 at ss_cold |
-| ol_gain (dB) | >= 60 | 65.03 | 64.48 | 63.85 | extracted core | 3.85 at ff_hot |
-| ugf (MHz) | >= 50 | 92.5 | 92.94 | 102.4 | extracted core | 42.5 at tt |
-| phase_margin (deg) | >= 55 | 75.83 | 79.27 | 71.62 | extracted core | 16.6 at ff_hot |
-| thd (dB) | <= -50 | -78.66 | -57.82 | -78.1 | extracted core | 7.82 at ss_cold |
-| offset_sigma (mV), sigma of 30 samples | <= 4 | 1.393 | 1.31 | 1.513 | extracted core | 2.49 at ff_hot |
-| power (mW), tt only | <= 1.6 | 0.8511 |  |  | extracted core | 0.749 at tt |
-| slew (V/us), stretch | >= 30 | 49.51 | 37.72 | 65.45 | extracted core | 7.72 at ss_cold |
-| noise (uVrms), stretch | <= 120 | 57.75 | 51.58 | 60.48 | extracted core | 59.5 at ff_hot |
-| function_passband_tt (dB), tt only | -0.5 to 0.5 | 0.0008 |  |  | extracted core | 0.499 at tt |
-| function_rejection_tt (dB), tt only | >= 20 | 28.57 |  |  | extracted core | 8.57 at tt |
-| function_passband (dB) | -0.5 to 0.5 | 0.0008 | -0.003 | -0.0002 | extracted core | 0.497 at ss_cold |
-| function_rejection (dB) | >= 20 | 28.57 | 31.93 | 24.85 | extracted core | 4.85 at ff_hot |
-| startup (us) | <= 10 | 0.2935 | 0.5338 | 0.1012 | extracted core | 9.47 at ss_cold |
-| model_f3db (%) | <= 3 | 0.2507 | 0.2324 | 0.2782 | model | 2.72 at ff_hot |
+| f3db (MHz) | 1.6 to 2.4 | 1.933 | 1.61 | 2.387 | extracted leaves | 0.00991 at ss_cold |
+| ol_gain (dB) | >= 60 | 65.02 | 64.49 | 63.84 | extracted leaves | 3.84 at ff_hot |
+| ugf (MHz) | >= 50 | 90.41 | 90.34 | 99.98 | extracted leaves | 40.3 at ss_cold |
+| phase_margin (deg) | >= 55 | 70.51 | 74.3 | 66.03 | extracted leaves | 11 at ff_hot |
+| thd (dB) | <= -50 | -78.7 | -58.04 | -78.19 | extracted leaves | 8.04 at ss_cold |
+| offset_sigma (mV), sigma of 30 samples | <= 4 | 1.391 | 1.357 | 1.454 | extracted leaves | 2.55 at ff_hot |
+| power (mW), tt only | <= 1.6 | 0.8499 |  |  | extracted leaves | 0.75 at tt |
+| slew (V/us), stretch | >= 30 | 49.77 | 38.26 | 65.32 | extracted leaves | 8.26 at ss_cold |
+| noise (uVrms), stretch | <= 120 | 57.78 | 51.73 | 60.4 | extracted leaves | 59.6 at ff_hot |
+| function_passband_tt (dB), tt only | -0.5 to 0.5 | -0.002 |  |  | extracted leaves | 0.498 at tt |
+| function_rejection_tt (dB), tt only | >= 20 | 29.68 |  |  | extracted leaves | 9.68 at tt |
+| function_passband (dB) | -0.5 to 0.5 | -0.002 | -0.0063 | -0.0022 | extracted leaves | 0.494 at ss_cold |
+| function_rejection (dB) | >= 20 | 29.68 | 33.58 | 25.49 | extracted leaves | 5.49 at ff_hot |
+| startup (us) | <= 10 | 0.2749 | 0.5106 | 0.08677 | extracted leaves | 9.49 at ss_cold |
+| model_f3db (%) | <= 3 | 0.3086 | 0.2856 | 0.3434 | model | 2.66 at ff_hot |
 
-From `make datasheet` (signoff sim at the three corners on the extracted core, log in build/datasheet/sim.log).
+From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
 
-The op-amp core sakbb_ota is extracted from its layout (capacitance only), and the bias
-generator and the network are simulated from their schematics. A row whose source is
+The three leaves (the bias generator sakbb_bias, the op-amp core sakbb_ota and the network
+sakbb_sk) are extracted from their layouts (capacitance only). The wiring between them is
+not drawn yet, so it is not in these figures. A row whose source is
 "model" judges the system model (the bench model). The margin is the distance from the limit at the
 worst corner, in the row's unit, and is negative where the row is missed. A row limited
 to tt is judged there alone, and its figures at the other corners are in the
@@ -89,22 +90,28 @@ The project adds rows of its own:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Margin |
 |---|---|---|---|---|---|---|
-| feedback_cap (pF) | <= 3 | 2.614 | 2.93 | 2.314 | extracted core | 0.0704 at ss_cold |
-| gain_low_input (dB) | >= 60 | 65.48 | 66.08 | 64.14 | extracted core | 4.14 at ff_hot |
-| gain_high_input (dB) | >= 60 | 64.15 | 53.6 | 63.41 | extracted core | -6.4 at ss_cold |
-| trough_ringing (%) | <= 20 | 4.47 | 5.917 | 4.922 | extracted core | 14.1 at ss_cold |
-| mz_tracking (mV) | -30 to 30 | -2.251 | -9.693 | 6.793 | extracted core | 20.3 at ss_cold |
-| cmrr (dB) | >= 60 | 69.52 | 71.3 | 68.82 | extracted core | 8.82 at ff_hot |
-| psrr_pos (dB) | <= -45 | -57.58 | -55.52 | -57.6 | extracted core | 10.5 at ss_cold |
-| psrr_neg (dB) | <= -45 | -59.22 | -57.39 | -59.67 | extracted core | 12.4 at ss_cold |
-| filter_psrr_pos (dB) | <= -40 | -57.33 | -52.88 | -58.7 | extracted core | 12.9 at ss_cold |
-| zout_follower (Ohm) | <= 25 | 11.44 | 13.31 | 9.762 | extracted core | 11.7 at ss_cold |
-| thd_follower (dB) | <= -60 | -84.73 | -69.06 | -83.57 | extracted core | 9.06 at ss_cold |
-| step_overshoot (%) | <= 8 | 4.122 | 4.086 | 4.081 | extracted core | 3.88 at tt |
-| step_settling (ns) | <= 1500 | 641.6 | 770.6 | 520.8 | extracted core | 729 at ss_cold |
-| model_corner (MHz) | 1.6 to 2.4 | 1.927 | 1.608 | 2.375 | model | 0.00828 at ss_cold |
+| stopband (dB) | <= -50 | -56.23 | -58.52 | -53.53 | extracted leaves | 3.53 at ff_hot |
+| gain_low_input (dB) | >= 60 | 65.48 | 66.1 | 64.12 | extracted leaves | 4.12 at ff_hot |
+| gain_high_input (dB) | >= 60 | 64.15 | 53.52 | 63.39 | extracted leaves | -6.48 at ss_cold |
+| trough_ringing (%) | <= 20 | 4.348 | 5.378 | 4.836 | extracted leaves | 14.6 at ss_cold |
+| mz_tracking (mV) | -30 to 30 | -2.249 | -9.697 | 6.821 | extracted leaves | 20.3 at ss_cold |
+| cmrr (dB) | >= 60 | 69.54 | 70.54 | 68.91 | extracted leaves | 8.91 at ff_hot |
+| psrr_pos (dB) | <= -45 | -57.59 | -55.61 | -57.61 | extracted leaves | 10.6 at ss_cold |
+| psrr_neg (dB) | <= -45 | -59.23 | -57.34 | -59.72 | extracted leaves | 12.3 at ss_cold |
+| filter_psrr_pos (dB) | <= -40 | -58.46 | -53.65 | -59.65 | extracted leaves | 13.7 at ss_cold |
+| zout_follower (Ohm) | <= 25 | 11.44 | 13.1 | 9.859 | extracted leaves | 11.9 at ss_cold |
+| thd_follower (dB) | <= -60 | -84.85 | -70.09 | -83.79 | extracted leaves | 10.1 at ss_cold |
+| step_overshoot (%) | <= 8 | 3.803 | 3.778 | 3.752 | extracted leaves | 4.2 at tt |
+| step_settling (ns) | <= 1500 | 647.6 | 779.1 | 524.8 | extracted leaves | 721 at ss_cold |
+| model_corner (MHz) | 1.6 to 2.4 | 1.927 | 1.605 | 2.378 | model | 0.00531 at ss_cold |
 
-From `make datasheet` (signoff sim at the three corners on the extracted core, log in build/datasheet/sim.log).
+The feedback capacitor C1 is judged on the drawn network alone, from its port currents at
+10 kHz (bench network_ac, `signoff run signoff/sakbb_sk.toml`): 2.54, 2.86 and 2.25 pF at
+tt, ss_cold and ff_hot against the specification's 3 pF. A pole ahead of the network (R1's
+first piece with one 25 um plate to vss, near 12 MHz) holds the stopband, so the response
+falls steadily from 40 MHz to 1 GHz (row stopband).
+
+From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
 
 ## Characterisation
 
@@ -115,50 +122,50 @@ negative figure is better. The op-amp's benches load it with 2 pF and drive it t
 
 | Parameter | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Input offset, systematic (mV) | 0.1592 | -0.029694 | 0.44823 | model |
-| Input offset, 30 fixed seeds (mV) | -2.3734 to 3.1634, sigma 1.39 | -2.3995 to 2.7938, sigma 1.31 | -2.5669 to 3.6595, sigma 1.51 | opamp_offset |
-| Differential gain, 1 kHz (dB) | 65.026 | 64.482 | 63.853 | opamp_cmrr |
-| Common-mode gain, 1 kHz (dB) | -4.4958 | -6.8211 | -4.9668 | opamp_cmrr |
-| CMRR, 1 kHz (dB) | 69.521 | 71.303 | 68.82 | opamp_cmrr |
-| CMRR, 200 kHz (dB) | 69.437 | 71.169 | 68.756 | opamp_cmrr |
-| CMRR, 2 MHz (dB) | 66.662 | 67.079 | 66.479 | opamp_cmrr |
-| PSRR+ of the follower, 1 kHz (dB) | -57.585 | -55.516 | -57.6 | opamp_psrr |
-| PSRR+ of the follower, 200 kHz (dB) | -65.055 | -61.222 | -64.876 | opamp_psrr |
-| PSRR+ of the follower, 2 MHz (dB) | -31.803 | -30.323 | -33.483 | opamp_psrr |
-| PSRR- of the follower, 1 kHz (dB) | -59.219 | -57.386 | -59.668 | opamp_psrr |
-| PSRR- of the follower, 200 kHz (dB) | -60.335 | -58.677 | -60.474 | opamp_psrr |
-| PSRR- of the follower, 2 MHz (dB) | -74.361 | -66.833 | -78.468 | opamp_psrr |
-| PSRR+ of the filter, 1 kHz (dB) | -57.585 | -55.516 | -57.6 | filter_psrr |
-| PSRR+ of the filter, 200 kHz (dB) | -57.326 | -52.882 | -58.703 | filter_psrr |
-| PSRR+ of the filter, 2 MHz (dB) | -25.042 | -23.713 | -26.76 | filter_psrr |
-| PSRR- of the filter, 1 kHz (dB) | -57.604 | -55.859 | -58.434 | filter_psrr |
-| PSRR- of the filter, 200 kHz (dB) | -16.642 | -15.092 | -18.464 | filter_psrr |
-| PSRR- of the filter, 2 MHz (dB) | 1.6834 | 1.8841 | 0.8857 | filter_psrr |
-| Output resistance, open loop (Ohm) | 8724.5 | 9737.8 | 7233.7 | opamp_zout |
-| Output impedance of the follower, 200 kHz (Ohm) | 5.645 | 6.7448 | 5.1574 | opamp_zout |
-| Output impedance of the follower, 2 MHz (Ohm) | 11.438 | 13.31 | 9.7622 | opamp_zout |
-| Unity-gain frequency, 2 pF (MHz) | 92.495 | 92.937 | 102.41 | opamp_ol |
-| GBW of the fitted model, gm1/(2 pi Cc) (MHz) | 81.922 | 68.921 | 99.615 | model |
-| Phase margin, open loop with 2 pF (deg) | 74.565 | 78.147 | 69.933 | opamp_ol |
-| Phase margin, follower loop with the network (deg) | 75.832 | 79.266 | 71.618 | filter_loop |
-| Gain margin, follower loop with the network (dB) | 14.937 | 13.852 | 15.347 | filter_loop |
-| Slew rate, rising (V/us) | 71.34 | 47.184 | 98.98 | opamp_slew |
-| Slew rate, falling (V/us) | 49.511 | 37.724 | 65.453 | opamp_slew |
-| Follower THD by .four, 0.3 Vpp 200 kHz (dB) | -84.735 | -69.065 | -83.574 | opamp_four |
-| Follower HD2 by .four (dB) | -85.013 | -69.944 | -83.893 | opamp_four |
-| Follower HD3 by .four (dB) | -97.214 | -77.964 | -95.478 | opamp_four |
-| Filter THD by FFT, 0.3 Vpp 200 kHz (dB) | -78.658 | -57.822 | -78.097 | filter_thd |
-| Step overshoot, 100 mV (%) | 4.1219 | 4.0862 | 4.0811 | filter_step |
-| Settling to 1 mV (ns) | 546.37 | 655.14 | 442.85 | filter_step |
-| Settling to 0.1 mV (ns) | 641.56 | 770.61 | 520.82 | filter_step |
-| Supply current, idle (uA) | 472.81 | 358.35 | 611.54 | filter_power |
-| Output noise, 10 kHz to 2 MHz (uVrms) | 57.75 | 51.58 | 60.482 | filter_noise |
-| Output noise of the model, 10 kHz to 2 MHz (uVrms) | 57.541 | 51.386 | 60.296 | model |
-| Model -3 dB error against the transistors (%) | 0.25075 | 0.23237 | 0.2782 | model |
-| Model SNDR in channel, 10 MHz blocker (dB) | 65.06 | 57.563 | 64.651 | model |
-| Model SNDR in channel, 4 MHz blocker (dB) | 65.06 | 57.564 | 64.651 | model |
+| Input offset, systematic (mV) | 0.15768 | -0.017904 | 0.43697 | model |
+| Input offset, 30 fixed seeds (mV) | -3.3043 to 2.6266, sigma 1.39 | -3.3211 to 2.2715, sigma 1.36 | -3.2132 to 3.096, sigma 1.45 | opamp_offset |
+| Differential gain, 1 kHz (dB) | 65.023 | 64.489 | 63.837 | opamp_cmrr |
+| Common-mode gain, 1 kHz (dB) | -4.5154 | -6.0498 | -5.0705 | opamp_cmrr |
+| CMRR, 1 kHz (dB) | 69.538 | 70.539 | 68.908 | opamp_cmrr |
+| CMRR, 200 kHz (dB) | 69.439 | 70.406 | 68.831 | opamp_cmrr |
+| CMRR, 2 MHz (dB) | 67.901 | 68.227 | 67.529 | opamp_cmrr |
+| PSRR+ of the follower, 1 kHz (dB) | -57.587 | -55.61 | -57.611 | opamp_psrr |
+| PSRR+ of the follower, 200 kHz (dB) | -65.161 | -61.592 | -64.339 | opamp_psrr |
+| PSRR+ of the follower, 2 MHz (dB) | -32.106 | -30.664 | -33.79 | opamp_psrr |
+| PSRR- of the follower, 1 kHz (dB) | -59.228 | -57.338 | -59.723 | opamp_psrr |
+| PSRR- of the follower, 200 kHz (dB) | -60.336 | -58.594 | -60.529 | opamp_psrr |
+| PSRR- of the follower, 2 MHz (dB) | -72.207 | -66.161 | -74.736 | opamp_psrr |
+| PSRR+ of the filter, 1 kHz (dB) | -57.587 | -55.61 | -57.611 | filter_psrr |
+| PSRR+ of the filter, 200 kHz (dB) | -58.455 | -53.654 | -59.649 | filter_psrr |
+| PSRR+ of the filter, 2 MHz (dB) | -25.461 | -24.084 | -27.255 | filter_psrr |
+| PSRR- of the filter, 1 kHz (dB) | -57.396 | -55.617 | -58.305 | filter_psrr |
+| PSRR- of the filter, 200 kHz (dB) | -15.995 | -14.429 | -17.827 | filter_psrr |
+| PSRR- of the filter, 2 MHz (dB) | 2.0848 | 2.2579 | 1.3097 | filter_psrr |
+| Output resistance, open loop (Ohm) | 8733.6 | 9660.3 | 7285.7 | opamp_zout |
+| Output impedance of the follower, 200 kHz (Ohm) | 5.6176 | 6.6403 | 5.1769 | opamp_zout |
+| Output impedance of the follower, 2 MHz (Ohm) | 11.438 | 13.096 | 9.8585 | opamp_zout |
+| Unity-gain frequency, 2 pF (MHz) | 90.411 | 90.341 | 99.976 | opamp_ol |
+| GBW of the fitted model, gm1/(2 pi Cc) (MHz) | 85.988 | 72.528 | 104.71 | model |
+| Phase margin, open loop with 2 pF (deg) | 69.052 | 73.122 | 64.093 | opamp_ol |
+| Phase margin, follower loop with the network (deg) | 70.513 | 74.296 | 66.027 | filter_loop |
+| Gain margin, follower loop with the network (dB) | 14.447 | 13.492 | 14.764 | filter_loop |
+| Slew rate, rising (V/us) | 74.105 | 49.518 | 102.33 | opamp_slew |
+| Slew rate, falling (V/us) | 49.769 | 38.262 | 65.319 | opamp_slew |
+| Follower THD by .four, 0.3 Vpp 200 kHz (dB) | -84.851 | -70.09 | -83.786 | opamp_four |
+| Follower HD2 by .four (dB) | -85.129 | -70.935 | -84.1 | opamp_four |
+| Follower HD3 by .four (dB) | -97.336 | -79.235 | -95.754 | opamp_four |
+| Filter THD by FFT, 0.3 Vpp 200 kHz (dB) | -78.704 | -58.041 | -78.193 | filter_thd |
+| Step overshoot, 100 mV (%) | 3.8029 | 3.7784 | 3.752 | filter_step |
+| Settling to 1 mV (ns) | 546.9 | 657.25 | 442.37 | filter_step |
+| Settling to 0.1 mV (ns) | 647.57 | 779.13 | 524.79 | filter_step |
+| Supply current, idle (uA) | 472.17 | 361.82 | 606.26 | filter_power |
+| Output noise, 10 kHz to 2 MHz (uVrms) | 57.781 | 51.733 | 60.395 | filter_noise |
+| Output noise of the model, 10 kHz to 2 MHz (uVrms) | 57.577 | 51.54 | 60.215 | model |
+| Model -3 dB error against the transistors (%) | 0.3086 | 0.28564 | 0.34342 | model |
+| Model SNDR in channel, 10 MHz blocker (dB) | 65.053 | 57.74 | 64.664 | model |
+| Model SNDR in channel, 4 MHz blocker (dB) | 65.053 | 57.741 | 64.664 | model |
 
-From `make datasheet` (signoff sim at the three corners on the extracted core, log in build/datasheet/sim.log).
+From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
 
 Note that PSRR- of the filter is poor (in the table above, about -17 dB at 200 kHz and
 +2 dB at 2 MHz at tt), while the bare follower rejects vss by about 60 dB. C2 and the
@@ -184,111 +191,114 @@ bench prints twice, such as the rising and falling slew rates.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| filter_ac | c1_pf | 2.6136 | 2.9296 | 2.3139 |
-| filter_ac | f3db_mhz | 1.932 | 1.612 | 2.3813 |
-| filter_function | passband_db | 0.0008 | -0.003 | -0.0002 |
-| filter_function | rejection_db | 28.57 | 31.93 | 24.85 |
-| filter_thd | thd_db | -78.658 | -57.822 | -78.097 |
-| filter_power | idd_ua | 472.81 | 358.35 | 611.54 |
-| filter_power | power_mw | 0.85105 | 0.58053 | 1.2109 |
-| filter_startup | final | 0.95016 | 0.94997 | 0.95045 |
-| filter_startup | last_exit | 1.2935e-06 | 1.5338e-06 | 1.1012e-06 |
-| filter_startup | settle_us | 0.29355 | 0.53378 | 0.10123 |
-| filter_noise | vn_uvrms | 57.75 | 51.58 | 60.482 |
-| filter_loop | crossover | 8.5328e+07 | 8.5388e+07 | 9.408e+07 |
-| filter_loop | crossover_phase | -104.17 | -100.73 | -108.38 |
-| filter_loop | crossover_mhz | 85.328 | 85.388 | 94.08 |
-| filter_loop | pm_deg | 75.832 | 79.266 | 71.618 |
-| filter_loop | gm_db | 14.937 | 13.852 | 15.347 |
-| filter_loop | gm_mhz | 309.97 | 282.03 | 342.33 |
-| opamp_ol | gain_db | 65.027 | 64.482 | 63.855 |
-| opamp_ol | ugf | 9.2495e+07 | 9.2937e+07 | 1.0241e+08 |
-| opamp_ol | phase_ugf | -105.44 | -101.85 | -110.07 |
-| opamp_ol | ugf_mhz | 92.495 | 92.937 | 102.41 |
-| opamp_ol | ol_pm_deg | 74.565 | 78.147 | 69.933 |
-| opamp_ol | gain_low_db | 65.484 | 66.08 | 64.139 |
-| opamp_ol | gain_high_db | 64.151 | 53.597 | 63.407 |
-| opamp_offset | vos_mv, mismatch | -2.3734 to 3.1634, sigma 1.39 | -2.3995 to 2.7938, sigma 1.31 | -2.5669 to 3.6595, sigma 1.51 |
-| opamp_slew | low | 0.59917 | 0.59855 | 0.59955 |
-| opamp_slew | high | 1.3001 | 1.2706 | 1.3003 |
-| opamp_slew | rise20 | 1.001e-06 | 1.0011e-06 | 1.001e-06 |
-| opamp_slew | rise80 | 1.0069e-06 | 1.0096e-06 | 1.0053e-06 |
-| opamp_slew | fall80 | 3.0055e-06 | 3.0071e-06 | 3.0046e-06 |
-| opamp_slew | fall20 | 3.014e-06 | 3.0178e-06 | 3.011e-06 |
-| opamp_slew | sr_rise_vus | 71.34 | 47.184 | 98.98 |
-| opamp_slew | sr_fall_vus | 49.511 | 37.724 | 65.453 |
-| opamp_slew | sr_vus | 49.511 to 71.34 | 37.724 to 47.184 | 65.453 to 98.98 |
-| filter_trough | vsgz_rest | 0.91756 | 1.0585 | 0.79655 |
-| filter_trough | vsgz_trough | 0.9131 | 1.0516 | 0.79397 |
-| filter_trough | vsgz_drop_mv | 4.4599 | 6.901 | 2.5896 |
-| filter_trough | kick_peak | -0.0056096 | -0.0061252 | -0.0050624 |
-| filter_trough | tail_max | -0.00015884 | -0.00019599 | -0.00012309 |
-| filter_trough | tail_min | -0.00040961 | -0.00055843 | -0.00037226 |
-| filter_trough | trough_ring_pct | 4.4703 | 5.9171 | 4.922 |
-| opamp_dc | mz_vsg_error_mv | -2.2507 | -9.6935 | 6.7932 |
-| opamp_dc | mz_vds_mv | 2.1965e-09 | 2.1063e-09 | 2.4742e-09 |
-| opamp_dc | vsg6_mv | 935.67 | 1084.7 | 804.02 |
-| opamp_cmrr | dm_gain_db | 65.026 | 64.482 | 63.853 |
-| opamp_cmrr | cm_gain_db | -4.4958 | -6.8211 | -4.9668 |
-| opamp_cmrr | cmrr_db | 69.521 | 71.303 | 68.82 |
-| opamp_cmrr | cmrr_200k_db | 69.437 | 71.169 | 68.756 |
-| opamp_cmrr | cmrr_2m_db | 66.662 | 67.079 | 66.479 |
-| opamp_psrr | psrr_pos_db | -57.585 | -55.516 | -57.6 |
-| opamp_psrr | psrr_neg_db | -59.219 | -57.386 | -59.668 |
-| opamp_psrr | psrr_pos_200k_db | -65.055 | -61.222 | -64.876 |
-| opamp_psrr | psrr_neg_200k_db | -60.335 | -58.677 | -60.474 |
-| opamp_psrr | psrr_pos_2m_db | -31.803 | -30.323 | -33.483 |
-| opamp_psrr | psrr_neg_2m_db | -74.361 | -66.833 | -78.468 |
-| filter_psrr | filter_psrr_pos_db | -57.585 | -55.516 | -57.6 |
-| filter_psrr | filter_psrr_neg_db | -57.604 | -55.859 | -58.434 |
-| filter_psrr | filter_psrr_pos_200k_db | -57.326 | -52.882 | -58.703 |
-| filter_psrr | filter_psrr_neg_200k_db | -16.642 | -15.092 | -18.464 |
-| filter_psrr | filter_psrr_pos_2m_db | -25.042 | -23.713 | -26.76 |
-| filter_psrr | filter_psrr_neg_2m_db | 1.6834 | 1.8841 | 0.8857 |
-| opamp_zout | rout_ohm | 8724.5 | 9737.8 | 7233.7 |
-| opamp_zout | zout_200k_ohm | 5.645 | 6.7448 | 5.1574 |
-| opamp_zout | zout_2m_ohm | 11.438 | 13.31 | 9.7622 |
-| opamp_four | thd_four_db | -84.735 | -69.065 | -83.574 |
-| opamp_four | hd2_db | -85.013 | -69.944 | -83.893 |
-| opamp_four | hd3_db | -97.214 | -77.964 | -95.478 |
-| filter_step | initial | 0.90017 | 0.89998 | 0.90046 |
-| filter_step | final | 1.0001 | 0.99995 | 1.0004 |
-| filter_step | peak | 1.0043 | 1.004 | 1.0045 |
-| filter_step | step_overshoot_pct | 4.1219 | 4.0862 | 4.0811 |
-| filter_step | exit_1pct | 4.0546e-05 | 4.0655e-05 | 4.0443e-05 |
-| filter_step | exit_01pct | 4.0642e-05 | 4.0771e-05 | 4.0521e-05 |
-| filter_step | settle_1pct_ns | 546.37 | 655.14 | 442.85 |
-| filter_step | settle_01pct_ns | 641.56 | 770.61 | 520.82 |
-| model | f3db_mhz | 1.932 | 1.612 | 2.3813 |
-| model | model_f3db_mhz | 1.9271 | 1.6083 | 2.3747 |
-| model | f3db_error_pct | 0.25075 | 0.23237 | 0.2782 |
-| model | r1_kohm | 40.721 | 43.59 | 37.112 |
-| model | r2_kohm | 41.696 | 44.633 | 38.001 |
-| model | c1_pf | 2.6136 | 2.9295 | 2.3139 |
-| model | c2_pf | 1.3266 | 1.489 | 1.173 |
-| model | gm1_ms | 0.88404 | 0.85908 | 0.91486 |
-| model | r_out1_kohm | 54.551 | 48.256 | 51.442 |
-| model | c_out1_pf | 0.78425 | 0.81757 | 0.74955 |
-| model | cc_pf | 1.7175 | 1.9838 | 1.4617 |
-| model | rz_kohm | 1.0109 | 1.1348 | 0.93473 |
-| model | rb_kohm | 55.452 | 57.541 | 52.691 |
-| model | gm6_ms | 4.2423 | 4.1535 | 4.5835 |
-| model | r_out_kohm | 8.8011 | 9.8269 | 7.2908 |
-| model | c_load_pf | 2.4775 | 2.4775 | 2.5109 |
-| model | c_input_ff | 75.361 | 81.668 | 73.522 |
-| model | dc_gain_db | 65.108 | 64.568 | 63.933 |
-| model | gbw_mhz | 81.922 | 68.921 | 99.615 |
-| model | open_loop_misfit_db | 0.26686 | 0.2732 | 0.29343 |
-| model | gain_error_pct | 0.055506 | 0.059064 | 0.063545 |
-| model | offset_mv | 0.1592 | -0.029694 | 0.44823 |
-| model | noise_1m_nv | 8.6739 | 7.4799 | 9.4785 |
-| model | vn_uvrms | 57.541 | 51.386 | 60.296 |
-| model | hd2_db | -78.851 | -59.751 | -78.261 |
-| model | hd3_db | -92.493 | -63.153 | -92.806 |
-| model | sndr_db | 65.06 | 57.563 | 64.651 |
-| model | sndr_4m_db | 65.06 | 57.564 | 64.651 |
+| filter_ac | f3db_mhz | 1.9334 | 1.6099 | 2.3866 |
+| filter_stopband | stopband_db | -56.232 | -58.522 | -53.531 |
+| filter_stopband | stopband_mhz | 40 | 40 | 40 |
+| filter_function | passband_db | -0.002 | -0.0063 | -0.0022 |
+| filter_function | rejection_db | 29.678 | 33.575 | 25.487 |
+| filter_thd | thd_db | -78.704 | -58.041 | -78.193 |
+| filter_power | idd_ua | 472.17 | 361.82 | 606.26 |
+| filter_power | power_mw | 0.84991 | 0.58616 | 1.2004 |
+| filter_startup | final | 0.95016 | 0.94998 | 0.95044 |
+| filter_startup | last_exit | 1.2749e-06 | 1.5106e-06 | 1.0868e-06 |
+| filter_startup | settle_us | 0.27493 | 0.51064 | 0.086768 |
+| filter_noise | vn_uvrms | 57.781 | 51.733 | 60.395 |
+| filter_loop | crossover | 8.4149e+07 | 8.389e+07 | 9.2666e+07 |
+| filter_loop | crossover_phase | -109.49 | -105.7 | -113.97 |
+| filter_loop | crossover_mhz | 84.149 | 83.89 | 92.666 |
+| filter_loop | pm_deg | 70.513 | 74.296 | 66.027 |
+| filter_loop | gm_db | 14.447 | 13.492 | 14.764 |
+| filter_loop | gm_mhz | 280.83 | 259.79 | 306.81 |
+| opamp_ol | gain_db | 65.024 | 64.49 | 63.839 |
+| opamp_ol | ugf | 9.0411e+07 | 9.0341e+07 | 9.9976e+07 |
+| opamp_ol | phase_ugf | -110.95 | -106.88 | -115.91 |
+| opamp_ol | ugf_mhz | 90.411 | 90.341 | 99.976 |
+| opamp_ol | ol_pm_deg | 69.052 | 73.122 | 64.093 |
+| opamp_ol | gain_low_db | 65.481 | 66.101 | 64.122 |
+| opamp_ol | gain_high_db | 64.15 | 53.518 | 63.392 |
+| opamp_offset | vos_mv, mismatch | -3.3043 to 2.6266, sigma 1.39 | -3.3211 to 2.2715, sigma 1.36 | -3.2132 to 3.096, sigma 1.45 |
+| opamp_slew | low | 0.59917 | 0.59854 | 0.59956 |
+| opamp_slew | high | 1.3001 | 1.2721 | 1.3003 |
+| opamp_slew | rise20 | 1.0011e-06 | 1.0012e-06 | 1.0011e-06 |
+| opamp_slew | rise80 | 1.0068e-06 | 1.0093e-06 | 1.0052e-06 |
+| opamp_slew | fall80 | 3.0055e-06 | 3.007e-06 | 3.0046e-06 |
+| opamp_slew | fall20 | 3.0139e-06 | 3.0176e-06 | 3.0111e-06 |
+| opamp_slew | sr_rise_vus | 74.105 | 49.518 | 102.33 |
+| opamp_slew | sr_fall_vus | 49.769 | 38.262 | 65.319 |
+| opamp_slew | sr_vus | 49.769 to 74.105 | 38.262 to 49.518 | 65.319 to 102.33 |
+| filter_trough | vsgz_rest | 0.91798 | 1.0595 | 0.79636 |
+| filter_trough | vsgz_trough | 0.91362 | 1.0527 | 0.79384 |
+| filter_trough | vsgz_drop_mv | 4.363 | 6.801 | 2.5199 |
+| filter_trough | kick_peak | -0.0058214 | -0.0062887 | -0.0052891 |
+| filter_trough | tail_max | -0.00015336 | -0.0001879 | -0.00011974 |
+| filter_trough | tail_min | -0.00040646 | -0.00052611 | -0.00037553 |
+| filter_trough | trough_ring_pct | 4.3477 | 5.3779 | 4.8362 |
+| opamp_dc | mz_vsg_error_mv | -2.2486 | -9.6966 | 6.8214 |
+| opamp_dc | mz_vds_mv | 2.1885e-09 | 2.1458e-09 | 2.2136e-09 |
+| opamp_dc | vsg6_mv | 935.58 | 1085.3 | 803.28 |
+| opamp_cmrr | dm_gain_db | 65.023 | 64.489 | 63.837 |
+| opamp_cmrr | cm_gain_db | -4.5154 | -6.0498 | -5.0705 |
+| opamp_cmrr | cmrr_db | 69.538 | 70.539 | 68.908 |
+| opamp_cmrr | cmrr_200k_db | 69.439 | 70.406 | 68.831 |
+| opamp_cmrr | cmrr_2m_db | 67.901 | 68.227 | 67.529 |
+| opamp_psrr | psrr_pos_db | -57.587 | -55.61 | -57.611 |
+| opamp_psrr | psrr_neg_db | -59.228 | -57.338 | -59.723 |
+| opamp_psrr | psrr_pos_200k_db | -65.161 | -61.592 | -64.339 |
+| opamp_psrr | psrr_neg_200k_db | -60.336 | -58.594 | -60.529 |
+| opamp_psrr | psrr_pos_2m_db | -32.106 | -30.664 | -33.79 |
+| opamp_psrr | psrr_neg_2m_db | -72.207 | -66.161 | -74.736 |
+| filter_psrr | filter_psrr_pos_db | -57.587 | -55.61 | -57.611 |
+| filter_psrr | filter_psrr_neg_db | -57.396 | -55.617 | -58.305 |
+| filter_psrr | filter_psrr_pos_200k_db | -58.455 | -53.654 | -59.649 |
+| filter_psrr | filter_psrr_neg_200k_db | -15.995 | -14.429 | -17.827 |
+| filter_psrr | filter_psrr_pos_2m_db | -25.461 | -24.084 | -27.255 |
+| filter_psrr | filter_psrr_neg_2m_db | 2.0848 | 2.2579 | 1.3097 |
+| opamp_zout | rout_ohm | 8733.6 | 9660.3 | 7285.7 |
+| opamp_zout | zout_200k_ohm | 5.6176 | 6.6403 | 5.1769 |
+| opamp_zout | zout_2m_ohm | 11.438 | 13.096 | 9.8585 |
+| opamp_four | thd_four_db | -84.851 | -70.09 | -83.786 |
+| opamp_four | hd2_db | -85.129 | -70.935 | -84.1 |
+| opamp_four | hd3_db | -97.336 | -79.235 | -95.754 |
+| filter_step | initial | 0.90017 | 0.89999 | 0.90045 |
+| filter_step | final | 1.0001 | 0.99996 | 1.0004 |
+| filter_step | peak | 1.0039 | 1.0037 | 1.0042 |
+| filter_step | step_overshoot_pct | 3.8029 | 3.7784 | 3.752 |
+| filter_step | exit_1pct | 4.0547e-05 | 4.0657e-05 | 4.0442e-05 |
+| filter_step | exit_01pct | 4.0648e-05 | 4.0779e-05 | 4.0525e-05 |
+| filter_step | settle_1pct_ns | 546.9 | 657.25 | 442.37 |
+| filter_step | settle_01pct_ns | 647.57 | 779.13 | 524.79 |
+| model | f3db_mhz | 1.9334 | 1.6099 | 2.3866 |
+| model | model_f3db_mhz | 1.9275 | 1.6053 | 2.3784 |
+| model | f3db_error_pct | 0.3086 | 0.28564 | 0.34342 |
+| model | r1_kohm | 40.669 | 43.598 | 37.029 |
+| model | r2_kohm | 41.741 | 44.745 | 38.006 |
+| model | r1_pole_kohm | 10.167 | 10.899 | 9.2571 |
+| model | c_pole_pf | 1.2766 | 1.4328 | 1.1288 |
+| model | c1_pf | 2.5429 | 2.8552 | 2.2476 |
+| model | c2_pf | 1.2772 | 1.4334 | 1.1294 |
+| model | gm1_ms | 0.89135 | 0.87196 | 0.91892 |
+| model | r_out1_kohm | 53.809 | 47.289 | 50.903 |
+| model | c_out1_pf | 0.91918 | 0.96038 | 0.87621 |
+| model | cc_pf | 1.6498 | 1.9134 | 1.3967 |
+| model | rz_kohm | 0.98191 | 1.0936 | 0.91373 |
+| model | rb_kohm | 55.892 | 57.974 | 53.161 |
+| model | gm6_ms | 4.2594 | 4.2128 | 4.5711 |
+| model | r_out_kohm | 8.8269 | 9.7638 | 7.3553 |
+| model | c_load_pf | 2.5042 | 2.5064 | 2.5386 |
+| model | c_input_ff | 65.164 | 71.502 | 63.322 |
+| model | dc_gain_db | 65.121 | 64.589 | 63.933 |
+| model | gbw_mhz | 85.988 | 72.528 | 104.71 |
+| model | open_loop_misfit_db | 0.37767 | 0.37623 | 0.43324 |
+| model | gain_error_pct | 0.055425 | 0.058925 | 0.063546 |
+| model | offset_mv | 0.15768 | -0.017904 | 0.43697 |
+| model | noise_1m_nv | 8.6771 | 7.4552 | 9.5025 |
+| model | vn_uvrms | 57.577 | 51.54 | 60.215 |
+| model | hd2_db | -78.897 | -59.966 | -78.352 |
+| model | hd3_db | -92.539 | -63.354 | -93.016 |
+| model | sndr_db | 65.053 | 57.74 | 64.664 |
+| model | sndr_4m_db | 65.053 | 57.741 | 64.664 |
 
-From `make datasheet` (signoff sim at the three corners on the extracted core, log in build/datasheet/sim.log).
+From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
 
 ## Plots
 
@@ -296,31 +306,31 @@ From `make datasheet` (signoff sim at the three corners on the extracted core, l
 
 ![filter_ac magnitude and group delay](datasheet_filter_ac.png)
 
-Magnitude and group delay of the whole filter from the 1 kOhm source to out, with 2 pF load (filter_ac). From `make datasheet` (signoff sim at the three corners on the extracted core, log in build/datasheet/sim.log).
+Magnitude and group delay of the whole filter from the 1 kOhm source to out, with 2 pF load (filter_ac). From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
 
 ### Op-amp open loop
 
 ![opamp_ol gain and phase](datasheet_opamp_ol.png)
 
-Open-loop gain and phase of the op-amp between its input pins, with 2 pF load (opamp_ol). The right-hand panels show the doublet of Rb in the Miller branch. The peak is given against the DC gain. From `make datasheet` (signoff sim at the three corners on the extracted core, log in build/datasheet/sim.log).
+Open-loop gain and phase of the op-amp between its input pins, with 2 pF load (opamp_ol). The right-hand panels show the doublet of Rb in the Miller branch. The peak is given against the DC gain. From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
 
 ### Follower loop
 
 ![filter_loop gain and phase](datasheet_filter_loop.png)
 
-Gain and phase of the follower loop, broken at the op-amp output with the network and 2 pF load in place (filter_loop). From `make datasheet` (signoff sim at the three corners on the extracted core, log in build/datasheet/sim.log).
+Gain and phase of the follower loop, broken at the op-amp output with the network and 2 pF load in place (filter_loop). From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
 
 ### Step response
 
 ![filter_step response](datasheet_filter_step.png)
 
-Output of the whole filter around the input step (filter_step), and its distance from the final value at the end of the record, scaled to show the overshoot. From `make datasheet` (signoff sim at the three corners on the extracted core, log in build/datasheet/sim.log).
+Output of the whole filter around the input step (filter_step), and its distance from the final value at the end of the record, scaled to show the overshoot. From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
 
 ### Distortion
 
 ![filter_thd spectrum](datasheet_filter_thd.png)
 
-Spectrum of the output with a 0.3 Vpp 200 kHz tone about 0.95 V at ss_cold, the corner with the highest THD, over 2 whole periods with no window. The harmonics are marked with their order. From `make datasheet` (signoff sim at the three corners on the extracted core, log in build/datasheet/sim.log).
+Spectrum of the output with a 0.3 Vpp 200 kHz tone about 0.95 V at ss_cold, the corner with the highest THD, over 2 whole periods with no window. The harmonics are marked with their order. From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
 
 ### -3 dB frequency over corners
 
@@ -332,7 +342,15 @@ Untrimmed -3 dB frequency with the 1.6 to 2.4 MHz window shaded. The 3 locked co
 
 ![sakbb_ota layout](sakbb_ota_layout.png)
 
-The op-amp core sakbb_ota as drawn by layout/sakbb_ota.py, rendered by `make layout-png`.
+The op-amp core, with the Miller plates and Cg over the device rows. Drawn by layout/sakbb_ota.py, rendered by `make layout-png`.
+
+![sakbb_bias layout](sakbb_bias_layout.png)
+
+The bias generator, eleven pieces of the reference above the diode and its dummies. Drawn by layout/sakbb_bias.py, rendered by `make layout-png`.
+
+![sakbb_sk layout](sakbb_sk_layout.png)
+
+The network, R1 and R2 side by side between the pole's plate and C2, and C1's two units above. Drawn by layout/sakbb_sk.py, rendered by `make layout-png`.
 
 ## Changes from the bipolar original
 
@@ -353,17 +371,17 @@ The changes and their reasons are:
 
 | Parameter | Bipolar original | sakbb at tt |
 |---|---|---|
-| Open-loop DC gain | 79.6 dB (9513 V/V), no load | 65.027 dB, 2 pF |
-| GBW | 1.1 MHz | 92.495 MHz, unity-gain frequency with 2 pF |
-| Phase margin | 44.3 deg, open loop, no load | 74.565 deg, open loop with 2 pF |
-| Slew rate, rising | 0.343 V/us, follower with 5 kOhm | 71.34 V/us, follower with 2 pF |
-| Slew rate, falling | 0.454 V/us, follower with 5 kOhm | 49.511 V/us, follower with 2 pF |
-| Follower THD by .four | -49.2 dB (0.3479 %), 4 V amplitude at 10 kHz, 5 kOhm | -84.735 dB, 0.15 V amplitude at 200 kHz, 2 pF |
-| CMRR | 89.1 dB, DC | 69.521 dB at 1 kHz |
-| Input offset, systematic | 8.278 mV | 0.1592 mV, follower |
-| Output resistance, open loop | 81.56 kOhm | 8724.5 Ohm |
+| Open-loop DC gain | 79.6 dB (9513 V/V), no load | 65.024 dB, 2 pF |
+| GBW | 1.1 MHz | 90.411 MHz, unity-gain frequency with 2 pF |
+| Phase margin | 44.3 deg, open loop, no load | 69.052 deg, open loop with 2 pF |
+| Slew rate, rising | 0.343 V/us, follower with 5 kOhm | 74.105 V/us, follower with 2 pF |
+| Slew rate, falling | 0.454 V/us, follower with 5 kOhm | 49.769 V/us, follower with 2 pF |
+| Follower THD by .four | -49.2 dB (0.3479 %), 4 V amplitude at 10 kHz, 5 kOhm | -84.851 dB, 0.15 V amplitude at 200 kHz, 2 pF |
+| CMRR | 89.1 dB, DC | 69.538 dB at 1 kHz |
+| Input offset, systematic | 8.278 mV | 0.15768 mV, follower |
+| Output resistance, open loop | 81.56 kOhm | 8733.6 Ohm |
 
 The original's figures are from Investigation of operational amplifier parameters, a
 PSPICE example (sections "Simulation results for presented OA", in open loop without
 load and in follower configuration with 5k load), at +-5 V. sakbb's are from `make
-datasheet` at tt on the extracted core.
+datasheet` at tt on the extracted leaves.

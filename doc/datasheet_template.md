@@ -21,7 +21,7 @@ no clock and no trim.
 
 The op-amp's nulling resistor is a triode pfet_01v8 (Mz) biased at the current density
 of the output device M6, so the compensation zero follows 1/gm6 over process and
-temperature. The -3 dB corner is placed at 1.932 MHz at tt on the extracted core, and the
+temperature. The -3 dB corner is placed at 1.933 MHz at tt on the extracted leaves, and the
 kit's process, supply and temperature spread keeps it between 1.6 and 2.4 MHz at the
 slow-cold and fast-hot corners without trimming. R1 is 1 kOhm shorter than R2, because the
 1 kOhm source (the mixer) completes it.
@@ -58,8 +58,9 @@ The rows of the specification, with their limits:
 
 {{run_note}}
 
-The op-amp core sakbb_ota is extracted from its layout (capacitance only), and the bias
-generator and the network are simulated from their schematics. A row whose source is
+The three leaves (the bias generator sakbb_bias, the op-amp core sakbb_ota and the network
+sakbb_sk) are extracted from their layouts (capacitance only). The wiring between them is
+not drawn yet, so it is not in these figures. A row whose source is
 "model" judges the system model (the bench model). The margin is the distance from the limit at the
 worst corner, in the row's unit, and is negative where the row is missed. A row limited
 to tt is judged there alone, and its figures at the other corners are in the
@@ -68,6 +69,12 @@ characterisation below. Every row that is not met yet is listed in signoff/pendi
 The project adds rows of its own:
 
 {{project_table}}
+
+The feedback capacitor C1 is judged on the drawn network alone, from its port currents at
+10 kHz (bench network_ac, `signoff run signoff/sakbb_sk.toml`): 2.54, 2.86 and 2.25 pF at
+tt, ss_cold and ff_hot against the specification's 3 pF. A pole ahead of the network (R1's
+first piece with one 25 um plate to vss, near 12 MHz) holds the stopband, so the response
+falls steadily from 40 MHz to 1 GHz (row stopband).
 
 {{run_note}}
 
@@ -147,4 +154,4 @@ bench prints twice, such as the rising and falling slew rates.
 The original's figures are from Investigation of operational amplifier parameters, a
 PSPICE example (sections "Simulation results for presented OA", in open loop without
 load and in follower configuration with 5k load), at +-5 V. sakbb's are from `make
-datasheet` at tt on the extracted core.
+datasheet` at tt on the extracted leaves.

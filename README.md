@@ -99,12 +99,12 @@ pex and its rows at the three corners.
 
 | Leaf | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| sakbb_ota | ol_gain (dB) | opamp_ol | >= 60 | 65.0 | 64.5 | 63.8 |
+| sakbb_ota | ol_gain (dB) | opamp_ol | >= 60 | 65.0 | 64.5 | 63.9 |
 | sakbb_sk | feedback_cap (pF), C1 | network_ac | <= 3 | 2.54 | 2.86 | 2.25 |
 | sakbb_bias | bias_ref (uA), project row | bias_ref | 12 to 40 | 21.8 | 16.2 | 28.8 |
 | sakbb_bias | bias_vbn (V), project row | bias_ref | 0.45 to 0.95 | 0.656 | 0.695 | 0.629 |
 
-The leaves' figures are from the sign-off runs that drew them (`signoff run` on each
+The leaves' figures are from the clean CI run below (`signoff run` on each leaf's
 configuration). feedback_cap reads C1 from the current into in and inp, held at AC
 ground, with out driven at 10 kHz. Magic's met4 over each plate adds 0.53 % to the
 extracted C1 and lowers the extracted corner by about 0.4 % against the kit's model,
@@ -217,7 +217,9 @@ follower parameters, the filter's PSRR, and the changes from the bipolar origina
 that vss is the filter's signal reference (C2 and the pole's plate return to it), so it
 must be the same ground as the mixer's and the ADC's reference.
 
-CI_TIME
+One clean run of `.ci/run`, in a fresh clone with an empty HOME and CI=true, took 8 min
+56 s on this machine (8 cores). The rows of signoff/sakbb.toml take 475 s of it, most of
+that filter_trough.
 
 ## Blocks
 

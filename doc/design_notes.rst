@@ -232,25 +232,30 @@ Stopband floor and the network drawn
 The first cut's response stopped falling near 40 MHz and climbed to -39.1 dB near
 170 MHz, because C1 carries the input to the output, whose impedance rises. A pole ahead
 of the network fixes it. Our first split put the pole halfway along R1 with an 18 um
-plate, which left -50.9 dB at ff_hot against the -50 dB row. Past the passband the leak
+plate, which left -50.9 dB at ff_hot against the -50 dB row (a scratch filter_stopband run
+on the schematic network). Past the passband the leak
 through C1 falls with the pole's time constant and also with the resistance between the
 pole and mid, and a split halfway gives that second factor away. R1 is now split after
 the first of its four pieces, with a whole 25 um plate there (a pole near 12 MHz). The
 response then falls steadily to 1 GHz, and filter_stopband reads its worst gain at
-40 MHz.
+40 MHz at every corner (``make datasheet``).
 
 Each res_high_po piece has a head of about 685 Ohm at 0.35 um with a temperature
 coefficient of -0.43e-3/K, against +0.514e-3/K for the body, so every piece that we add
 widens the -3 dB spread a little. The ratio of ff_hot to ss_cold went from 1.4772 with
-one piece a resistor to 1.482 with four. The window allows 1.50. Fewer, longer pieces are
+one piece a resistor (filter_ac before this change) to 1.482 with four (``make
+datasheet``). The window allows 1.50. Fewer, longer pieces are
 the first thing to try if it gets tighter.
 
-C1 drawn as two 25.5 um units read 2.970 pF at ss_cold on the extraction, 1 % under its
+C1 drawn as two 25.5 um units read 2.970 pF at ss_cold on the extraction (a scratch
+``signoff run`` of the network), 1 % under its
 3 pF row. The plates are now 25 um, so C1 reads 2.54, 2.86 and 2.25 pF at tt, ss_cold and
-ff_hot (network_ac), and the resistors were lengthened to hold the corner. Every top
+ff_hot (network_ac in CI's ``signoff run``), and the resistors were lengthened to hold
+the corner. Every top
 plate is strapped by narrow met4 (the generator's ccov of 5). One 25 um unit extracted
-alone carries 5.94 fF of Magic's met4-over-plate excess at ccov 5 (0.47 % of the plate)
-and 55.3 fF at full coverage. On the drawn network the excess adds 12.6 fF to C1 (0.53 %)
+alone (a scratch extraction) carries 5.94 fF of Magic's met4-over-plate excess at ccov 5 (0.47 % of the plate)
+and 55.3 fF at full coverage. On the drawn network (``signoff extract``) the excess adds
+12.6 fF to C1 (0.53 %)
 and lowers the corner by about 0.4 % against the kit's model.
 
 The stacks that take mid and pole up to met4 left 0.4 um squares of met3, under the
@@ -265,12 +270,13 @@ Core redrawn over its plates
 
 The core went from 28,621 to 12,505 um2 with the plates over the device rows (Cb over
 M7, Cg over the pair, Ca over the tail, Rg, M6 and the mirror) and no met3 under a plate
-but its own. The phase margin at ff_hot fell from 71.6 to 65.5 degrees. About 2 degrees
+but its own. The phase margin at ff_hot fell from 71.6 to 66.0 degrees (``make
+datasheet``). About 2 degrees
 of that is the met4 excess over the old plates going away, which had made the old
 figure high. Most of the rest is Ca's bottom plate over the rows, which roughly doubled
 node a's capacitance to other nets (a scratch netlist without those couplings gave back
 4.6 degrees). The core now puts about 14 fF on inp instead of 34 fF, which moved the
-corner up by 0.77 %, and the network was centred again on it.
+corner up by 0.77 % (scratch filter_ac runs), and the network was centred again on it.
 
 Rails of the core
 -----------------

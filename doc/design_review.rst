@@ -233,7 +233,7 @@ mismatch``, ``make startup``, ``make headroom`` and ``make attempts`` are record
      - blocker
      - Every top plate is strapped by narrow met4 (the generator's ccov of 5). The
        excess that remains is stated beside the figures that it moves.
-     - One 25 um unit extracted alone: 5.94 fF of excess (0.47 %) against 55.3 fF at full
+     - One 25 um unit extracted alone (a scratch extraction): 5.94 fF of excess (0.47 %) against 55.3 fF at full
        coverage. feedback_cap in ``signoff run signoff/sakbb_sk.toml``.
    * - 24
      - 54 % of the core's 28,621 um2 held only straps and tracks, and 133 um met4 straps

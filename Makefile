@@ -1,6 +1,8 @@
 CONFIG := signoff/sakbb.toml
 LEAVES := sakbb_ota sakbb_bias sakbb_sk
-CONFIGS := $(foreach leaf,$(LEAVES),signoff/$(leaf).toml) $(CONFIG)
+MACRO := sakbb
+TOP_CONFIG := signoff/sakbb_top.toml
+CONFIGS := $(foreach leaf,$(LEAVES),signoff/$(leaf).toml) $(TOP_CONFIG) $(CONFIG)
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 FILTER_BENCHES := filter_ac filter_stopband filter_function filter_thd filter_power filter_noise filter_loop filter_trough
 PYTHON ?= python3
@@ -21,12 +23,12 @@ sim: gds
 
 test: pytest gds signoff pending
 
-# Every leaf's GDS is built from its script and never committed
+# Every GDS is built from its script and never committed, the leaves before the macro
 gds:
-	@for leaf in $(LEAVES); do $(PYTHON_KLAYOUT) layout/$$leaf.py || exit 1; done
+	@for cell in $(LEAVES) $(MACRO); do $(PYTHON_KLAYOUT) layout/$$cell.py || exit 1; done
 
 layout-png: gds
-	@for leaf in $(LEAVES); do $(PYTHON_KLAYOUT) layout/render.py build/gds/$$leaf.gds doc/$${leaf}_layout.png || exit 1; done
+	@for cell in $(LEAVES) $(MACRO); do $(PYTHON_KLAYOUT) layout/render.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -3,5 +3,4 @@
 .subckt sakbb vdd vss in out
 x1 vdd vss inp out out sakbb_opamp
 x2 in inp out vss sakbb_sk
-cw1 out vss 20f
 .ends sakbb

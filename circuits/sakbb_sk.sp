@@ -4,14 +4,14 @@
 
 * R1 and R2 in four equal pieces each, as drawn
 * R1 is 1 kOhm short of R2, because the source impedance completes it
-xr1a in pole vss sky130_fd_pr__res_high_po w=0.35 l=9.25
-xr1b pole r1_1 vss sky130_fd_pr__res_high_po w=0.35 l=9.25
-xr1c r1_1 r1_2 vss sky130_fd_pr__res_high_po w=0.35 l=9.25
-xr1d r1_2 mid vss sky130_fd_pr__res_high_po w=0.35 l=9.25
-xr2a mid r2_1 vss sky130_fd_pr__res_high_po w=0.35 l=9.52
-xr2b r2_1 r2_2 vss sky130_fd_pr__res_high_po w=0.35 l=9.52
-xr2c r2_2 r2_3 vss sky130_fd_pr__res_high_po w=0.35 l=9.52
-xr2d r2_3 inp vss sky130_fd_pr__res_high_po w=0.35 l=9.52
+xr1a in pole vss sky130_fd_pr__res_high_po w=0.35 l=9.225
+xr1b pole r1_1 vss sky130_fd_pr__res_high_po w=0.35 l=9.225
+xr1c r1_1 r1_2 vss sky130_fd_pr__res_high_po w=0.35 l=9.225
+xr1d r1_2 mid vss sky130_fd_pr__res_high_po w=0.35 l=9.225
+xr2a mid r2_1 vss sky130_fd_pr__res_high_po w=0.35 l=9.495
+xr2b r2_1 r2_2 vss sky130_fd_pr__res_high_po w=0.35 l=9.495
+xr2c r2_2 r2_3 vss sky130_fd_pr__res_high_po w=0.35 l=9.495
+xr2d r2_3 inp vss sky130_fd_pr__res_high_po w=0.35 l=9.495
 
 * C1 as two units of C2's plate, so that C1/C2 holds at 2 as drawn
 * Top plates on mid, so the bottom plates' substrate capacitance lands on out, which the op-amp drives

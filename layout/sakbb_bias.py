@@ -109,11 +109,13 @@ def draw():
     canvas.rect(MET2, outer.left, rail_y - 160, outer.left + RING_WIDTH // 2 + 660, rail_y + 160)
     canvas.label(MET2_LABEL, "vss", outer.left + 170, rail_y)
 
-    # vdd on the last piece's free pad
+    # vdd from the last piece's free pad over the top to the left edge, beside vbn and vss
     vdd_x = centre_x(vdd_pad)
+    vdd_y = max(pad.top for pad in tops) + 500
     via_column(canvas, vdd_x, vdd_pad.bottom, vdd_pad.top)
-    canvas.rect(MET2, vdd_x - 160, vdd_pad.bottom, vdd_x + 160, vdd_pad.top)
-    canvas.label(MET2_LABEL, "vdd", vdd_x, snap((vdd_pad.bottom + vdd_pad.top) / 2))
+    canvas.rect(MET2, vdd_x - 160, vdd_pad.bottom, vdd_x + 160, vdd_y + 160)
+    canvas.rect(MET2, outer.left, vdd_y - 160, vdd_x + 160, vdd_y + 160)
+    canvas.label(MET2_LABEL, "vdd", outer.left + 170, vdd_y)
 
     canvas.write()
 

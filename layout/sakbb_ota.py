@@ -5,8 +5,8 @@ import argparse
 
 import klayout.db as db
 
-from kit import (MCON, MET1, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, RING_WIDTH, VIA1, VIA2, VIA3, Canvas,
-                 Placed, centre_x, snap)
+from kit import (MCON, MET1, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, MET4_LABEL, RING_WIDTH, VIA1, VIA2, VIA3,
+                 Canvas, Placed, centre_x, snap)
 from rails import rail_table
 
 CAPM = (89, 44)
@@ -63,6 +63,7 @@ CAP_SPACING = 1500
 LINE_WIDTH = 800
 LINE_PITCH = 1300
 STRAP_WIDTH = 3000
+SHIELD_SPACE = 1000
 
 class Drawing(Canvas):
     def __init__(self):
@@ -361,6 +362,23 @@ def draw(rails_rst=None):
     y = capacitor_band(drawing, rows_left, y, [("miller_a", 2, "out1", "x2_a")])
     caps_right = max(b.right for b in drawing.cap_boxes)
 
+    # Entries on the left edge, where the macro abuts the network (inp, out) and the bias
+    # generator (vbn, vdd, and vss on the sinks' source rail). inp enters on its upper gate
+    # track between the pair's vss track below and a vss shield above.
+    def bus_right(net):
+        return bus_x[net] + bus_width[net] // 2
+
+    entries = {}
+    entries["inp"] = max((t for t in drawing.tracks if t["net"] == "inp"), key=lambda t: t["y"])
+    entries["vss"] = next(t for t in drawing.tracks if t["net"] == "vss" and t["row"] == "sinks")
+    pair_vss = max((t for t in drawing.tracks if t["net"] == "vss" and t["row"] == "pair"), key=lambda t: t["y"])
+    shield_y = entries["inp"]["y"] + entries["inp"]["width"] // 2 + SHIELD_SPACE + 300
+    shield = drawing.track("vss", shield_y, 600, None, bus_right("vss"), "shield")
+    sinks_low = entries["vss"]["y"] - entries["vss"]["width"] // 2
+    entries["vbn"] = drawing.track("vbn", sinks_low - 1160, 320, None, bus_right("vbn"), "entry")
+    lowest_track = min(t["y"] - t["width"] // 2 for t in drawing.tracks)
+    entries["vdd"] = drawing.track("vdd", lowest_track - 1300, 600, None, bus_right("vdd"), "entry")
+
     # right buses for the rails, so that every rail track is fed from both ends
     x = max(rows_right, caps_right) + 2500
     right_x = {}
@@ -398,6 +416,11 @@ def draw(rails_rst=None):
                 cuts = drawing.via_array(VIA2, MET2, MET3, box, 200, 450, 100)
             entry["feeds"][side] = (buses[net], cuts)
 
+    # entries and shields run on to the left edge
+    for entry in list(entries.values()) + [pair_vss, shield]:
+        drawing.rect(MET2, 0, entry["y"] - entry["width"] // 2, entry["left"], entry["y"] + entry["width"] // 2)
+        drawing.label(MET2_LABEL, entry["net"], 200, entry["y"])
+
     # buses, rail straps and labels
     spans = {}
     for entry in drawing.tracks:
@@ -410,8 +433,18 @@ def draw(rails_rst=None):
     for net in RAILS:
         low, high = spans[net]
         spans[net] = (min(low, straps[net] - STRAP_WIDTH // 2), max(high, straps[net] + STRAP_WIDTH // 2))
+    # out runs down to the bottom edge, where the macro's out pin is
+    spans["out"] = (straps["vss"] - STRAP_WIDTH // 2, spans["out"][1])
     for net, (low, high) in spans.items():
         drawing.rect(MET3, bus_x[net] - bus_width[net] // 2, low, bus_x[net] + bus_width[net] // 2, high)
+
+    # out enters on met4 from the left edge, at its loads track, where the network's C1 lies
+    out_y = next(t["y"] for t in drawing.tracks if t["net"] == "out" and t["row"] == "loads")
+    drawing.rect(MET4, 0, out_y - LINE_WIDTH // 2, bus_x["out"], out_y + LINE_WIDTH // 2)
+    drawing.via_array(VIA3, MET3, MET4, db.Box(bus_x["out"] - bus_width["out"] // 2, out_y - LINE_WIDTH // 2,
+                                               bus_x["out"] + bus_width["out"] // 2, out_y + LINE_WIDTH // 2),
+                      200, 450, 100)
+    drawing.label(MET4_LABEL, "out", 200, out_y)
     rail_span = {}
     for net, width in RIGHT_BUSES:
         ys = [t["y"] for t in drawing.tracks if t["net"] == net] + [straps[net]]

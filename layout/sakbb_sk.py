@@ -8,8 +8,8 @@ from kit import (LI, LICON, MCON, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MET3
 # ccov 5 narrows each top plate's met4 to a strip, because Magic counts met4 over the
 # plate as extra capacitance (55 fF on one unit at full coverage, 6 fF at 5).
 GENERATED = {
-    "sk_r1": ("res_high_po_0p35", dict(l=9.25, nx=4)),
-    "sk_r2": ("res_high_po_0p35", dict(l=9.52, nx=4)),
+    "sk_r1": ("res_high_po_0p35", dict(l=9.225, nx=4)),
+    "sk_r2": ("res_high_po_0p35", dict(l=9.495, nx=4)),
     "sk_plate": ("cap_mim_m3_1", dict(w=25, l=25, ccov=5)),
 }
 

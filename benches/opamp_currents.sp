@@ -19,7 +19,8 @@ let m6_ua = 1e6 * @m.xota.x2.xm6.msky130_fd_pr__pfet_01v8[id]
 let m3_ua = 1e6 * @m.xota.x1.xm3.msky130_fd_pr__pfet_01v8[id]
 let m4_ua = 1e6 * @m.xota.x1.xm4.msky130_fd_pr__pfet_01v8[id]
 let m9_ua = 1e6 * @m.xota.x2.xm9.msky130_fd_pr__pfet_01v8[id]
+let bias_ua = 1e6 * @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
 let supply_ua = -1e6 * i(vdd)
-print m5_ua m7_ua m8_ua m6_ua m3_ua m4_ua m9_ua supply_ua
+print m5_ua m7_ua m8_ua m6_ua m3_ua m4_ua m9_ua bias_ua supply_ua
 .endc
 .end

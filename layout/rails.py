@@ -64,6 +64,7 @@ def rail_table(drawing, bus_x, bus_width, right_x, port_y, straps, strap_cuts, s
     nets = ("vss", "vdd", "out", "x1_tail", "out1", "x1_d2", "x1_s3", "x1_s4", "x2_x")
     rows = []
     worst = {}
+    tied = []
     for net in nets:
         network = Network()
         elements = {}
@@ -72,12 +73,18 @@ def rail_table(drawing, bus_x, bus_width, right_x, port_y, straps, strap_cuts, s
             return elements.setdefault(key, Element(net, *args, **kwargs))
 
         bus_nodes = []
+        ties = []
         for index, entry in enumerate(t for t in drawing.tracks if t["net"] == net and t["taps"]):
             name = f"{entry['row']} track"
             track = element(("track", entry["row"]), f"{name}, met2", "met2", entry["width"])
-            points = sorted({t["x"] for t in entry["taps"]} | {x for x, _ in entry["feeds"].values()})
+            tie = entry.get("tie")
+            points = sorted({t["x"] for t in entry["taps"]} | {x for x, _ in entry["feeds"].values()}
+                            | ({tie["x"]} if tie else set()))
             for a, b in zip(points, points[1:]):
                 network.wire((index, a), (index, b), OHMS["met2"] * (b - a) / entry["width"], track)
+            if tie:
+                network.inject((index, tie["x"]), tie["amps"])
+                ties.append((index, entry))
             for tap in entry["taps"]:
                 device = tap["device"]
                 if tap["amps"] == 0:
@@ -136,6 +143,10 @@ def rail_table(drawing, bus_x, bus_width, right_x, port_y, straps, strap_cuts, s
         for item, amps in currents:
             peak[id(item)] = max(peak.get(id(item), 0.0), amps)
         total = sum(abs(a) for k, a in network.sources.items() if a > 0)
+        for index, entry in ties:
+            tie = voltage[network.node((index, entry["tie"]["x"]))]
+            sources = [voltage[network.node((index, "device", tap["x"]))] for tap in entry["taps"] if tap["amps"]]
+            tied.append((net, entry, 1000 * max(abs(v - tie) for v in sources)))
         drop = 1000 * (voltage.max() - voltage.min())
         worst[net] = (total, drop)
         for item in elements.values():
@@ -177,4 +188,8 @@ def rail_table(drawing, bus_x, bus_width, right_x, port_y, straps, strap_cuts, s
     for net, (total, drop) in worst.items():
         lines.append("  ".join(v.ljust(w) for v, w in zip((net, f"{total * 1e6:.1f}", f"{drop:.2f}"), widths)))
     lines += [rule, ""]
+    for net, entry, drop in tied:
+        lines += [f"The bias generator's diode returns its {entry['tie']['amps'] * 1e6:.1f} uA onto the {entry['row']} "
+                  f"track on {net} at the core's left edge,",
+                  f"where the macro ties it. Every source on that track lies within {drop:.3f} mV of the tie.", ""]
     return "\n".join(lines)

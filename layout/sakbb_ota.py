@@ -42,7 +42,7 @@ MIRROR_UNITS = 12
 
 # Branch currents at ff_hot in A, from opamp_currents on the schematic (make rails, runs/currents.txt)
 BRANCH = {"M5": 176.85e-6, "M7": 371.8e-6, "M8": 31.449e-6, "M6": 371.8e-6,
-          "M3": 88.559e-6, "M4": 88.293e-6, "M9": 31.449e-6}
+          "M3": 88.559e-6, "M4": 88.293e-6, "M9": 31.449e-6, "bias": 28.814e-6}
 
 # Buses on met3 left of the rows, left to right, with their widths.
 # inp sits between vss and the rows, away from vbn and out.
@@ -371,6 +371,7 @@ def draw(rails_rst=None):
     entries = {}
     entries["inp"] = max((t for t in drawing.tracks if t["net"] == "inp"), key=lambda t: t["y"])
     entries["vss"] = next(t for t in drawing.tracks if t["net"] == "vss" and t["row"] == "sinks")
+    entries["vss"]["tie"] = dict(x=0, amps=BRANCH["bias"])
     pair_vss = max((t for t in drawing.tracks if t["net"] == "vss" and t["row"] == "pair"), key=lambda t: t["y"])
     shield_y = entries["inp"]["y"] + entries["inp"]["width"] // 2 + SHIELD_SPACE + 300
     shield = drawing.track("vss", shield_y, 600, None, bus_right("vss"), "shield")

@@ -15,84 +15,116 @@ follows 1/gm6 over process and temperature.
               |         |         |     |            |
              vss       out       vss    +------------+
 
+  sakbb (drawn macro): pins in, out, vdd and vss
   sakbb_sk (drawn):    R1, R2, C1, C2 and the stopband pole Cp
   sakbb_opamp:         sakbb_bias (drawn, vbn) -> sakbb_ota (drawn):
                        stage 1: nfet_01v8_lvt pair, degenerated pfet_01v8 mirror
                        stage 2: M6 and sink, split Miller plates Ca, Cb with Mz between
 ```
 
-The three leaves are drawn, each by its own klayout.db script, and each is signed off on
-its own. The macro that places and wires them is not drawn yet, so the whole filter's
-rows run on the three extracted leaves, joined by the schematic's top levels
-(sakbb_opamp and sakbb, with the top level's estimated wire load).
+It is handed over as one macro, sakbb, which layout/sakbb.py places from the three leaf
+cells, each drawn by its own klayout.db script. The macro and each leaf are signed off on
+their own.
 
-| Leaf | Script | Configuration | Area |
+## The macro
+
+![sakbb layout](doc/sakbb_layout.png)
+
+The macro (above, rendered by `make layout-png`) is 194.74 x 101.58 um, 19,782 um2. The
+core sakbb_ota takes the right, the network sakbb_sk the upper left and the bias
+generator sakbb_bias, turned round, the lower left. Each leaf stands 2 um off the core's
+left edge, where the core brings out the nets that join them.
+
+- inp enters the core on its upper gate track, between the pair's vss track and a vss
+  shield, and meets the network's inp through one via2 in the gap. The macro's corner
+  reads 0.02 to 0.03 % under the leaves' (0.3 to 0.4 fF at 1 % for every 14 fF).
+- out comes from C1's bottom plates on met4. The network's vss is C2's bottom plate,
+  dropped onto the pair's vss track next to inp.
+- The bias generator's vss pin lands on the end of the sinks' source rail, the one point
+  where the diode's source meets them. vbn and vdd jog across the gap to the core's
+  entries.
+- The follower's feedback (inn to out) is a short met2 jumper across the core's vdd bus.
+
+| Pin | Type | Function | Edge, metal |
 |---|---|---|---|
-| sakbb_bias | layout/sakbb_bias.py | signoff/sakbb_bias.toml | 528 um2 (22.9 x 23.1 um) |
-| sakbb_ota | layout/sakbb_ota.py | signoff/sakbb_ota.toml | 12,505 um2 (125.3 x 99.8 um) |
-| sakbb_sk | layout/sakbb_sk.py | signoff/sakbb_sk.toml | 3,955 um2 (67.5 x 58.6 um) |
+| in | analog input | filter input, 0.95 V common mode, from the mixer's 1 kOhm | left, met2 |
+| out | analog output | filter output into the ADC's 2 pF | bottom, met3 |
+| vdd | power | 1.62 to 1.98 V, a filtered analog supply | top, met4 |
+| vss | ground | ground and the filter's signal reference | bottom, met4 |
 
-![sakbb_ota layout](doc/sakbb_ota_layout.png)
-
-In the core (above, rendered by `make layout-png`) the Miller plates and Cg sit over the
-device rows, with their bottom plates on met3 shielding the rows. From the bottom, Cb's
-four units lie over the sinks (M7 in two halves with M8 between them), Cg and two units
-of Ca over the input pair and the tail, and two more units of Ca over M6, Mz with a
-finger of M9 on either side, and the load mirror with its end dummies. R3 and R4 sit
-between two dummies right of the mirror, Rb and Rg right of the pair. Every net has a
-met3 bus on the left, labelled with its flat name, and vdd and vss have a second bus on
-the right, joined by met4 straps, so that every rail track is fed from both ends. The MIM
-top plates are on the nodes that the schematics put first: out1 for Ca, b for Cb and g
-for Cg.
-
-![sakbb_sk layout](doc/sakbb_sk_layout.png)
-
-The network (above) has the pole's plate, R1 and R2 (four equal pieces each) and C2 in
-its bottom row, and C1's two units, each the size of C2, above them. inp leaves on met3 at
-the right edge, where it will abut the core's inp bus. The top plates are on the pole's
-node, mid and inp, so the bottom plates' capacitance to the substrate lands on vss and
-on out, which the op-amp drives.
-
-![sakbb_bias layout](doc/sakbb_bias_layout.png)
-
-The bias generator (above) has the reference in eleven straight pieces over the diode,
-which has a dummy at each end. Its vss pin is on the left edge, where the diode's source
-rail meets the ring, so that the macro can tie the diode's source to the sinks' rail at
-that one point.
+| Cell | Script | Configuration | Area |
+|---|---|---|---|
+| sakbb | layout/sakbb.py | signoff/sakbb_top.toml | 19,782 um2 (194.74 x 101.58 um) |
+| sakbb_ota | layout/sakbb_ota.py | signoff/sakbb_ota.toml | 12,723 um2 (125.25 x 101.58 um) |
+| sakbb_sk | layout/sakbb_sk.py | signoff/sakbb_sk.toml | 3,955 um2 (67.49 x 58.59 um) |
+| sakbb_bias | layout/sakbb_bias.py | signoff/sakbb_bias.toml | 538 um2 |
 
 ## Results
 
-The figures below are from `make datasheet` (build/datasheet/sim.log), which runs every
-bench of signoff/sakbb.toml at the three corners with `signoff sim`, on the three leaves
-extracted from their layouts (capacitance only) and the schematic's top levels. CI's
-`signoff run signoff/sakbb.toml` simulates the same netlists. The corners are tt (1.8 V,
-27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap
-low).
+Each figure comes from one of three sources, named with its table:
+
+- the extracted macro: signoff/sakbb_top.toml simulates the whole macro extracted from its
+  layout (capacitance only), with the wiring between the leaves;
+- the extracted leaves: signoff/sakbb.toml simulates the three leaves extracted on their
+  own, joined by the schematic's top levels (sakbb_opamp and sakbb), which is where the
+  loop can be broken;
+- the model: sakbb/model.py, fitted at each corner from block runs on the extracted
+  leaves.
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot
+(1.98 V, 85 C, res and cap low).
+
+### The extracted macro
+
+From CI's `signoff run signoff/sakbb_top.toml` (the clean run below). f3db is the
+specification's row. The others are the project's own rows on the macro.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| f3db (MHz) | filter_ac | 1.6 to 2.4 | 1.9334 | 1.6099 | 2.3866 | met |
+| f3db (MHz) | filter_ac | 1.6 to 2.4 | 1.9323 | 1.6094 | 2.3845 | met |
+| startup (us) | filter_startup | <= 10 | 0.27 | 0.51 | 0.09 | met |
+| thd (dB) | filter_thd | <= -50 | -78.7 | -58.1 | -78.2 | met |
+| step_overshoot (%), 100 mV step | filter_step | <= 8 | 3.77 | 3.75 | 3.72 | met |
+| stopband (dB), 40 MHz to 1 GHz | filter_stopband | <= -50 | -56.2 | -58.5 | -53.5 | met |
+
+The network is centred midway between the two configurations. On the macro the -3 dB
+corner is 0.59 % inside the window at ss_cold and 0.65 % at ff_hot, and on the leaves
+0.61 % and 0.63 %. The pieces of R1 and R2 are drawn on a 5 nm grid, about 0.05 % of
+the corner, which is finer balance than that. Magic's met4 over each MIM plate adds
+0.53 % to the extracted C1 and lowers the extracted corner by about 0.4 % against the
+kit's model, although every top plate is strapped by narrow met4, so a network centred
+on the kit's model alone would sit about 0.4 % higher (the design notes give the
+figures).
+
+### The extracted leaves
+
+From `make datasheet` (build/datasheet/sim.log), which runs every bench of
+signoff/sakbb.toml at the three corners with `signoff sim`. CI's `signoff run
+signoff/sakbb.toml` simulates the same netlists.
+
+| Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| f3db (MHz) | filter_ac | 1.6 to 2.4 | 1.9327 | 1.6097 | 2.3850 | met |
 | ol_gain (dB) | opamp_ol | >= 60 | 65.0 | 64.5 | 63.8 | met |
-| ugf (MHz) | opamp_ol | >= 50 | 90.4 | 90.3 | 100.0 | met |
-| phase_margin (deg) | filter_loop | >= 55 | 70.5 | 74.3 | 66.0 | met |
-| thd (dB) | filter_thd | <= -50 | -78.7 | -58.0 | -78.2 | met |
+| ugf (MHz) | opamp_ol | >= 50 | 90.3 | 90.3 | 99.9 | met |
+| phase_margin (deg) | filter_loop | >= 55 | 70.4 | 74.2 | 65.9 | met |
+| thd (dB) | filter_thd | <= -50 | -78.7 | -58.1 | -78.2 | met |
 | offset_sigma (mV, 30 seeds) | opamp_offset | <= 4 | 1.39 | 1.36 | 1.45 | met |
 | power (mW), tt only | filter_power | <= 1.6 | 0.850 | | | met |
 | startup (us) | filter_startup | <= 10 | 0.27 | 0.51 | 0.09 | met |
-| slew (V/us), stretch | opamp_slew | >= 30 | 49.8 | 38.3 | 65.3 | met |
-| noise (uVrms), stretch | filter_noise | <= 120 | 57.8 | 51.7 | 60.4 | met |
+| slew (V/us), stretch | opamp_slew | >= 30 | 49.7 | 38.2 | 65.2 | met |
+| noise (uVrms), stretch | filter_noise | <= 120 | 57.7 | 51.7 | 60.3 | met |
 | function_passband_tt (dB) | filter_function | -0.5 to 0.5 | -0.002 | | | met |
 | function_rejection_tt (dB) | filter_function | >= 20 | 29.7 | | | met |
-| function_passband (dB) | filter_function | -0.5 to 0.5 | -0.002 | -0.006 | -0.002 | met |
+| function_passband (dB) | filter_function | -0.5 to 0.5 | -0.002 | -0.007 | -0.002 | met |
 | function_rejection (dB) | filter_function | >= 20 | 29.7 | 33.6 | 25.5 | met |
-| model_f3db (%) | model | <= 3 | 0.31 | 0.29 | 0.34 | met |
+| model_f3db (%), the model against the leaves | model | <= 3 | 0.31 | 0.29 | 0.34 | met |
 
-The -3 dB corner is 0.62 % inside the window at ss_cold and 0.56 % at ff_hot. The
-specification states offset and noise on the schematic, and these rows run on the
+The specification states offset and noise on the schematic, and these rows run on the
 extracted leaves like the others. The offset row is judged at tt, where CI runs its 30
 fixed seeds, and the ss_cold and ff_hot sigmas are from the same `make datasheet` run. The
 slew figure is the slower edge (falling). The rising edge gives 74.1, 49.5 and
-102.3 V/us.
+102.4 V/us.
 
 Each leaf is signed off on its own, with `signoff run` on its configuration: drc, lvs,
 pex and its rows at the three corners.
@@ -106,9 +138,7 @@ pex and its rows at the three corners.
 
 The leaves' figures are from the clean CI run below (`signoff run` on each leaf's
 configuration). feedback_cap reads C1 from the current into in and inp, held at AC
-ground, with out driven at 10 kHz. Magic's met4 over each plate adds 0.53 % to the
-extracted C1 and lowers the extracted corner by about 0.4 % against the kit's model,
-although every top plate is strapped by narrow met4 (the design notes give the figures).
+ground, with out driven at 10 kHz. It carries the met4 excess above (0.53 % of C1).
 
 The project adds rows of its own for the design review's findings, all in
 signoff/sakbb.toml:

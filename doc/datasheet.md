@@ -60,21 +60,21 @@ The rows of the specification, with their limits:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Margin |
 |---|---|---|---|---|---|---|
-| f3db (MHz) | 1.6 to 2.4 | 1.933 | 1.61 | 2.387 | extracted leaves | 0.00991 at ss_cold |
+| f3db (MHz) | 1.6 to 2.4 | 1.933 | 1.61 | 2.385 | extracted leaves | 0.00967 at ss_cold |
 | ol_gain (dB) | >= 60 | 65.02 | 64.49 | 63.84 | extracted leaves | 3.84 at ff_hot |
-| ugf (MHz) | >= 50 | 90.41 | 90.34 | 99.98 | extracted leaves | 40.3 at ss_cold |
-| phase_margin (deg) | >= 55 | 70.51 | 74.3 | 66.03 | extracted leaves | 11 at ff_hot |
-| thd (dB) | <= -50 | -78.7 | -58.04 | -78.19 | extracted leaves | 8.04 at ss_cold |
+| ugf (MHz) | >= 50 | 90.34 | 90.26 | 99.89 | extracted leaves | 40.3 at ss_cold |
+| phase_margin (deg) | >= 55 | 70.4 | 74.18 | 65.91 | extracted leaves | 10.9 at ff_hot |
+| thd (dB) | <= -50 | -78.72 | -58.06 | -78.21 | extracted leaves | 8.06 at ss_cold |
 | offset_sigma (mV), sigma of 30 samples | <= 4 | 1.391 | 1.357 | 1.454 | extracted leaves | 2.55 at ff_hot |
 | power (mW), tt only | <= 1.6 | 0.8499 |  |  | extracted leaves | 0.75 at tt |
-| slew (V/us), stretch | >= 30 | 49.77 | 38.26 | 65.32 | extracted leaves | 8.26 at ss_cold |
-| noise (uVrms), stretch | <= 120 | 57.78 | 51.73 | 60.4 | extracted leaves | 59.6 at ff_hot |
-| function_passband_tt (dB), tt only | -0.5 to 0.5 | -0.002 |  |  | extracted leaves | 0.498 at tt |
-| function_rejection_tt (dB), tt only | >= 20 | 29.68 |  |  | extracted leaves | 9.68 at tt |
-| function_passband (dB) | -0.5 to 0.5 | -0.002 | -0.0063 | -0.0022 | extracted leaves | 0.494 at ss_cold |
-| function_rejection (dB) | >= 20 | 29.68 | 33.58 | 25.49 | extracted leaves | 5.49 at ff_hot |
-| startup (us) | <= 10 | 0.2749 | 0.5106 | 0.08677 | extracted leaves | 9.49 at ss_cold |
-| model_f3db (%) | <= 3 | 0.3086 | 0.2856 | 0.3434 | model | 2.66 at ff_hot |
+| slew (V/us), stretch | >= 30 | 49.67 | 38.18 | 65.2 | extracted leaves | 8.18 at ss_cold |
+| noise (uVrms), stretch | <= 120 | 57.69 | 51.65 | 60.3 | extracted leaves | 59.7 at ff_hot |
+| function_passband_tt (dB), tt only | -0.5 to 0.5 | -0.0023 |  |  | extracted leaves | 0.498 at tt |
+| function_rejection_tt (dB), tt only | >= 20 | 29.66 |  |  | extracted leaves | 9.66 at tt |
+| function_passband (dB) | -0.5 to 0.5 | -0.0023 | -0.0066 | -0.0023 | extracted leaves | 0.493 at ss_cold |
+| function_rejection (dB) | >= 20 | 29.66 | 33.55 | 25.47 | extracted leaves | 5.47 at ff_hot |
+| startup (us) | <= 10 | 0.2739 | 0.509 | 0.08572 | extracted leaves | 9.49 at ss_cold |
+| model_f3db (%) | <= 3 | 0.3082 | 0.2854 | 0.3427 | model | 2.66 at ff_hot |
 
 From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
 
@@ -90,20 +90,20 @@ The project adds rows of its own:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Margin |
 |---|---|---|---|---|---|---|
-| stopband (dB) | <= -50 | -56.23 | -58.52 | -53.53 | extracted leaves | 3.53 at ff_hot |
+| stopband (dB) | <= -50 | -56.2 | -58.49 | -53.5 | extracted leaves | 3.5 at ff_hot |
 | gain_low_input (dB) | >= 60 | 65.48 | 66.1 | 64.12 | extracted leaves | 4.12 at ff_hot |
 | gain_high_input (dB) | >= 60 | 64.15 | 53.52 | 63.39 | extracted leaves | -6.48 at ss_cold |
-| trough_ringing (%) | <= 20 | 4.348 | 5.378 | 4.836 | extracted leaves | 14.6 at ss_cold |
+| trough_ringing (%) | <= 20 | 4.353 | 5.373 | 4.843 | extracted leaves | 14.6 at ss_cold |
 | mz_tracking (mV) | -30 to 30 | -2.249 | -9.697 | 6.821 | extracted leaves | 20.3 at ss_cold |
 | cmrr (dB) | >= 60 | 69.54 | 70.54 | 68.91 | extracted leaves | 8.91 at ff_hot |
 | psrr_pos (dB) | <= -45 | -57.59 | -55.61 | -57.61 | extracted leaves | 10.6 at ss_cold |
 | psrr_neg (dB) | <= -45 | -59.23 | -57.34 | -59.72 | extracted leaves | 12.3 at ss_cold |
-| filter_psrr_pos (dB) | <= -40 | -58.46 | -53.65 | -59.65 | extracted leaves | 13.7 at ss_cold |
-| zout_follower (Ohm) | <= 25 | 11.44 | 13.1 | 9.859 | extracted leaves | 11.9 at ss_cold |
+| filter_psrr_pos (dB) | <= -40 | -58 | -53.38 | -59.2 | extracted leaves | 13.4 at ss_cold |
+| zout_follower (Ohm) | <= 25 | 11.44 | 13.1 | 9.861 | extracted leaves | 11.9 at ss_cold |
 | thd_follower (dB) | <= -60 | -84.85 | -70.09 | -83.79 | extracted leaves | 10.1 at ss_cold |
-| step_overshoot (%) | <= 8 | 3.803 | 3.778 | 3.752 | extracted leaves | 4.2 at tt |
-| step_settling (ns) | <= 1500 | 647.6 | 779.1 | 524.8 | extracted leaves | 721 at ss_cold |
-| model_corner (MHz) | 1.6 to 2.4 | 1.927 | 1.605 | 2.378 | model | 0.00531 at ss_cold |
+| step_overshoot (%) | <= 8 | 3.775 | 3.753 | 3.72 | extracted leaves | 4.23 at tt |
+| step_settling (ns) | <= 1500 | 647.9 | 779.3 | 525.2 | extracted leaves | 721 at ss_cold |
+| model_corner (MHz) | 1.6 to 2.4 | 1.927 | 1.605 | 2.377 | model | 0.00508 at ss_cold |
 
 The feedback capacitor C1 is judged on the drawn network alone, from its port currents at
 10 kHz (bench network_ac, `signoff run signoff/sakbb_sk.toml`): 2.54, 2.86 and 2.25 pF at
@@ -127,43 +127,43 @@ negative figure is better. The op-amp's benches load it with 2 pF and drive it t
 | Differential gain, 1 kHz (dB) | 65.023 | 64.489 | 63.837 | opamp_cmrr |
 | Common-mode gain, 1 kHz (dB) | -4.5154 | -6.0498 | -5.0705 | opamp_cmrr |
 | CMRR, 1 kHz (dB) | 69.538 | 70.539 | 68.908 | opamp_cmrr |
-| CMRR, 200 kHz (dB) | 69.439 | 70.406 | 68.831 | opamp_cmrr |
-| CMRR, 2 MHz (dB) | 67.901 | 68.227 | 67.529 | opamp_cmrr |
+| CMRR, 200 kHz (dB) | 69.438 | 70.405 | 68.83 | opamp_cmrr |
+| CMRR, 2 MHz (dB) | 67.904 | 68.232 | 67.53 | opamp_cmrr |
 | PSRR+ of the follower, 1 kHz (dB) | -57.587 | -55.61 | -57.611 | opamp_psrr |
-| PSRR+ of the follower, 200 kHz (dB) | -65.161 | -61.592 | -64.339 | opamp_psrr |
-| PSRR+ of the follower, 2 MHz (dB) | -32.106 | -30.664 | -33.79 | opamp_psrr |
+| PSRR+ of the follower, 200 kHz (dB) | -65.146 | -61.58 | -64.335 | opamp_psrr |
+| PSRR+ of the follower, 2 MHz (dB) | -32.101 | -30.659 | -33.783 | opamp_psrr |
 | PSRR- of the follower, 1 kHz (dB) | -59.228 | -57.338 | -59.723 | opamp_psrr |
-| PSRR- of the follower, 200 kHz (dB) | -60.336 | -58.594 | -60.529 | opamp_psrr |
-| PSRR- of the follower, 2 MHz (dB) | -72.207 | -66.161 | -74.736 | opamp_psrr |
+| PSRR- of the follower, 200 kHz (dB) | -60.331 | -58.592 | -60.523 | opamp_psrr |
+| PSRR- of the follower, 2 MHz (dB) | -72.734 | -66.295 | -75.674 | opamp_psrr |
 | PSRR+ of the filter, 1 kHz (dB) | -57.587 | -55.61 | -57.611 | filter_psrr |
-| PSRR+ of the filter, 200 kHz (dB) | -58.455 | -53.654 | -59.649 | filter_psrr |
-| PSRR+ of the filter, 2 MHz (dB) | -25.461 | -24.084 | -27.255 | filter_psrr |
-| PSRR- of the filter, 1 kHz (dB) | -57.396 | -55.617 | -58.305 | filter_psrr |
-| PSRR- of the filter, 200 kHz (dB) | -15.995 | -14.429 | -17.827 | filter_psrr |
-| PSRR- of the filter, 2 MHz (dB) | 2.0848 | 2.2579 | 1.3097 | filter_psrr |
+| PSRR+ of the filter, 200 kHz (dB) | -57.999 | -53.378 | -59.198 | filter_psrr |
+| PSRR+ of the filter, 2 MHz (dB) | -25.427 | -24.054 | -27.211 | filter_psrr |
+| PSRR- of the filter, 1 kHz (dB) | -57.397 | -55.618 | -58.305 | filter_psrr |
+| PSRR- of the filter, 200 kHz (dB) | -15.997 | -14.433 | -17.827 | filter_psrr |
+| PSRR- of the filter, 2 MHz (dB) | 2.0761 | 2.2517 | 1.3004 | filter_psrr |
 | Output resistance, open loop (Ohm) | 8733.6 | 9660.3 | 7285.7 | opamp_zout |
 | Output impedance of the follower, 200 kHz (Ohm) | 5.6176 | 6.6403 | 5.1769 | opamp_zout |
-| Output impedance of the follower, 2 MHz (Ohm) | 11.438 | 13.096 | 9.8585 | opamp_zout |
-| Unity-gain frequency, 2 pF (MHz) | 90.411 | 90.341 | 99.976 | opamp_ol |
-| GBW of the fitted model, gm1/(2 pi Cc) (MHz) | 85.988 | 72.528 | 104.71 | model |
-| Phase margin, open loop with 2 pF (deg) | 69.052 | 73.122 | 64.093 | opamp_ol |
-| Phase margin, follower loop with the network (deg) | 70.513 | 74.296 | 66.027 | filter_loop |
-| Gain margin, follower loop with the network (dB) | 14.447 | 13.492 | 14.764 | filter_loop |
-| Slew rate, rising (V/us) | 74.105 | 49.518 | 102.33 | opamp_slew |
-| Slew rate, falling (V/us) | 49.769 | 38.262 | 65.319 | opamp_slew |
+| Output impedance of the follower, 2 MHz (Ohm) | 11.442 | 13.1 | 9.8615 | opamp_zout |
+| Unity-gain frequency, 2 pF (MHz) | 90.338 | 90.26 | 99.892 | opamp_ol |
+| GBW of the fitted model, gm1/(2 pi Cc) (MHz) | 85.985 | 72.525 | 104.71 | model |
+| Phase margin, open loop with 2 pF (deg) | 68.945 | 73.012 | 63.986 | opamp_ol |
+| Phase margin, follower loop with the network (deg) | 70.401 | 74.183 | 65.915 | filter_loop |
+| Gain margin, follower loop with the network (dB) | 14.453 | 13.499 | 14.767 | filter_loop |
+| Slew rate, rising (V/us) | 74.118 | 49.53 | 102.35 | opamp_slew |
+| Slew rate, falling (V/us) | 49.669 | 38.183 | 65.197 | opamp_slew |
 | Follower THD by .four, 0.3 Vpp 200 kHz (dB) | -84.851 | -70.09 | -83.786 | opamp_four |
 | Follower HD2 by .four (dB) | -85.129 | -70.935 | -84.1 | opamp_four |
 | Follower HD3 by .four (dB) | -97.336 | -79.235 | -95.754 | opamp_four |
-| Filter THD by FFT, 0.3 Vpp 200 kHz (dB) | -78.704 | -58.041 | -78.193 | filter_thd |
-| Step overshoot, 100 mV (%) | 3.8029 | 3.7784 | 3.752 | filter_step |
-| Settling to 1 mV (ns) | 546.9 | 657.25 | 442.37 | filter_step |
-| Settling to 0.1 mV (ns) | 647.57 | 779.13 | 524.79 | filter_step |
+| Filter THD by FFT, 0.3 Vpp 200 kHz (dB) | -78.718 | -58.057 | -78.205 | filter_thd |
+| Step overshoot, 100 mV (%) | 3.7749 | 3.7534 | 3.72 | filter_step |
+| Settling to 1 mV (ns) | 546.54 | 656.73 | 442.14 | filter_step |
+| Settling to 0.1 mV (ns) | 647.86 | 779.28 | 525.17 | filter_step |
 | Supply current, idle (uA) | 472.17 | 361.82 | 606.26 | filter_power |
-| Output noise, 10 kHz to 2 MHz (uVrms) | 57.781 | 51.733 | 60.395 | filter_noise |
-| Output noise of the model, 10 kHz to 2 MHz (uVrms) | 57.577 | 51.54 | 60.215 | model |
-| Model -3 dB error against the transistors (%) | 0.3086 | 0.28564 | 0.34342 | model |
-| Model SNDR in channel, 10 MHz blocker (dB) | 65.053 | 57.74 | 64.664 | model |
-| Model SNDR in channel, 4 MHz blocker (dB) | 65.053 | 57.741 | 64.664 | model |
+| Output noise, 10 kHz to 2 MHz (uVrms) | 57.688 | 51.653 | 60.301 | filter_noise |
+| Output noise of the model, 10 kHz to 2 MHz (uVrms) | 57.484 | 51.46 | 60.121 | model |
+| Model -3 dB error against the transistors (%) | 0.30819 | 0.28545 | 0.3427 | model |
+| Model SNDR in channel, 10 MHz blocker (dB) | 65.067 | 57.756 | 64.677 | model |
+| Model SNDR in channel, 4 MHz blocker (dB) | 65.067 | 57.757 | 64.677 | model |
 
 From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
 
@@ -191,29 +191,29 @@ bench prints twice, such as the rising and falling slew rates.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| filter_ac | f3db_mhz | 1.9334 | 1.6099 | 2.3866 |
-| filter_stopband | stopband_db | -56.232 | -58.522 | -53.531 |
+| filter_ac | f3db_mhz | 1.9327 | 1.6097 | 2.385 |
+| filter_stopband | stopband_db | -56.198 | -58.486 | -53.503 |
 | filter_stopband | stopband_mhz | 40 | 40 | 40 |
-| filter_function | passband_db | -0.002 | -0.0063 | -0.0022 |
-| filter_function | rejection_db | 29.678 | 33.575 | 25.487 |
-| filter_thd | thd_db | -78.704 | -58.041 | -78.193 |
+| filter_function | passband_db | -0.0023 | -0.0066 | -0.0023 |
+| filter_function | rejection_db | 29.661 | 33.555 | 25.475 |
+| filter_thd | thd_db | -78.718 | -58.057 | -78.205 |
 | filter_power | idd_ua | 472.17 | 361.82 | 606.26 |
 | filter_power | power_mw | 0.84991 | 0.58616 | 1.2004 |
 | filter_startup | final | 0.95016 | 0.94998 | 0.95044 |
-| filter_startup | last_exit | 1.2749e-06 | 1.5106e-06 | 1.0868e-06 |
-| filter_startup | settle_us | 0.27493 | 0.51064 | 0.086768 |
-| filter_noise | vn_uvrms | 57.781 | 51.733 | 60.395 |
-| filter_loop | crossover | 8.4149e+07 | 8.389e+07 | 9.2666e+07 |
-| filter_loop | crossover_phase | -109.49 | -105.7 | -113.97 |
-| filter_loop | crossover_mhz | 84.149 | 83.89 | 92.666 |
-| filter_loop | pm_deg | 70.513 | 74.296 | 66.027 |
-| filter_loop | gm_db | 14.447 | 13.492 | 14.764 |
-| filter_loop | gm_mhz | 280.83 | 259.79 | 306.81 |
+| filter_startup | last_exit | 1.2739e-06 | 1.509e-06 | 1.0857e-06 |
+| filter_startup | settle_us | 0.27385 | 0.509 | 0.085717 |
+| filter_noise | vn_uvrms | 57.688 | 51.653 | 60.301 |
+| filter_loop | crossover | 8.4089e+07 | 8.3824e+07 | 9.2599e+07 |
+| filter_loop | crossover_phase | -109.6 | -105.82 | -114.09 |
+| filter_loop | crossover_mhz | 84.089 | 83.824 | 92.599 |
+| filter_loop | pm_deg | 70.401 | 74.183 | 65.915 |
+| filter_loop | gm_db | 14.453 | 13.499 | 14.767 |
+| filter_loop | gm_mhz | 280.35 | 259.36 | 306.26 |
 | opamp_ol | gain_db | 65.024 | 64.49 | 63.839 |
-| opamp_ol | ugf | 9.0411e+07 | 9.0341e+07 | 9.9976e+07 |
-| opamp_ol | phase_ugf | -110.95 | -106.88 | -115.91 |
-| opamp_ol | ugf_mhz | 90.411 | 90.341 | 99.976 |
-| opamp_ol | ol_pm_deg | 69.052 | 73.122 | 64.093 |
+| opamp_ol | ugf | 9.0338e+07 | 9.026e+07 | 9.9892e+07 |
+| opamp_ol | phase_ugf | -111.06 | -106.99 | -116.01 |
+| opamp_ol | ugf_mhz | 90.338 | 90.26 | 99.892 |
+| opamp_ol | ol_pm_deg | 68.945 | 73.012 | 63.986 |
 | opamp_ol | gain_low_db | 65.481 | 66.101 | 64.122 |
 | opamp_ol | gain_high_db | 64.15 | 53.518 | 63.392 |
 | opamp_offset | vos_mv, mismatch | -3.3043 to 2.6266, sigma 1.39 | -3.3211 to 2.2715, sigma 1.36 | -3.2132 to 3.096, sigma 1.45 |
@@ -221,82 +221,82 @@ bench prints twice, such as the rising and falling slew rates.
 | opamp_slew | high | 1.3001 | 1.2721 | 1.3003 |
 | opamp_slew | rise20 | 1.0011e-06 | 1.0012e-06 | 1.0011e-06 |
 | opamp_slew | rise80 | 1.0068e-06 | 1.0093e-06 | 1.0052e-06 |
-| opamp_slew | fall80 | 3.0055e-06 | 3.007e-06 | 3.0046e-06 |
-| opamp_slew | fall20 | 3.0139e-06 | 3.0176e-06 | 3.0111e-06 |
-| opamp_slew | sr_rise_vus | 74.105 | 49.518 | 102.33 |
-| opamp_slew | sr_fall_vus | 49.769 | 38.262 | 65.319 |
-| opamp_slew | sr_vus | 49.769 to 74.105 | 38.262 to 49.518 | 65.319 to 102.33 |
-| filter_trough | vsgz_rest | 0.91798 | 1.0595 | 0.79636 |
-| filter_trough | vsgz_trough | 0.91362 | 1.0527 | 0.79384 |
-| filter_trough | vsgz_drop_mv | 4.363 | 6.801 | 2.5199 |
-| filter_trough | kick_peak | -0.0058214 | -0.0062887 | -0.0052891 |
-| filter_trough | tail_max | -0.00015336 | -0.0001879 | -0.00011974 |
-| filter_trough | tail_min | -0.00040646 | -0.00052611 | -0.00037553 |
-| filter_trough | trough_ring_pct | 4.3477 | 5.3779 | 4.8362 |
+| opamp_slew | fall80 | 3.0055e-06 | 3.0071e-06 | 3.0046e-06 |
+| opamp_slew | fall20 | 3.014e-06 | 3.0176e-06 | 3.0111e-06 |
+| opamp_slew | sr_rise_vus | 74.118 | 49.53 | 102.35 |
+| opamp_slew | sr_fall_vus | 49.669 | 38.183 | 65.197 |
+| opamp_slew | sr_vus | 49.669 to 74.118 | 38.183 to 49.53 | 65.197 to 102.35 |
+| filter_trough | vsgz_rest | 0.91799 | 1.0595 | 0.79637 |
+| filter_trough | vsgz_trough | 0.91364 | 1.0527 | 0.79386 |
+| filter_trough | vsgz_drop_mv | 4.3541 | 6.791 | 2.5123 |
+| filter_trough | kick_peak | -0.0058206 | -0.0062874 | -0.0052889 |
+| filter_trough | tail_max | -0.00015329 | -0.00018779 | -0.00011972 |
+| filter_trough | tail_min | -0.00040663 | -0.00052559 | -0.00037587 |
+| filter_trough | trough_ring_pct | 4.3526 | 5.3726 | 4.8431 |
 | opamp_dc | mz_vsg_error_mv | -2.2486 | -9.6966 | 6.8214 |
-| opamp_dc | mz_vds_mv | 2.1885e-09 | 2.1458e-09 | 2.2136e-09 |
+| opamp_dc | mz_vds_mv | 2.3015e-09 | 2.089e-09 | 2.2953e-09 |
 | opamp_dc | vsg6_mv | 935.58 | 1085.3 | 803.28 |
 | opamp_cmrr | dm_gain_db | 65.023 | 64.489 | 63.837 |
 | opamp_cmrr | cm_gain_db | -4.5154 | -6.0498 | -5.0705 |
 | opamp_cmrr | cmrr_db | 69.538 | 70.539 | 68.908 |
-| opamp_cmrr | cmrr_200k_db | 69.439 | 70.406 | 68.831 |
-| opamp_cmrr | cmrr_2m_db | 67.901 | 68.227 | 67.529 |
+| opamp_cmrr | cmrr_200k_db | 69.438 | 70.405 | 68.83 |
+| opamp_cmrr | cmrr_2m_db | 67.904 | 68.232 | 67.53 |
 | opamp_psrr | psrr_pos_db | -57.587 | -55.61 | -57.611 |
 | opamp_psrr | psrr_neg_db | -59.228 | -57.338 | -59.723 |
-| opamp_psrr | psrr_pos_200k_db | -65.161 | -61.592 | -64.339 |
-| opamp_psrr | psrr_neg_200k_db | -60.336 | -58.594 | -60.529 |
-| opamp_psrr | psrr_pos_2m_db | -32.106 | -30.664 | -33.79 |
-| opamp_psrr | psrr_neg_2m_db | -72.207 | -66.161 | -74.736 |
+| opamp_psrr | psrr_pos_200k_db | -65.146 | -61.58 | -64.335 |
+| opamp_psrr | psrr_neg_200k_db | -60.331 | -58.592 | -60.523 |
+| opamp_psrr | psrr_pos_2m_db | -32.101 | -30.659 | -33.783 |
+| opamp_psrr | psrr_neg_2m_db | -72.734 | -66.295 | -75.674 |
 | filter_psrr | filter_psrr_pos_db | -57.587 | -55.61 | -57.611 |
-| filter_psrr | filter_psrr_neg_db | -57.396 | -55.617 | -58.305 |
-| filter_psrr | filter_psrr_pos_200k_db | -58.455 | -53.654 | -59.649 |
-| filter_psrr | filter_psrr_neg_200k_db | -15.995 | -14.429 | -17.827 |
-| filter_psrr | filter_psrr_pos_2m_db | -25.461 | -24.084 | -27.255 |
-| filter_psrr | filter_psrr_neg_2m_db | 2.0848 | 2.2579 | 1.3097 |
+| filter_psrr | filter_psrr_neg_db | -57.397 | -55.618 | -58.305 |
+| filter_psrr | filter_psrr_pos_200k_db | -57.999 | -53.378 | -59.198 |
+| filter_psrr | filter_psrr_neg_200k_db | -15.997 | -14.433 | -17.827 |
+| filter_psrr | filter_psrr_pos_2m_db | -25.427 | -24.054 | -27.211 |
+| filter_psrr | filter_psrr_neg_2m_db | 2.0761 | 2.2517 | 1.3004 |
 | opamp_zout | rout_ohm | 8733.6 | 9660.3 | 7285.7 |
 | opamp_zout | zout_200k_ohm | 5.6176 | 6.6403 | 5.1769 |
-| opamp_zout | zout_2m_ohm | 11.438 | 13.096 | 9.8585 |
+| opamp_zout | zout_2m_ohm | 11.442 | 13.1 | 9.8615 |
 | opamp_four | thd_four_db | -84.851 | -70.09 | -83.786 |
 | opamp_four | hd2_db | -85.129 | -70.935 | -84.1 |
 | opamp_four | hd3_db | -97.336 | -79.235 | -95.754 |
 | filter_step | initial | 0.90017 | 0.89999 | 0.90045 |
 | filter_step | final | 1.0001 | 0.99996 | 1.0004 |
-| filter_step | peak | 1.0039 | 1.0037 | 1.0042 |
-| filter_step | step_overshoot_pct | 3.8029 | 3.7784 | 3.752 |
+| filter_step | peak | 1.0039 | 1.0037 | 1.0041 |
+| filter_step | step_overshoot_pct | 3.7749 | 3.7534 | 3.72 |
 | filter_step | exit_1pct | 4.0547e-05 | 4.0657e-05 | 4.0442e-05 |
 | filter_step | exit_01pct | 4.0648e-05 | 4.0779e-05 | 4.0525e-05 |
-| filter_step | settle_1pct_ns | 546.9 | 657.25 | 442.37 |
-| filter_step | settle_01pct_ns | 647.57 | 779.13 | 524.79 |
-| model | f3db_mhz | 1.9334 | 1.6099 | 2.3866 |
-| model | model_f3db_mhz | 1.9275 | 1.6053 | 2.3784 |
-| model | f3db_error_pct | 0.3086 | 0.28564 | 0.34342 |
-| model | r1_kohm | 40.669 | 43.598 | 37.029 |
-| model | r2_kohm | 41.741 | 44.745 | 38.006 |
-| model | r1_pole_kohm | 10.167 | 10.899 | 9.2571 |
+| filter_step | settle_1pct_ns | 546.54 | 656.73 | 442.14 |
+| filter_step | settle_01pct_ns | 647.86 | 779.28 | 525.17 |
+| model | f3db_mhz | 1.9327 | 1.6097 | 2.385 |
+| model | model_f3db_mhz | 1.9267 | 1.6051 | 2.3768 |
+| model | f3db_error_pct | 0.30819 | 0.28545 | 0.3427 |
+| model | r1_kohm | 40.589 | 43.512 | 36.956 |
+| model | r2_kohm | 41.661 | 44.66 | 37.934 |
+| model | r1_pole_kohm | 10.147 | 10.878 | 9.239 |
 | model | c_pole_pf | 1.2766 | 1.4328 | 1.1288 |
 | model | c1_pf | 2.5429 | 2.8552 | 2.2476 |
-| model | c2_pf | 1.2772 | 1.4334 | 1.1294 |
-| model | gm1_ms | 0.89135 | 0.87196 | 0.91892 |
-| model | r_out1_kohm | 53.809 | 47.289 | 50.903 |
-| model | c_out1_pf | 0.91918 | 0.96038 | 0.87621 |
-| model | cc_pf | 1.6498 | 1.9134 | 1.3967 |
-| model | rz_kohm | 0.98191 | 1.0936 | 0.91373 |
-| model | rb_kohm | 55.892 | 57.974 | 53.161 |
-| model | gm6_ms | 4.2594 | 4.2128 | 4.5711 |
-| model | r_out_kohm | 8.8269 | 9.7638 | 7.3553 |
-| model | c_load_pf | 2.5042 | 2.5064 | 2.5386 |
-| model | c_input_ff | 65.164 | 71.502 | 63.322 |
-| model | dc_gain_db | 65.121 | 64.589 | 63.933 |
-| model | gbw_mhz | 85.988 | 72.528 | 104.71 |
-| model | open_loop_misfit_db | 0.37767 | 0.37623 | 0.43324 |
-| model | gain_error_pct | 0.055425 | 0.058925 | 0.063546 |
+| model | c2_pf | 1.2771 | 1.4334 | 1.1294 |
+| model | gm1_ms | 0.89126 | 0.87187 | 0.91887 |
+| model | r_out1_kohm | 53.816 | 47.297 | 50.907 |
+| model | c_out1_pf | 0.92044 | 0.96171 | 0.87742 |
+| model | cc_pf | 1.6497 | 1.9133 | 1.3967 |
+| model | rz_kohm | 0.98181 | 1.0935 | 0.91357 |
+| model | rb_kohm | 55.896 | 57.978 | 53.163 |
+| model | gm6_ms | 4.2592 | 4.2126 | 4.5709 |
+| model | r_out_kohm | 8.8266 | 9.7635 | 7.3552 |
+| model | c_load_pf | 2.5102 | 2.5126 | 2.5445 |
+| model | c_input_ff | 68.306 | 74.643 | 66.464 |
+| model | dc_gain_db | 65.121 | 64.589 | 63.932 |
+| model | gbw_mhz | 85.985 | 72.525 | 104.71 |
+| model | open_loop_misfit_db | 0.37622 | 0.37642 | 0.43215 |
+| model | gain_error_pct | 0.055426 | 0.058927 | 0.063547 |
 | model | offset_mv | 0.15768 | -0.017904 | 0.43697 |
 | model | noise_1m_nv | 8.6771 | 7.4552 | 9.5025 |
-| model | vn_uvrms | 57.577 | 51.54 | 60.215 |
-| model | hd2_db | -78.897 | -59.966 | -78.352 |
-| model | hd3_db | -92.539 | -63.354 | -93.016 |
-| model | sndr_db | 65.053 | 57.74 | 64.664 |
-| model | sndr_4m_db | 65.053 | 57.741 | 64.664 |
+| model | vn_uvrms | 57.484 | 51.46 | 60.121 |
+| model | hd2_db | -78.91 | -59.982 | -78.365 |
+| model | hd3_db | -92.55 | -63.372 | -93.023 |
+| model | sndr_db | 65.067 | 57.756 | 64.677 |
+| model | sndr_4m_db | 65.067 | 57.757 | 64.677 |
 
 From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
 
@@ -372,10 +372,10 @@ The changes and their reasons are:
 | Parameter | Bipolar original | sakbb at tt |
 |---|---|---|
 | Open-loop DC gain | 79.6 dB (9513 V/V), no load | 65.024 dB, 2 pF |
-| GBW | 1.1 MHz | 90.411 MHz, unity-gain frequency with 2 pF |
-| Phase margin | 44.3 deg, open loop, no load | 69.052 deg, open loop with 2 pF |
-| Slew rate, rising | 0.343 V/us, follower with 5 kOhm | 74.105 V/us, follower with 2 pF |
-| Slew rate, falling | 0.454 V/us, follower with 5 kOhm | 49.769 V/us, follower with 2 pF |
+| GBW | 1.1 MHz | 90.338 MHz, unity-gain frequency with 2 pF |
+| Phase margin | 44.3 deg, open loop, no load | 68.945 deg, open loop with 2 pF |
+| Slew rate, rising | 0.343 V/us, follower with 5 kOhm | 74.118 V/us, follower with 2 pF |
+| Slew rate, falling | 0.454 V/us, follower with 5 kOhm | 49.669 V/us, follower with 2 pF |
 | Follower THD by .four | -49.2 dB (0.3479 %), 4 V amplitude at 10 kHz, 5 kOhm | -84.851 dB, 0.15 V amplitude at 200 kHz, 2 pF |
 | CMRR | 89.1 dB, DC | 69.538 dB at 1 kHz |
 | Input offset, systematic | 8.278 mV | 0.15768 mV, follower |

@@ -297,7 +297,7 @@ Loop moved by wire resistance
 ``make wires`` runs the filter's supply current, UGF, falling slew, phase margin and
 corner at the three corners with every leaf extracted with wire resistance, beside the
 capacitance-only run (runs/wires.txt). The supply current, the slew and the corner move
-by 0.4 to 1.2 %. The UGF moves by +1.96 to +3.04 % and the phase margin by -2.51 to
+by 0.4 to 1.2 %. The UGF moves by +1.94 to +3.02 % and the phase margin by -2.51 to
 -3.60 %, against the 2 % that we allow, so this is a design failure that stays open in
 signoff/pending.
 
@@ -326,4 +326,55 @@ runs/attempts/wires_*.txt), with the kept one in runs/wires.txt:
 
 A scratch run with M6 in 48 fingers of 7.5 um, for a quarter of its gate resistance,
 gave -2.7 % at tt and -3.8 % at ss_cold, no better. The phase margin with wire
-resistance is still 64.4 degrees or more, against the 55 degree row.
+resistance is still 64.3 degrees or more, against the 55 degree row.
+
+The macro
+---------
+
+The macro places the network and the bias generator left of the core, 2 um off its left
+edge, and the core brings out to that edge every net that joins them: inp on its upper
+gate track, with the pair's vss track below it and a vss shield above, out on met4 from
+its bus, vbn and vdd on met2 tracks of their own, and the sinks' vss track, run on to the
+edge. The network's inp drops from met3 to met2 through one via2 in the gap. The bias
+generator is turned round so that its pins face the core. Its vss pin lands on the end of
+the sinks' track, and vbn and vdd jog across the gap. The follower's feedback, inn to out,
+is a met2 jumper across the core's vdd bus, in the first free lane that the macro script
+finds between the two buses.
+
+The first cut labelled each entry at the edge with its net's name, for the macro script
+to find. That moved nothing with capacitance only, but with wire resistance Magic put the
+core's vdd port at the end of the thin vdd entry, one via2 from its bus. All of the
+core's current then came through it, and ``make wires`` on the leaves read a supply
+current 1.37 % low and a UGF only 0.02 to 0.45 % high, against 1.02 % and 1.96 to
+3.04 % before. The core now writes the heights of its entries beside its GDS
+(build/gds/sakbb_ota.edges.json) for the macro script, and labels each net only where
+its current enters, as before. A scratch run of the leaves at ff_hot with wire
+resistance then gave the earlier figures back (600.0 uA and 101.83 MHz).
+
+The inp entry put about 3.5 fF more on inp inside the core, 23 um of met2 under the left
+buses. The corner fell to 1.9290, 1.6066 and 2.3804 MHz on the leaves (a scratch
+``signoff sim`` of filter_ac), 0.41 % inside the window at ss_cold. The pieces of R1 and
+R2 were shortened by 25 nm (9.25 to 9.225 um and 9.52 to 9.495 um), about 0.23 % of R.
+filter_ac now reads 1.9327, 1.6097 and 2.3850 MHz on the leaves (``make datasheet``) and
+1.9323, 1.6094 and 2.3845 MHz on the macro (``signoff run signoff/sakbb_top.toml``). That
+is 0.61 and 0.63 % inside the two ends on the leaves and 0.59 and 0.65 % on the macro, so
+the wiring between the cells adds the equivalent of 0.3 to 0.4 fF on inp. One more grid
+step of 5 nm moves the corner by about 0.05 %, more than the imbalance.
+
+The bias generator's diode sets every mirror at about 1.6 % for each mV between its
+source and the sinks'. The rail table above solves the sinks' track with the diode's
+28.8 uA entering at the tie: every source on the track is within 0.404 mV of it at
+ff_hot. Inside the bias generator the diode's sources lie 0.16 mV at most above its pin
+(see the bias generator's section), and the 2.3 um of 0.32 um met2 from the pin to the
+core adds about 0.03 mV. Both sets of sources sit above the tie, so they are within
+0.41 mV of each other, under the 0.5 mV that we allow. The bias generator's vdd and vbn
+jogs carry its 28.8 uA at 3 % of their rating, and the network carries no DC current.
+
+``make wires`` runs the macro too, with wire resistance extracted over the whole of it
+(runs/wires.txt). The supply current moves by -0.79 to -0.91 % and the corner by -0.38 to
+-0.44 %, the same as on the leaves, so the wiring between the cells adds nothing there.
+The start-up time moves by +0.80 and +1.17 % at ss_cold and tt, and by +2.67 % at ff_hot,
+where it settles in 86 ns and the move is 2.3 ns. A scratch run of filter_startup at
+ff_hot with a 0.5 ns step, against the bench's 2 ns, gave the same move (85.67 to
+87.97 ns), so it is not the time step. We have not split it yet. The device terminals
+that move the loop are the first suspect, and the miss stays open in signoff/pending.

@@ -9,7 +9,8 @@ decks that are not part of the project, before the core was drawn, and by drawin
 Cases 19 and 20 come from the last review of the drawn core, and case 21 from fitting
 the system model. Cases 22 to 29 come from a review of the drawn core, the model and the
 filter past its passband, with scratch runs that are not part of the project, and from
-the review of the plan to draw every block. The table keeps each failing case, its severity, the fix and the run
+the review of the plan to draw every block. Cases 30 and 31 come from the same two
+reviews and are covered by the drawn macro. The table keeps each failing case, its severity, the fix and the run
 that covers it. Runs named as benches are in CI (``signoff run``) at tt, ss_cold and
 ff_hot, with the op-amp core extracted from its layout. ``make crossings``, ``make
 mismatch``, ``make startup``, ``make headroom`` and ``make attempts`` are recorded under
@@ -278,7 +279,35 @@ mismatch``, ``make startup``, ``make headroom`` and ``make attempts`` are record
      - The bias diode's gm/ID is about 16/V, so each mV of vss between it and the sinks
        moves every mirror by about 1.6 %.
      - minor
-     - The diode's source is sakbb_bias's vss pin, on the cell's left edge, which will
-       face the core's sinks, so that the macro ties it to their rail at one point.
-     - The bias generator's rail figures in the design notes: 0.16 mV at most from the
-       diode's sources to its vss pin at ff_hot. The tie in the macro is not drawn yet.
+     - The diode's source is sakbb_bias's vss pin, which the macro turns to face the
+       core and lands on the end of the sinks' source rail, the one point where they
+       meet.
+     - The rail table (``make rails``): every source on the sinks' track within
+       0.404 mV of the tie at ff_hot. With the bias generator's own 0.16 mV and the
+       0.03 mV of the jog, the diode's and the sinks' sources are within 0.41 mV of
+       each other. ``make wires`` on the macro: supply current within 0.91 %.
+   * - 30
+     - The -3 dB margin rested on which bus ran beside inp: 9.4 fF from inp to the vbn
+       bus. Removing only that coupling raised the corner by 0.61 % at ss_cold and
+       0.77 % at ff_hot, all of the margin left.
+     - major
+     - In the core inp runs between the vss bus and the rows, and it enters the core
+       from the left edge between the pair's vss track and a vss shield, away from vbn
+       and out. The network abuts it across a 2 um gap.
+     - f3db on the whole extracted macro in ``signoff run signoff/sakbb_top.toml``
+       (locked): 1.9323, 1.6094 and 2.3845 MHz.
+   * - 31
+     - signoff/sakbb.toml sees the leaves without the wiring between them, and
+       sakbb_top sees it. A 40 um inp track between the cells would move the corner by
+       about 0.78 % at ff_hot, against 0.74 to 0.79 % of margin, so a network centred on
+       one configuration would fail f3db in the other. The whole filter's other rows
+       would also lose the top level's wire load.
+     - major
+     - The network's inp meets the core's through one via2 in the gap. The network is
+       centred midway between the two configurations. startup, thd, step_overshoot and
+       stopband run on the macro as well. phase_margin stays on the leaves, because the
+       loop can't be broken inside the extracted macro.
+     - f3db in both configurations: 0.59 and 0.65 % inside the window on the macro,
+       0.61 and 0.63 % on the leaves, so the wiring between the cells is worth 0.3 to
+       0.4 fF on inp. The four project rows in ``signoff run
+       signoff/sakbb_top.toml``.

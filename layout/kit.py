@@ -196,6 +196,9 @@ class Canvas:
         GDS.mkdir(parents=True, exist_ok=True)
         path = GDS / f"{self.name}.gds"
         self.layout.write(str(path))
+        box = self.top.bbox()
+        print(f"{path.name}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um, "
+              f"{box.width() * box.height() / 1e6:.0f} um2")
         return path
 
 

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Place the three drawn leaves as the macro sakbb and write build/gds/sakbb.gds."""
 
+import json
+
 import klayout.db as db
 
 from kit import GDS, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, MET4_LABEL, Canvas
@@ -47,9 +49,12 @@ class Leaf:
         return db.Region(self.cell.begin_shapes_rec(index)).transformed(self.trans)
 
 
-def edge(leaf, net):
-    """The leaf's labels of a net on its left edge, lowest first."""
-    return [point for point in leaf.labels(net) if point.x - leaf.box.left < 1000]
+def edges():
+    """Heights of the core's entries on its left edge, written beside its GDS: net -> [y], lowest first."""
+    path = GDS / "sakbb_ota.edges.json"
+    if not path.exists():
+        raise SystemExit(f"sakbb: {path} is missing, so the core was not drawn by layout/sakbb_ota.py")
+    return json.loads(path.read_text())
 
 
 def hline(canvas, layer, left, right, y, width):
@@ -85,17 +90,18 @@ def draw():
     network = Leaf(canvas, "sakbb_sk")
     bias = Leaf(canvas, "sakbb_bias")
     core.place(db.Trans())
+    edge = edges()
 
     # network: its inp track level with the core's inp entry, its right edge a gap from the core
-    inp_y = edge(core, "inp")[0].y
+    inp_y = edge["inp"][0]
     network_inp = network.labels("inp")[-1]
     network.place(db.Trans(db.Vector(-GAP - network.box.right, inp_y - network_inp.y)))
 
     # bias generator turned round, so that its pins face the core, its vss pin on the sinks' rail
-    sinks_vss = edge(core, "vss")[0]
+    sinks_y = edge["vss"][0]
     bias.trans = db.Trans(db.Trans.R180, db.Vector(0, 0))
     pin = bias.labels("vss")[-1]
-    bias.place(db.Trans(db.Trans.R180, db.Vector(-GAP - bias.box.right, sinks_vss.y - pin.y)))
+    bias.place(db.Trans(db.Trans.R180, db.Vector(-GAP - bias.box.right, sinks_y - pin.y)))
     if bias.box.enlarged(1000, 1000).overlaps(network.box):
         raise SystemExit("sakbb: the bias generator overlaps the network")
 
@@ -106,19 +112,19 @@ def draw():
     hline(canvas, MET2, VIA_X, 200, inp_y, 320)
 
     # vss of the network: C2's bottom plate onto the pair's vss track, the shield under inp
-    pair_vss = max((point for point in edge(core, "vss") if point.y < inp_y), key=lambda point: point.y)
-    hline(canvas, MET3, network.box.right - 1000, VIA_X + 200, pair_vss.y, 400)
-    canvas.via2(VIA_X, pair_vss.y)
-    hline(canvas, MET2, VIA_X, 200, pair_vss.y, 320)
+    pair_y = max(y for y in edge["vss"] if y < inp_y)
+    hline(canvas, MET3, network.box.right - 1000, VIA_X + 200, pair_y, 400)
+    canvas.via2(VIA_X, pair_y)
+    hline(canvas, MET2, VIA_X, 200, pair_y, 320)
 
     # out: C1's bottom plates on met4 to the core's out entry
-    out_y = edge(core, "out")[0].y
+    out_y = edge["out"][0]
     hline(canvas, MET4, network.box.right - 700, 200, out_y, 800)
 
     # bias generator: vss straight onto the sinks' rail, vbn and vdd jogged to the core's entries
-    hline(canvas, MET2, bias.labels("vss")[-1].x, 200, sinks_vss.y, 320)
+    hline(canvas, MET2, bias.labels("vss")[-1].x, 200, sinks_y, 320)
     for net in ("vbn", "vdd"):
-        jog(canvas, bias.labels(net)[-1], edge(core, net)[0].y)
+        jog(canvas, bias.labels(net)[-1], edge[net][0])
 
     # inn to out, the follower's feedback, across the vdd bus on met2
     inn_bus = core.labels("inn")[0]
@@ -146,10 +152,7 @@ def draw():
         canvas.rect(MET4, x - TAB, min(y, strap.bottom), x + TAB, max(y, strap.top))
         canvas.label(MET4_LABEL, net, x, y + (200 if net == "vss" else -200))
 
-    path = canvas.write()
-    box = canvas.top.bbox()
-    print(f"{path}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um, "
-          f"{box.width() * box.height() / 1e6:.0f} um2")
+    canvas.write()
 
 
 if __name__ == "__main__":

@@ -2,11 +2,12 @@
 """Draw the sakbb_ota core and write build/gds/sakbb_ota.gds."""
 
 import argparse
+import json
 
 import klayout.db as db
 
-from kit import (MCON, MET1, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, MET4_LABEL, RING_WIDTH, VIA1, VIA2, VIA3,
-                 Canvas, Placed, centre_x, snap)
+from kit import (GDS, MCON, MET1, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, RING_WIDTH, VIA1, VIA2, VIA3, Canvas,
+                 Placed, centre_x, snap)
 from rails import rail_table
 
 CAPM = (89, 44)
@@ -417,10 +418,13 @@ def draw(rails_rst=None):
                 cuts = drawing.via_array(VIA2, MET2, MET3, box, 200, 450, 100)
             entry["feeds"][side] = (buses[net], cuts)
 
-    # entries and shields run on to the left edge
+    # entries and shields run on to the left edge. Their heights go to the macro beside the
+    # GDS, not as labels, because a second label of vdd or vss there would move the port of
+    # an extraction with wire resistance to the end of a thin entry.
+    edges = {}
     for entry in list(entries.values()) + [pair_vss, shield]:
         drawing.rect(MET2, 0, entry["y"] - entry["width"] // 2, entry["left"], entry["y"] + entry["width"] // 2)
-        drawing.label(MET2_LABEL, entry["net"], 200, entry["y"])
+        edges.setdefault(entry["net"], []).append(entry["y"])
 
     # buses, rail straps and labels
     spans = {}
@@ -445,7 +449,7 @@ def draw(rails_rst=None):
     drawing.via_array(VIA3, MET3, MET4, db.Box(bus_x["out"] - bus_width["out"] // 2, out_y - LINE_WIDTH // 2,
                                                bus_x["out"] + bus_width["out"] // 2, out_y + LINE_WIDTH // 2),
                       200, 450, 100)
-    drawing.label(MET4_LABEL, "out", 200, out_y)
+    edges["out"] = [out_y]
     rail_span = {}
     for net, width in RIGHT_BUSES:
         ys = [t["y"] for t in drawing.tracks if t["net"] == net] + [straps[net]]
@@ -477,9 +481,7 @@ def draw(rails_rst=None):
             drawing.label(MET2_LABEL, entry["net"], entry["left"] + 200, entry["y"])
 
     drawing.write()
-    box = top.bbox()
-    print(f"sakbb_ota: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um, "
-          f"area {box.width() * box.height() / 1e6:.0f} um2")
+    (GDS / "sakbb_ota.edges.json").write_text(json.dumps({net: sorted(ys) for net, ys in edges.items()}, indent=1))
 
     if rails_rst:
         table = rail_table(drawing, bus_x, bus_width, right_x, port_y, straps, strap_cuts, STRAP_WIDTH)

@@ -167,10 +167,7 @@ def draw():
         drawing.via1(x, y)
     drawing.label(MET1_LABEL, "vss", left + 300, y)
 
-    path = drawing.write()
-    box = drawing.top.bbox()
-    print(f"{path}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um, "
-          f"{box.width() * box.height() / 1e6:.0f} um2")
+    drawing.write()
 
 
 if __name__ == "__main__":

@@ -57,7 +57,7 @@ left edge, where the core brings out the nets that join them.
 | sakbb | layout/sakbb.py | signoff/sakbb_top.toml | 19,782 um2 (194.74 x 101.58 um) |
 | sakbb_ota | layout/sakbb_ota.py | signoff/sakbb_ota.toml | 12,723 um2 (125.25 x 101.58 um) |
 | sakbb_sk | layout/sakbb_sk.py | signoff/sakbb_sk.toml | 3,955 um2 (67.49 x 58.59 um) |
-| sakbb_bias | layout/sakbb_bias.py | signoff/sakbb_bias.toml | 538 um2 |
+| sakbb_bias | layout/sakbb_bias.py | signoff/sakbb_bias.toml | 538 um2 (22.87 x 23.52 um) |
 
 ## Results
 
@@ -170,41 +170,52 @@ records them.
 
 ### Rails and wire resistance
 
-The sign-off extracts capacitance only, so the core's rails were sized by hand. `make
-rails` writes the rail table (doc/rails.rst, included in the design notes) from the
+The sign-off extracts capacitance only, so the rails were sized by hand. `make rails`
+writes the core's rail table (doc/rails.rst, included in the design notes) from the
 drawn shapes and the branch currents of opamp_currents at ff_hot (runs/currents.txt).
 Every rail and via on a bias-current path carries 10 % of the kit's electromigration
-rating or less (half is allowed), and no net drops more than 1.8 mV from end to end.
+rating or less (half is allowed), and no net drops more than 1.8 mV from end to end. The
+bias generator's diode returns its 28.8 uA onto the end of the sinks' track, and its
+sources and the sinks' lie within 0.41 mV of each other at ff_hot (0.5 mV allowed). In
+the macro the bias generator's jogs carry its current at 3 % of their rating, and the
+network carries no DC current.
 
-`make wires` runs filter_power, opamp_ol, opamp_slew, filter_loop and filter_ac at the
-three corners with every leaf extracted with wire resistance too, beside the
-capacitance-only run, into runs/wires.txt. The supply current, the falling slew and the
--3 dB corner move by 0.4 to 1.2 %. The UGF moves by +1.96 to +3.04 % and the phase margin
-by -2.51 to -3.60 %, over the 2 % that the project allows, so that run stays in
-signoff/pending. The wiring itself moves them by under 0.2 %. The rest is the resistance
-that Magic puts at the core's device terminals, and the design notes give the split and
-the three layouts that were tried.
+`make wires` runs each configuration again with wire resistance extracted, beside the
+capacitance-only run, at the three corners (runs/wires.txt):
+
+- On the macro (filter_power, filter_startup and filter_ac on the whole extraction) the
+  supply current moves by -0.79 to -0.91 % and the -3 dB corner by -0.38 to -0.44 %. The
+  start-up time moves by +1.17 and +0.80 % at tt and ss_cold, but by +2.67 % at ff_hot
+  (85.7 to 88.0 ns), over the 2 % that the project allows.
+- On the leaves (filter_power, opamp_ol, opamp_slew, filter_loop and filter_ac) the supply
+  current, the falling slew and the corner move by 0.38 to 1.22 %. The UGF moves by +1.94
+  to +3.02 % and the phase margin by -2.51 to -3.60 %. The wiring itself moves them by
+  under 0.2 %. The rest is the resistance that Magic puts at the core's device
+  terminals, and the design notes give the split and the three layouts that were tried.
+
+Both misses stay in signoff/pending. The phase margin with wire resistance is 64.3
+degrees or more against the 55 degree row, and the start-up 88 ns against 10 us.
 
 ### Other runs
 
-These are recorded under runs/ by make targets on the drawn leaves and are not part of
-CI.
+These are recorded under runs/ by make targets on the drawn leaves (signoff/sakbb.toml)
+and are not part of CI.
 
 - `make startup` (runs/startup.txt): from supply ramps of 1, 10 and 100 us the output
   settles to within 10 mV by 0.51 us after the end of the ramp at worst (ss_cold, 1 us
   ramp). From the slower ramps it has settled before the ramp ends.
 - `make headroom` (runs/headroom.txt): THD at ss_cold holds with the tone about 0.95 V
-  (-58.0 dB) and 0.90 V (-66.9 dB), but reads -48.2 dB about 1.00 V.
+  (-58.1 dB) and 0.90 V (-67.0 dB), but reads -48.2 dB about 1.00 V.
 - `make crossings` (runs/crossings.txt): six corners that cross the locked ones, with
   the passives against the transistors and the supply against the temperature. The
   op-amp's resting gain (61.6 dB or more), UGF (59 MHz or more) and the loop's phase
   margin (63.8 degrees or more) hold. The untrimmed -3 dB corner does not: it reads
-  2.674 MHz at ss, 1.62 V, -40 C with res and cap low, and 1.432 MHz at ff, 1.98 V,
+  2.672 MHz at ss, 1.62 V, -40 C with res and cap low, and 1.432 MHz at ff, 1.98 V,
   85 C with res and cap high. The gain with the input at 1.1 V reads 51.2 dB at ss,
   1.62 V, -40 C and 59.9 dB at ff, 1.62 V, 85 C.
 - `make mismatch` (runs/mismatch.txt): 30 fixed seeds of the offset at the three
   corners (sigma 1.39, 1.36 and 1.45 mV, systematic 0.16, -0.02 and 0.44 mV), of the
-  loop at ss_cold (phase margin 71.7 to 76.2 degrees) and of Rz·gm6 at ss_cold.
+  loop at ss_cold (phase margin 71.6 to 76.1 degrees) and of Rz·gm6 at ss_cold.
 - `make attempts` (runs/attempts/): three attempts at the gain with the input at 1.1 V,
   also run at the two crossings where it misses, three at the -3 dB window over the
   crossings, and two layouts of Mz beside the kept one at the wire-resistance budget.
@@ -228,13 +239,13 @@ corner.
 
 | Figure (model bench, `make datasheet`) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -3 dB, model (MHz) | 1.9275 | 1.6053 | 2.3784 |
-| -3 dB, transistors (MHz) | 1.9334 | 1.6099 | 2.3866 |
+| -3 dB, model (MHz) | 1.9267 | 1.6051 | 2.3768 |
+| -3 dB, extracted leaves (MHz) | 1.9327 | 1.6097 | 2.3850 |
 | f3db_error_pct (%) | 0.31 | 0.29 | 0.34 |
-| The pole's piece of R1 (kOhm) and its plate (pF), fitted | 10.17, 1.277 | 10.90, 1.433 | 9.26, 1.129 |
-| Output noise of the model, 10 kHz to 2 MHz (uVrms) | 57.6 | 51.5 | 60.2 |
-| sndr_db, 10 MHz blocker (dB) | 65.1 | 57.7 | 64.7 |
-| sndr_4m_db, 4 MHz blocker (dB) | 65.1 | 57.7 | 64.7 |
+| The pole's piece of R1 (kOhm) and its plate (pF), fitted | 10.15, 1.277 | 10.88, 1.433 | 9.24, 1.129 |
+| Output noise of the model, 10 kHz to 2 MHz (uVrms) | 57.5 | 51.5 | 60.1 |
+| sndr_db, 10 MHz blocker (dB) | 65.1 | 57.8 | 64.7 |
+| sndr_4m_db, 4 MHz blocker (dB) | 65.1 | 57.8 | 64.7 |
 
 The SNDR is set by the noise at tt and ff_hot and by the distortion at ss_cold. The SNDR
 is a figure of the model and gates nothing.
@@ -261,7 +272,7 @@ that filter_trough.
 | sakbb_ota | circuits/sakbb_ota.sp | vdd vss inp inn vbn out | stage 1 and stage 2, drawn by layout/sakbb_ota.py |
 | sakbb_opamp | circuits/sakbb_opamp.sp | vdd vss inp inn out | bias and core |
 | sakbb_sk | circuits/sakbb_sk.sp | in inp out vss | R1 and R2 (res_high_po, four pieces each), C1 (two units), C2, the pole's plate (cap_mim_m3_1), drawn by layout/sakbb_sk.py |
-| sakbb | circuits/sakbb.sp | vdd vss in out | op-amp as a follower with the network |
+| sakbb | circuits/sakbb.sp | vdd vss in out | op-amp as a follower with the network, drawn by layout/sakbb.py as the macro |
 
 R1 is 1 kOhm shorter than R2, because the 1 kOhm source of the bench and the mixer
 completes it. C1 is two units of C2's plate, so that C1/C2 holds at 2 as drawn.
@@ -293,12 +304,12 @@ on signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make gds` | draws the three leaves into build/gds/ (the GDS is never committed) |
-| `make layout-png` | renders each leaf's layout into doc/ |
+| `make gds` | draws the three leaves and then the macro into build/gds/ (the GDS is never committed) |
+| `make layout-png` | renders the layout of each leaf and of the macro into doc/ |
 | `make sim` | runs the whole filter's benches at tt and prints their figures |
-| `make test` | runs pytest, builds the GDS, runs `signoff run` on the four configurations in signoff/, and prints signoff/pending |
+| `make test` | runs pytest, builds the GDS, runs `signoff run` on the five configurations in signoff/, and prints signoff/pending |
 | `make rails` | the core's branch currents at ff_hot (runs/currents.txt) and its rail table (doc/rails.rst) |
-| `make wires` | the drawn leaves with wire resistance beside the capacitance-only run, writes runs/wires.txt |
+| `make wires` | the drawn leaves, and the macro, with wire resistance beside the capacitance-only runs, writes runs/wires.txt |
 | `make startup` | filter_startup from 1, 10 and 100 us ramps, writes runs/startup.txt |
 | `make headroom` | THD at ss_cold about 0.90, 0.95 and 1.00 V, and the open-loop gains, writes runs/headroom.txt |
 | `make crossings` | each block's shortest bench at the corners of sweeps/crossings.toml, writes runs/crossings.txt |
@@ -313,8 +324,9 @@ tests/faults/ holds the planted faults that the sign-off runs apply to a copy of
 project: mz_bias_sink_tenth (M8 at a tenth of its W/L, in the schematic and the layout
 script, fails phase_margin), network_c2_as_c1 (C2 drawn as two units like C1, in the
 schematic and the layout script, which moves the model's corner near 0.92 MHz and fails
-model_corner) and miller_plates_swapped (Ca drawn with its plates the other way round,
-fails lvs of sakbb_ota). sakbb has no logic, so it has no logic fault, logic testbench
+model_corner), miller_plates_swapped (Ca drawn with its plates the other way round,
+fails lvs of sakbb_ota) and macro_feedback_on_inp (the macro's feedback jumper dropped
+onto the core's inp bus instead of inn, fails lvs of sakbb). sakbb has no logic, so it has no logic fault, logic testbench
 or OpenROAD flow. sweeps/ holds the configurations of the crossing, mismatch and rail
 runs and the patches of the recorded attempts.
 

@@ -60,7 +60,9 @@ The rows of the specification, with their limits:
 
 The three leaves (the bias generator sakbb_bias, the op-amp core sakbb_ota and the network
 sakbb_sk) are extracted from their layouts (capacitance only). The wiring between them is
-not drawn yet, so it is not in these figures. A row whose source is
+drawn in the macro sakbb and left out of these figures. On the whole extracted macro
+(`signoff run signoff/sakbb_top.toml`) the -3 dB corner reads 0.02 to 0.03 % lower, and
+the README gives its rows. A row whose source is
 "model" judges the system model (the bench model). The margin is the distance from the limit at the
 worst corner, in the row's unit, and is negative where the row is missed. A row limited
 to tt is judged there alone, and its figures at the other corners are in the

@@ -376,5 +376,6 @@ jogs carry its 28.8 uA at 3 % of their rating, and the network carries no DC cur
 The start-up time moves by +0.80 and +1.17 % at ss_cold and tt, and by +2.67 % at ff_hot,
 where it settles in 86 ns and the move is 2.3 ns. A scratch run of filter_startup at
 ff_hot with a 0.5 ns step, against the bench's 2 ns, gave the same move (85.67 to
-87.97 ns), so it is not the time step. We have not split it yet. The device terminals
-that move the loop are the first suspect, and the miss stays open in signoff/pending.
+87.97 ns), so it is not the time step. The two other layouts of Mz in ``make attempts``, which move
+the loop by up to twice as much, move the start-up by +2.68 and +2.72 %, so it is not Mz's
+terminals either. We have not split it yet, and the miss stays open in signoff/pending.

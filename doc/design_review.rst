@@ -284,7 +284,7 @@ mismatch``, ``make startup``, ``make headroom`` and ``make attempts`` are record
        meet.
      - The rail table (``make rails``): every source on the sinks' track within
        0.404 mV of the tie at ff_hot. With the bias generator's own 0.16 mV and the
-       0.03 mV of the jog, the diode's and the sinks' sources are within 0.41 mV of
+       0.03 mV of the link to the core, the diode's and the sinks' sources are within 0.41 mV of
        each other. ``make wires`` on the macro: supply current within 0.91 %.
    * - 30
      - The -3 dB margin rested on which bus ran beside inp: 9.4 fF from inp to the vbn

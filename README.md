@@ -89,8 +89,8 @@ specification's row. The others are the project's own rows on the macro.
 
 The network is centred midway between the two configurations. On the macro the -3 dB
 corner is 0.59 % inside the window at ss_cold and 0.65 % at ff_hot, and on the leaves
-0.61 % and 0.63 %. The pieces of R1 and R2 are drawn on a 5 nm grid, about 0.05 % of
-the corner, which is finer balance than that. Magic's met4 over each MIM plate adds
+0.61 % and 0.63 %. One 5 nm step in the length of R1's and R2's pieces moves the corner
+by about 0.05 %, more than the imbalance. Magic's met4 over each MIM plate adds
 0.53 % to the extracted C1 and lowers the extracted corner by about 0.4 % against the
 kit's model, although every top plate is strapped by narrow met4, so a network centred
 on the kit's model alone would sit about 0.4 % higher (the design notes give the
@@ -140,13 +140,13 @@ The leaves' figures are from the clean CI run below (`signoff run` on each leaf'
 configuration). feedback_cap reads C1 from the current into in and inp, held at AC
 ground, with out driven at 10 kHz. It carries the met4 excess above (0.53 % of C1).
 
-The project adds rows of its own for the design review's findings, all in
-signoff/sakbb.toml:
+The project adds rows of its own for the design review's findings in
+signoff/sakbb.toml, on the extracted leaves (`make datasheet`):
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | stopband (dB), 40 MHz to 1 GHz | filter_stopband | <= -50 | -56.2 | -58.5 | -53.5 | met |
-| trough_ringing (%) | filter_trough | <= 20 | 4.3 | 5.4 | 4.8 | met |
+| trough_ringing (%) | filter_trough | <= 20 | 4.4 | 5.4 | 4.8 | met |
 | mz_tracking (mV), VSGz - VSG6 | opamp_dc | -30 to 30 | -2.2 | -9.7 | 6.8 | met |
 | gain_low_input (dB), input at 0.8 V | opamp_ol | >= 60 | 65.5 | 66.1 | 64.1 | met |
 | gain_high_input (dB), input at 1.1 V | opamp_ol | >= 60 | 64.1 | 53.5 | 63.4 | missed, pending |
@@ -154,10 +154,10 @@ signoff/sakbb.toml:
 | cmrr (dB), 1 kHz | opamp_cmrr | >= 60 | 69.5 | 70.5 | 68.9 | met |
 | psrr_pos (dB), vdd to follower output, 1 kHz | opamp_psrr | <= -45 | -57.6 | -55.6 | -57.6 | met |
 | psrr_neg (dB), vss to follower output, 1 kHz | opamp_psrr | <= -45 | -59.2 | -57.3 | -59.7 | met |
-| filter_psrr_pos (dB), vdd to filter output, 200 kHz | filter_psrr | <= -40 | -58.5 | -53.7 | -59.6 | met |
+| filter_psrr_pos (dB), vdd to filter output, 200 kHz | filter_psrr | <= -40 | -58.0 | -53.4 | -59.2 | met |
 | zout_follower (Ohm), 2 MHz | opamp_zout | <= 25 | 11.4 | 13.1 | 9.9 | met |
 | thd_follower (dB), by .four | opamp_four | <= -60 | -84.9 | -70.1 | -83.8 | met |
-| step_overshoot (%), 100 mV step | filter_step | <= 8 | 3.80 | 3.78 | 3.75 | met |
+| step_overshoot (%), 100 mV step | filter_step | <= 8 | 3.77 | 3.75 | 3.72 | met |
 | step_settling (ns), to 0.1 mV | filter_step | <= 1500 | 648 | 779 | 525 | met |
 
 The stopband's worst gain is at 40 MHz at every corner. The pole ahead of the network

@@ -258,9 +258,11 @@ follower parameters, the filter's PSRR, and the changes from the bipolar origina
 that vss is the filter's signal reference (C2 and the pole's plate return to it), so it
 must be the same ground as the mixer's and the ADC's reference.
 
-One clean run of `.ci/run`, in a fresh clone with an empty HOME and CI=true, took 8 min
-56 s on this machine (8 cores). The rows of signoff/sakbb.toml take 475 s of it, most of
-that filter_trough.
+One clean run of `.ci/run`, in a fresh clone with ../shared beside it, an empty HOME and
+CI=true, took 8 min 1 s on this machine (8 cores), with SIGNOFF PASS for the macro and
+the three leaves and SIGNOFF OPEN for signoff/sakbb.toml (gain_high_input alone open).
+The rows of signoff/sakbb.toml take 385 s of it, most of that filter_trough, and the
+macro's rows 39 s. Its 79 figures of signoff/sakbb.toml equal those of `make datasheet`.
 
 ## Blocks
 

@@ -279,6 +279,36 @@ macro's rows 39 s. Its 79 figures of signoff/sakbb.toml equal those of `make dat
 R1 is 1 kOhm shorter than R2, because the 1 kOhm source of the bench and the mixer
 completes it. C1 is two units of C2's plate, so that C1/C2 holds at 2 as drawn.
 
+### The leaves as drawn
+
+![sakbb_ota layout](doc/sakbb_ota_layout.png)
+
+In the core (above) the Miller plates and Cg sit over the device rows, with their bottom
+plates on met3 shielding the rows. From the bottom, Cb's four units lie over the sinks
+(M7 in two halves with M8 between them), Cg and two units of Ca over the input pair and
+the tail, and two more units of Ca over M6, Mz with a finger of M9 on either side, and
+the load mirror with its end dummies. R3 and R4 sit between two dummies right of the
+mirror, Rb and Rg right of the pair. Every net has a met3 bus on the left, labelled with
+its flat name, and vdd and vss have a second bus on the right, joined by met4 straps, so
+that every rail track is fed from both ends. The MIM top plates are on the nodes that the
+schematics put first: out1 for Ca, b for Cb and g for Cg. inp, out, vbn, vdd and the
+sinks' vss track run on to the left edge for the macro.
+
+![sakbb_sk layout](doc/sakbb_sk_layout.png)
+
+The network (above) has the pole's plate, R1 and R2 (four equal pieces each) and C2 in
+its bottom row, and C1's two units, each the size of C2, above them. inp leaves on met3 at
+the right edge, level with the core's inp entry in the macro. The top plates are on the
+pole's node, mid and inp, so the bottom plates' capacitance to the substrate lands on vss
+and on out, which the op-amp drives.
+
+![sakbb_bias layout](doc/sakbb_bias_layout.png)
+
+The bias generator (above) has the reference in eleven straight pieces over the diode,
+which has a dummy at each end. Its pins are on the left edge, with vss where the diode's
+source rail meets the ring. The macro turns it round so that this edge faces the core
+and the vss pin lands on the sinks' rail.
+
 ### The tracking nulling device
 
 Mz sits between two Miller plates, out1 to node a (Ca) and node b to out (Cb), with a

@@ -358,7 +358,7 @@ R2 were shortened by 25 nm (9.25 to 9.225 um and 9.52 to 9.495 um), about 0.23 %
 filter_ac now reads 1.9327, 1.6097 and 2.3850 MHz on the leaves (``make datasheet``) and
 1.9323, 1.6094 and 2.3845 MHz on the macro (``signoff run signoff/sakbb_top.toml``). That
 is 0.61 and 0.63 % inside the two ends on the leaves and 0.59 and 0.65 % on the macro, so
-the wiring between the cells adds the equivalent of 0.3 to 0.4 fF on inp. One more grid
+the wiring between the cells adds the equivalent of about 0.25 fF on inp (0.016 to 0.020 % of the corner). One more grid
 step of 5 nm moves the corner by about 0.05 %, more than the imbalance.
 
 The bias generator's diode sets every mirror at about 1.6 % for each mV between its

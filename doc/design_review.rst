@@ -308,6 +308,6 @@ mismatch``, ``make startup``, ``make headroom`` and ``make attempts`` are record
        stopband run on the macro as well. phase_margin stays on the leaves, because the
        loop can't be broken inside the extracted macro.
      - f3db in both configurations: 0.59 and 0.65 % inside the window on the macro,
-       0.61 and 0.63 % on the leaves, so the wiring between the cells is worth 0.3 to
-       0.4 fF on inp. The four project rows in ``signoff run
+       0.61 and 0.63 % on the leaves, so the wiring between the cells is worth about
+       0.25 fF on inp. The four project rows in ``signoff run
        signoff/sakbb_top.toml``.

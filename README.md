@@ -37,7 +37,7 @@ left edge, where the core brings out the nets that join them.
 
 - inp enters the core on its upper gate track, between the pair's vss track and a vss
   shield, and meets the network's inp through one via2 in the gap. The macro's corner
-  reads 0.02 to 0.03 % under the leaves' (0.3 to 0.4 fF at 1 % for every 14 fF).
+  reads 0.016 to 0.020 % under the leaves', about 0.25 fF at 1 % for every 12 to 14 fF.
 - out comes from C1's bottom plates on met4. The network's vss is C2's bottom plate,
   dropped onto the pair's vss track next to inp.
 - The bias generator's vss pin lands on the end of the sinks' source rail, the one point

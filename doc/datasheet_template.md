@@ -61,7 +61,7 @@ The rows of the specification, with their limits:
 The three leaves (the bias generator sakbb_bias, the op-amp core sakbb_ota and the network
 sakbb_sk) are extracted from their layouts (capacitance only). The wiring between them is
 drawn in the macro sakbb and left out of these figures. On the whole extracted macro
-(`signoff run signoff/sakbb_top.toml`) the -3 dB corner reads 0.02 to 0.03 % lower, and
+(`signoff run signoff/sakbb_top.toml`) the -3 dB corner reads 0.016 to 0.020 % lower, and
 the README gives its rows. A row whose source is
 "model" judges the system model (the bench model). The margin is the distance from the limit at the
 worst corner, in the row's unit, and is negative where the row is missed. A row limited

@@ -358,15 +358,16 @@ R2 were shortened by 25 nm (9.25 to 9.225 um and 9.52 to 9.495 um), about 0.23 %
 filter_ac now reads 1.9327, 1.6097 and 2.3850 MHz on the leaves (``make datasheet``) and
 1.9323, 1.6094 and 2.3845 MHz on the macro (``signoff run signoff/sakbb_top.toml``). That
 is 0.61 and 0.63 % inside the two ends on the leaves and 0.59 and 0.65 % on the macro, so
-the wiring between the cells adds the equivalent of about 0.25 fF on inp (0.016 to 0.020 % of the corner). One more grid
-step of 5 nm moves the corner by about 0.05 %, more than the imbalance.
+the wiring between the cells adds the equivalent of about 0.25 fF on inp (0.016 to
+0.020 % of the corner). One more grid step of 5 nm moves the corner by about 0.05 %,
+more than the imbalance.
 
 The bias generator's diode sets every mirror at about 1.6 % for each mV between its
 source and the sinks'. The rail table above solves the sinks' track with the diode's
 28.8 uA entering at the tie: every source on the track is within 0.404 mV of it at
 ff_hot. Inside the bias generator the diode's sources lie 0.16 mV at most above its pin
 (see the bias generator's section), and the 2.3 um of 0.32 um met2 from the pin to the
-core adds about 0.03 mV. Both sets of sources sit above the tie, so they are within
+core adds about 0.03 mV, figured by hand from the drawn width. Both sets of sources sit above the tie, so they are within
 0.41 mV of each other, under the 0.5 mV that we allow. The bias generator's vdd and vbn
 jogs carry its 28.8 uA at 3 % of their rating, and the network carries no DC current.
 

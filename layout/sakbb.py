@@ -102,6 +102,7 @@ def draw():
     bias.trans = db.Trans(db.Trans.R180, db.Vector(0, 0))
     pin = bias.labels("vss")[-1]
     bias.place(db.Trans(db.Trans.R180, db.Vector(-GAP - bias.box.right, sinks_y - pin.y)))
+    pin = bias.labels("vss")[-1]
     if bias.box.enlarged(1000, 1000).overlaps(network.box):
         raise SystemExit("sakbb: the bias generator overlaps the network")
 
@@ -122,7 +123,7 @@ def draw():
     hline(canvas, MET4, network.box.right - 700, 200, out_y, 800)
 
     # bias generator: vss straight onto the sinks' rail, vbn and vdd jogged to the core's entries
-    hline(canvas, MET2, bias.labels("vss")[-1].x, 200, sinks_y, 320)
+    hline(canvas, MET2, pin.x, 200, sinks_y, 320)
     for net in ("vbn", "vdd"):
         jog(canvas, bias.labels(net)[-1], edge[net][0])
 
@@ -145,7 +146,9 @@ def draw():
     canvas.rect(MET3, bus.left, box.bottom, bus.right, bus.bottom + 1000)
     canvas.label(MET3_LABEL, "out", bus.center().x, box.bottom + 200)
 
-    straps = sorted((shape.bbox() for shape in core.shapes(MET4).each() if shape.bbox().width() > 50000),
+    # the rail straps, 3 um tall, and not the plates' 0.8 um lines that run as far
+    straps = sorted((shape.bbox() for shape in core.shapes(MET4).each()
+                     if shape.bbox().width() > 50000 and shape.bbox().height() >= 2000),
                     key=lambda strap: strap.bottom)
     for net, strap, y in (("vss", straps[0], box.bottom), ("vdd", straps[-1], box.top)):
         x = strap.center().x

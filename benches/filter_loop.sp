@@ -10,14 +10,16 @@
 .subckt sakbb_split vdd vss in out drive
 x1 vdd vss inp out drive sakbb_opamp
 x2 in inp out vss sakbb_sk
-cw1 out vss 20f
 .ends sakbb_split
+
+* make load sweeps the load
+.param load=2p
 
 vdd vdd 0 {vdd}
 vin src 0 dc 0.95
 rsrc src in 1k
 xdut vdd 0 in out drive sakbb_split
-cload out 0 2p
+cload out 0 {load}
 
 * voltage and current injection at the break
 vprobe out drive dc 0 ac 0

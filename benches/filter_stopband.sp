@@ -18,5 +18,9 @@ let stopband_db = vecmax(gain)
 let worst = gain ge stopband_db
 let stopband_mhz = vecmax(worst * real(frequency)) / 1e6
 print stopband_db stopband_mhz
+
+* whole response for the datasheet's plot
+ac dec 50 40k 1g
+wrdata filter_stopband.txt v(out)
 .endc
 .end

@@ -12,15 +12,21 @@ rsrc src in 1k
 xbias vdd 0 vbn sakbb_bias
 xota vdd 0 inp out vbn out sakbb_ota
 xsk in inp out 0 sakbb_sk
-cw1 out 0 20f
 cload out 0 2p
 
 * 20 uA load step at the trough (t = 33.75 us), 1 ns edges
 istep out 0 pwl(0 0 33.75u 0 33.751u {kick} 34.5u {kick} 34.501u 0)
 
+* time points over the kick
+* ngspice holds one maximum step for the whole run. The tone settles at 10 ns steps, and the
+* corners of this idle pulse force a time point every 0.25 ns from 33.74 us to 33.912 us, in
+* both runs.
+vgrid grid 0 pulse(0 1 33.74u 0.25n 0.25n 0.25n 1n 172)
+rgrid grid 0 1k
+
 .control
 save v(out) v(xota.x2.a) v(xota.x2.g)
-tran 0.1n 34u 30u 0.1n
+tran 0.1n 34u 30u 10n
 linearize v(out)
 set kicked_plot = $curplot
 let kicked = v(out)
@@ -28,7 +34,7 @@ let kicked = v(out)
 * same run without the step, so the tone can be subtracted
 alterparam kick=0
 reset
-tran 0.1n 34u 30u 0.1n
+tran 0.1n 34u 30u 10n
 let vsgz = v(xota.x2.a) - v(xota.x2.g)
 meas tran vsgz_rest find vsgz at=32.5u
 meas tran vsgz_trough min vsgz from=30u to=34u

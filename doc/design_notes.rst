@@ -202,8 +202,9 @@ transistors' at every corner.
 
 The fit still reads Ca and Cb about 13 % under the ammeters (5.18 and 2.57 pF at tt on
 the extracted core, against 5.71 and 2.82 pF plus 0.27 and 0.14 pF of extracted edge).
-We have not found the cause. The fitted A(jf) and the corner hold all the same, because the
-fit moves gm1 and Rz with the plates.
+The fitted A(jf) and the corner held all the same, because the fit moved gm1 and Rz with
+the plates. The cause was found later, and the section on the model held to its runs
+gives it.
 
 Two bench slips cost a run each. wrdata reads ``-i(vin) -i(vinp)`` as one difference,
 so the network deck writes named vectors. A ``save`` line ahead of ``.noise`` leaves the
@@ -380,3 +381,70 @@ ff_hot with a 0.5 ns step, against the bench's 2 ns, gave the same move (85.67 t
 87.97 ns), so it is not the time step. The two other layouts of Mz in ``make attempts``, which move
 the loop by up to twice as much, move the start-up by +2.68 and +2.72 %, so it is not Mz's
 terminals either. We have not split it yet, and the miss stays open in signoff/pending.
+
+The model held to its runs
+--------------------------
+
+model_f3db could not see an error in the op-amp's model. An ideal op-amp with the
+measured loading on inp landed within about 1 % of the transistors, and the model's
+open-loop phase was 8 to 10 degrees off near 100 MHz. Three project rows now hold the
+model to the runs it stands for: the fitted A(jf) against the op-amp's open-loop run
+from 10 kHz to 50 MHz, in magnitude (0.1 dB) and phase (1.5 degrees), and the model's
+integrated noise against filter_noise, which the model bench now runs itself (2 %).
+tests/test_model_bench.py fits the saved tt run in tests/cases/model_tt and shows that
+an ideal op-amp and one with twice the GBW fail them.
+
+Three changes brought the fit inside them:
+
+- The 13 % shortfall of Ca and Cb came from the starting guess. The run with a test
+  current into vbn also moves the tail, which the form leaves out, and in the output's
+  KCL that current pulled Cb to 2.57 pF, c_gd6 to zero and the load low, with Ca, Rz and
+  gm1 after them. The nodes other than vbn now start from the drive and load runs alone.
+  At tt Ca and Cb read 5.758 and 2.873 pF against 5.714 and 2.820 pF drawn (the extracted
+  Cb is 2.865 pF with its four units' edge and wiring).
+- The form gains the stage 1 mirror. Half of gm1 reaches out1 through the mirror's gate
+  node, which lags. The fit puts that pole at 133 to 146 MHz, and the input noise goes
+  through the same path.
+- The drive run's output, which is A(jf) itself, weighs ten times the inner nodes.
+
+The model bench now reads 0.035 to 0.043 dB and 0.58 to 0.69 degrees at the three
+corners, and its noise lies within 0.34 % of filter_noise (``make datasheet``). It also
+carries HD2 to HD5 from filter_thd, which took the SNDR at ss_cold from 57.76 to 57.48 dB
+with the 10 MHz blocker. With the 4 MHz blocker the transistors' own in-channel
+distortion at ss_cold falls from 58.07 dB for the tone alone to 57.35 dB (``make
+blocker``), so the blocker is not free there.
+
+The corner's move from finite gain was given in the datasheet as under 0.3 %. The bench
+now prints it against the same model with an ideal op-amp and the same input loading:
++0.76 to +0.83 % in the model and +1.00 to +1.13 % on the transistors.
+
+Overload recovery
+-----------------
+
+filter_overload holds the input at 0 V for 5 us, returns it, and then does the same at
+vdd. After the hold at vdd the output rings near 130 MHz at tt and ff_hot. A scratch copy
+of the bench with the blocks at deck level, so that the core's nets could be probed, was
+run at tt on the extracted leaves. The output falls from 1.67 V, and Cb drags node b to
+1.57 V and node a to 1.67 V, so Mz's VSG drops from 0.933 to 0.816 V with 0.10 V across
+its channel. Rz rises, and the loop rings until Rb (47.9 kOhm fitted) brings node a back
+through Ca (5.76 pF), about 0.28 us. The ringing never holds up the settling, which ends
+1.51 us after the edge at tt, 1.60 us at worst. It is the same modulation of Mz as at the
+tone's trough, but larger. In scratch runs a time step of 2 ns or more missed part of the
+burst, so the bench holds its step at 1 ns.
+
+Run time of the trough bench
+----------------------------
+
+filter_trough ran two transients at 0.1 ns steps from 0 to 34 us, about 335 s a corner,
+and set the time of ``make sim`` and of CI. The tone now settles at 10 ns steps, and an
+idle pulse source on a node of its own forces a time point every 0.25 ns from 10 ns
+before the kick to the end of the 150 ns window. Both runs see the same stimulus and the
+same forced points, so their difference is exactly zero before the kick. The bench now
+takes about 9 s a corner. trough_ring_pct moved by 0.017 points at most against the old
+method on the same circuit (5.380 to 5.364 % at ss_cold). Each run was timed around
+``signoff sim``.
+
+Both filter_loop and filter_trough still carried the 20 fF wire load on out that the
+macro removed from circuits/sakbb.sp. It is gone from both. The phase margin at tt moved
+from 70.40 to 70.56 degrees.
+

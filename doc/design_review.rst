@@ -10,11 +10,13 @@ Cases 19 and 20 come from the last review of the drawn core, and case 21 from fi
 the system model. Cases 22 to 29 come from a review of the drawn core, the model and the
 filter past its passband, with scratch runs that are not part of the project, and from
 the review of the plan to draw every block. Cases 30 and 31 come from the same two
-reviews and are covered by the drawn macro. The table keeps each failing case, its severity, the fix and the run
+reviews and are covered by the drawn macro. Cases 32 to 40 come from the review of the
+drawn core, the model and the filter past its passband, and are covered on the drawn
+leaves and the macro. The table keeps each failing case, its severity, the fix and the run
 that covers it. Runs named as benches are in CI (``signoff run``) at tt, ss_cold and
 ff_hot, with the op-amp core extracted from its layout. ``make crossings``, ``make
-mismatch``, ``make startup``, ``make headroom`` and ``make attempts`` are recorded under
-``runs/``, and ``make datasheet`` writes doc/datasheet.md. None of them is part of CI.
+mismatch``, ``make startup``, ``make headroom``, ``make load``, ``make blocker`` and
+``make attempts`` are recorded under ``runs/``, and ``make datasheet`` writes doc/datasheet.md. None of them is part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -311,3 +313,77 @@ mismatch``, ``make startup``, ``make headroom`` and ``make attempts`` are record
        0.61 and 0.63 % on the leaves, so the wiring between the cells is worth about
        0.25 fF on inp. The four project rows in ``signoff run
        signoff/sakbb_top.toml``.
+   * - 32
+     - PSRR+ of the filter was -25 dB at 2 MHz and about 0 dB near 100 MHz, with a peak
+       above 0 dB near 150 MHz, and the datasheet stopped at 2 MHz.
+     - minor
+     - filter_psrr sweeps both supplies to 200 MHz. The datasheet plots PSRR+ and PSRR-
+       and asks for a filtered analog vdd, with vss as the shared signal reference.
+     - filter_psrr on the macro in ``make datasheet``: PSRR+ peaks at +1.79, +2.18 and
+       +1.80 dB near 150 to 160 MHz, PSRR- at +2.25 to +2.28 dB near 2 to 3 MHz.
+   * - 33
+     - After the input was held at 0 V for 5 us and returned, the output overshot by
+       about 0.2 V and took 1.4 to 1.7 us to settle to 0.1 mV, and no bench showed it.
+     - minor
+     - filter_overload holds the input at 0 V and then at vdd, and prints the overshoot
+       and the settling for each. The datasheet states them.
+     - Project rows overload_recovery_low and overload_recovery_high (at most 2.5 us)
+       in ``signoff run`` on the leaves and on the macro: 1.10 to 1.70 us. After the
+       hold at vdd the output rings near 130 MHz at tt and ff_hot before it settles
+       (design notes).
+   * - 34
+     - The phase margin fell to about 56 degrees with 5 pF and 45 degrees with 10 pF at
+       ff_hot, and the datasheet gave no load but 2 pF.
+     - minor
+     - The datasheet tabulates the phase margin against the load from 0.5 to 10 pF.
+     - ``make load`` (runs/load.txt): 51.1 degrees at 5 pF and 41.1 degrees at 10 pF
+       at ff_hot, on the extracted leaves.
+   * - 35
+     - model_f3db could not see an error in the op-amp's model: an ideal op-amp with the
+       measured loading came within about 1 % of the transistors, and the model's
+       open-loop phase was 8 to 10 degrees off near 100 MHz.
+     - major
+     - The form gains the stage 1 mirror's pole, and the open-loop output weighs more in
+       the fit. Project rows hold the fitted A(jf) to the op-amp's run from 10 kHz to
+       50 MHz and the model's noise to filter_noise.
+     - Rows model_open_loop_magnitude (0.043 dB at worst against 0.1), model_open_loop_phase
+       (0.69 against 1.5 degrees) and model_noise (0.34 against 2 %) in ``signoff run``.
+       pytest: an ideal op-amp and one with twice the GBW fail them on a saved tt run.
+   * - 36
+     - The starting fit of the output node took in the run with a current into vbn,
+       which pulled Cb to 2.57 pF against 3.0 pF drawn and wired, and Ca, Rz and gm1
+       followed.
+     - minor
+     - Only the bias node takes that run. The other nodes start from the drive and load
+       runs alone.
+     - pytest on the saved tt run: Ca and Cb within 2 % of the drawn plates (5.758 and
+       2.873 pF against 5.714 and 2.820 pF).
+   * - 37
+     - With the 4 MHz blocker the in-channel distortion at ss_cold is worse than for the
+       tone alone, so the blockers do add something, and the model dropped HD4 and HD5.
+     - minor
+     - The model carries HD2 to HD5. The transistors' in-channel distortion with and
+       without the blocker is recorded and stated beside the model's SNDR.
+     - The model bench prints hd2_db to hd5_db. ``make blocker`` (runs/blocker.txt) on
+       the macro: 58.07 dB for the tone alone and 57.35 dB with the blocker at ss_cold,
+       against the model's 56.89 dB with noise.
+   * - 38
+     - The datasheet said that finite gain moves the corner by less than 0.3 %.
+     - minor
+     - The sentence is corrected from the runs.
+     - The model bench prints the move against an ideal op-amp with the same loading:
+       +0.76 to +0.83 % in the model and +1.00 to +1.13 % on the transistors.
+   * - 39
+     - The model's tests missed a doubled or sign-flipped gain error and a doubled c_in
+       or c_mid.
+     - minor
+     - Closed-form cases with finite gain and with c_in and c_mid in place.
+     - pytest (tests/test_model.py). Each of the four slips, planted in a scratch copy of
+       sakbb/model.py, failed them.
+   * - 40
+     - The offset and noise rows ran on the extracted core, while the specification
+       states them on the schematic, and the documents did not say so.
+     - minor
+     - The datasheet says so and gives the schematic's figures beside the drawn ones.
+     - ``make datasheet`` runs opamp_offset and filter_noise on the schematic too.
+

@@ -1,4 +1,4 @@
-"""Datasheet of sakbb (doc/datasheet.md and its plots) from a signoff sim run at three corners."""
+"""Datasheet of sakbb (doc/datasheet.md): the runs of `make datasheet` read into tables."""
 
 import argparse
 import csv
@@ -12,39 +12,58 @@ from pathlib import Path
 
 import numpy as np
 
-from sakbb.measure import f3db_hz, read_wrdata, thd_db
+from sakbb import plots
+from sakbb.measure import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "sakbb.toml"
+TOP_CONFIG = ROOT / "signoff" / "sakbb_top.toml"
 DOC = ROOT / "doc"
 TEMPLATE = DOC / "datasheet_template.md"
 CHANGES = DOC / "datasheet_changes.md"
 OUTPUT = DOC / "datasheet.md"
 LAYOUTS = {
+    "sakbb": "The macro: the core on the right, the network at the upper left and the bias generator, turned round, at the lower left.",
     "sakbb_ota": "The op-amp core, with the Miller plates and Cg over the device rows.",
     "sakbb_bias": "The bias generator, eleven pieces of the reference above the diode and its dummies.",
     "sakbb_sk": "The network, R1 and R2 side by side between the pole's plate and C2, and C1's two units above.",
 }
-CROSSINGS = ROOT / "runs" / "crossings.txt"
+RECORDS = ROOT / "runs"
+CROSSINGS = RECORDS / "crossings.txt"
+LOADS = RECORDS / "load.txt"
+BLOCKER = RECORDS / "blocker.txt"
+
+# make datasheet runs each configuration into a folder of its own under the run folder
+LEAVES = "leaves"
+MACRO = "macro"
+SCHEMATIC = "schematic"
+
+# Rows that the specification states on the schematic, run there too
+SCHEMATIC_ROWS = ("offset_sigma", "noise")
 
 MODEL_BENCH = "model"
 STEP_BENCH = "filter_step"
 THD_FUNDAMENTAL = 200e3
-THD_HARMONICS = 9
+STOPBAND_ROW = "stopband"
 
-RUN_NOTE = (
-    "From `make datasheet` (signoff sim at the three corners on the extracted leaves, "
-    "log in build/datasheet/sim.log)."
+# The transistors' in-channel distortion with and without the blocker (make blocker)
+BLOCKER_BENCH = "filter_blocker"
+BLOCKER_FIGURES = ("sdr_tone_db", "sdr_blocker_db")
+BLOCKER_HEADERS = ("SDR, tone alone (dB)", "SDR, with the 4 MHz blocker (dB)")
+
+# The corner's move from finite gain: model bench figure, and where it is measured
+FINITE_GAIN = (
+    ("f3db_shift_model_pct", "in the model"),
+    ("f3db_shift_transistor_pct", "on the transistors against the model's ideal op-amp"),
 )
-
-# 640 x 400 px
-FIGURE_SIZE = (6.4, 4.0)
-FIGURE_DPI = 100
+STOPBAND_BAND = (40e6, 1e9)
 
 _NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 _PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 _BENCH_LINE = re.compile(r"(?P<bench>\w+) (?P<corner>\w+)(?: (?P<qualifier>[^:]+))?: (?P<body>.*)")
 _FIGURE = re.compile(rf"(?P<name>\w+)=(?P<value>{_NUMBER})")
+_MORE = re.compile(r"(?P<body>.*) and (?P<count>\d+) more")
+_PRINTED = re.compile(rf"\s*(?P<name>\w+)\s*=\s*(?P<value>{_NUMBER})\s*")
 _SPREAD = re.compile(
     rf"(?P<name>\w+)=(?P<low>{_NUMBER})\.\.(?P<high>{_NUMBER})(?:\(sigma (?P<sigma>{_NUMBER})\))?"
 )
@@ -59,33 +78,6 @@ def _finite(name, value):
     if not math.isfinite(number):
         raise ValueError(f"{name} is not finite ({value!r})")
     return number
-
-
-def group_delay(frequency, response):
-    """Return the group delay in seconds, -d(phase)/d(omega), of a complex response.
-
-    frequency (Hz) must be positive and increasing, and dense enough that the phase
-    moves by less than half a turn from one point to the next.
-    """
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if frequency.ndim != 1 or response.ndim != 1:
-        raise ValueError("frequency and response must be one-dimensional")
-    if frequency.size != response.size:
-        raise ValueError(
-            f"frequency has {frequency.size} points and response has {response.size}"
-        )
-    if frequency.size < 3:
-        raise ValueError(f"sweep too short: {frequency.size} points, at least 3 needed")
-    if not np.isfinite(frequency).all() or not np.isfinite(response).all():
-        raise ValueError("frequency and response must be finite")
-    if (frequency <= 0.0).any() or (np.diff(frequency) <= 0.0).any():
-        raise ValueError("frequency must be positive and strictly increasing")
-    if (response == 0.0).any():
-        index = int(np.argmax(response == 0.0))
-        raise ValueError(f"response is zero at {frequency[index]:.6g} Hz, so it has no phase")
-    phase = np.unwrap(np.angle(response))
-    return -np.gradient(phase, 2.0 * math.pi * frequency, edge_order=2)
 
 
 def limit_margin(value, minimum=None, maximum=None):
@@ -220,16 +212,6 @@ def read_specification(config_path):
     return specification
 
 
-def row_source(row, specification):
-    if row.bench == MODEL_BENCH:
-        return "model"
-    if row.bench in specification.benches:
-        return "extracted leaves"
-    raise ValueError(
-        f"row {row.name} reads bench {row.bench}, which is neither in {CONFIG.name} nor the model"
-    )
-
-
 # Run outputs
 
 @dataclass
@@ -238,10 +220,13 @@ class Figure:
     value: float | None
 
 
-def parse_sim_log(text, corners=None, source="sim.log"):
+def parse_sim_log(text, corners=None, source="sim.log", complete=None):
     """Return the figures of a signoff sim log as {bench: {(corner, qualifier): {name: Figure}}}.
 
     With corners None, any corner name is taken, as in the records under runs/.
+    signoff sim cuts a long line short ("... and 11 more"). complete(bench,
+    corner, qualifier) then gives the bench's whole set from its own log, and
+    without it such a line is refused.
     """
     figures = {}
     for number, line in enumerate(text.splitlines(), start=1):
@@ -251,8 +236,12 @@ def parse_sim_log(text, corners=None, source="sim.log"):
         if not match or (corners is not None and match["corner"] not in corners):
             raise ValueError(f"{source}, line {number}: not a bench's figures: {line!r}")
         bench, corner, qualifier = match["bench"], match["corner"], match["qualifier"] or ""
+        body, more = match["body"], 0
+        cut = _MORE.fullmatch(body)
+        if cut:
+            body, more = cut["body"], int(cut["count"])
         values = {}
-        for item in match["body"].split(", "):
+        for item in body.split(", "):
             plain = _FIGURE.fullmatch(item)
             spread = _SPREAD.fullmatch(item)
             if plain:
@@ -269,6 +258,17 @@ def parse_sim_log(text, corners=None, source="sim.log"):
                     f"{source}, line {number}: {bench} at {corner} gave no figures "
                     f"(a failed run?): {match['body']!r}"
                 )
+        if more:
+            if complete is None:
+                raise ValueError(
+                    f"{source}, line {number}: {bench} at {corner} is cut short by {more} figures"
+                )
+            whole = complete(bench, corner, qualifier)
+            if len(whole) != len(values) + more or any(name not in whole for name in values):
+                raise ValueError(
+                    f"{source}, line {number}: {bench} at {corner} does not match its own log"
+                )
+            values = whole
         place = (corner, qualifier)
         if place in figures.setdefault(bench, {}):
             raise ValueError(f"{source}, line {number}: a second line for {bench} at {corner}")
@@ -276,20 +276,43 @@ def parse_sim_log(text, corners=None, source="sim.log"):
     return figures
 
 
-def read_sim_log(run, specification):
-    path = run / "sim.log"
+def read_command_log(path):
+    """Return {name: Figure} of the "name = value" lines that a command bench printed."""
     if not path.is_file():
         raise ValueError(f"{path}: missing")
-    figures = parse_sim_log(path.read_text(encoding="utf-8"), specification.corners, str(path))
+    values = {}
+    for line in path.read_text(encoding="utf-8").splitlines():
+        printed = _PRINTED.fullmatch(line)
+        if printed:
+            if printed["name"] in values:
+                raise ValueError(f"{path}: {printed['name']} printed twice")
+            values[printed["name"]] = Figure(printed["value"], float(printed["value"]))
+    if not values:
+        raise ValueError(f"{path}: no figures")
+    return values
+
+
+def read_sim_log(folder, specification, config):
+    path = folder / "sim.log"
+    if not path.is_file():
+        raise ValueError(f"{path}: missing")
+
+    def complete(bench, corner, qualifier):
+        if qualifier:
+            raise ValueError(f"{path}: {bench} at {corner} {qualifier} is cut short")
+        return read_command_log(folder / "spec" / bench / corner / "command.log")
+
+    figures = parse_sim_log(
+        path.read_text(encoding="utf-8"), specification.corners, str(path), complete
+    )
     for bench in figures:
         if bench not in specification.benches:
-            raise ValueError(f"{path}: bench {bench} is not in {CONFIG.name}")
+            raise ValueError(f"{path}: bench {bench} is not in {config.name}")
     for bench in specification.benches:
         for corner in specification.corners:
             if not any(place[0] == corner for place in figures.get(bench, {})):
                 raise ValueError(f"{path}: no figures of {bench} at {corner}")
     return figures
-
 
 def bench_figure(figures, bench, name, corners):
     """Return {corner: value} of one figure that a bench printed without a qualifier."""
@@ -348,15 +371,20 @@ def read_values(run, specification):
     return values
 
 
+def read_record(path, bench, target):
+    """Return {(corner, qualifier): {name: Figure}} of one bench in a record under runs/."""
+    if not path.is_file():
+        raise ValueError(f"{path}: missing, run make {target}")
+    figures = parse_sim_log(path.read_text(encoding="utf-8"), source=str(path))
+    if bench not in figures:
+        raise ValueError(f"{path}: no {bench} lines")
+    return figures[bench]
+
+
 def read_crossings(path=CROSSINGS):
     """Return {corner: f3db_mhz} of the filter_ac lines in the crossings record."""
-    if not path.is_file():
-        raise ValueError(f"{path}: missing, run make crossings")
-    figures = parse_sim_log(path.read_text(encoding="utf-8"), source=str(path))
-    if "filter_ac" not in figures:
-        raise ValueError(f"{path}: no filter_ac lines")
     result = {}
-    for (corner, qualifier), printed in figures["filter_ac"].items():
+    for (corner, qualifier), printed in read_record(path, "filter_ac", "crossings").items():
         figure = printed.get("f3db_mhz")
         if qualifier or figure is None or figure.value is None:
             raise ValueError(f"{path}: filter_ac at {corner} {qualifier} has no plain f3db_mhz")
@@ -364,19 +392,74 @@ def read_crossings(path=CROSSINGS):
     return result
 
 
+@dataclass
+class Run:
+    """The figures of one configuration's run in make datasheet."""
+
+    source: str
+    folder: Path
+    config: Path
+    specification: Specification
+    figures: dict
+    values: dict
+
+    @property
+    def place(self):
+        try:
+            return str(self.folder.resolve().relative_to(ROOT))
+        except ValueError:
+            return str(self.folder)
+
+    @property
+    def note(self):
+        return (
+            f"From `make datasheet` on the {self.source} (signoff sim of "
+            f"{self.config.relative_to(ROOT)} at the three corners, log in {self.place}/sim.log)."
+        )
+
+
+def read_run(folder, config, source):
+    specification = read_specification(config)
+    figures = read_sim_log(folder, specification, config)
+    return Run(source, folder, config, specification, figures, read_values(folder, specification))
+
+
+def read_runs(folder):
+    """The leaves' and the macro's runs, which must share their corners and rows."""
+    leaves = read_run(folder / LEAVES, CONFIG, "extracted leaves")
+    macro = read_run(folder / MACRO, TOP_CONFIG, "extracted macro")
+    if macro.specification.corners != leaves.specification.corners:
+        raise ValueError(f"{TOP_CONFIG.name} and {CONFIG.name} name different corners")
+    names = {row.name for row in leaves.specification.rows}
+    extra = [row.name for row in macro.specification.rows if row.name not in names]
+    if extra:
+        raise ValueError(f"{TOP_CONFIG.name} has rows that {CONFIG.name} lacks: {extra}")
+    return leaves, macro
+
+
+def source_of(bench, leaves, macro):
+    """The run that gives a bench's figures, the macro's where it has the bench, and its source."""
+    if bench == MODEL_BENCH and bench in leaves.specification.benches:
+        return leaves, "model"
+    if bench in macro.specification.benches:
+        return macro, macro.source
+    if bench in leaves.specification.benches:
+        return leaves, leaves.source
+    raise ValueError(f"bench {bench} is in neither {CONFIG.name} nor {TOP_CONFIG.name}")
+
+
 def _wrdata(run, bench, corner, columns, layout):
-    path = run / "spec" / bench / corner / f"{bench}.txt"
+    path = run.folder / "spec" / bench / corner / f"{bench}.txt"
     if not path.is_file():
         raise ValueError(f"{path}: missing")
     return read_wrdata(path, columns, layout)
 
 
-def _gain_phase(run, bench, corner):
-    data = _wrdata(run, bench, corner, 4, "frequency, gain, frequency, phase")
+def _two_curves(run, bench, corner, layout):
+    data = _wrdata(run, bench, corner, 4, layout)
     if not np.array_equal(data[:, 0], data[:, 2]):
         raise ValueError(f"{bench}.txt at {corner}: the two frequency columns differ")
     return data[:, 0], data[:, 1], data[:, 3]
-
 
 # Tables
 
@@ -413,41 +496,55 @@ def corner_table(specification):
     return _table(["Corner", "Process", "Supply", "Temperature", "Passives"], lines)
 
 
-def spec_table(specification, values, project):
-    corners = specification.corners
+def _row_label(row, corners):
+    label = f"{row.name} ({row.unit})" if row.unit else row.name
+    if row.sampling:
+        label += f", {row.sampling}"
+    if row.stretch:
+        label += ", stretch"
+    if row.corners != corners:
+        label += ", " + " and ".join(row.corners) + " only"
+    return label
+
+
+def spec_table(leaves, macro, project):
+    """The rows of signoff/sakbb.toml, each on the macro where the macro runs its bench."""
+    corners = leaves.specification.corners
     lines = []
-    for row in specification.rows:
+    for row in leaves.specification.rows:
         if row.project != project:
             continue
-        label = f"{row.name} ({row.unit})" if row.unit else row.name
-        if row.sampling:
-            label += f", {row.sampling}"
-        if row.stretch:
-            label += ", stretch"
-        if row.corners != corners:
-            label += ", " + " and ".join(row.corners) + " only"
-        source = row_source(row, specification)
-        figures = values.get(row.name, {})
+        run, source = source_of(row.bench, leaves, macro)
+        if run is macro and not row.sampling:
+            figures = bench_figure(macro.figures, row.bench, row.figure, row.corners)
+        else:
+            run, figures = leaves, leaves.values.get(row.name, {})
         missing = [corner for corner in row.corners if corner not in figures]
         if missing:
             raise ValueError(
-                f"spec/values.csv has no figure of row {row.name} at {', '.join(missing)}"
+                f"{run.place}: no figure of row {row.name} at {', '.join(missing)}"
             )
         judged = {corner: figures[corner] for corner in row.corners}
         corner, margin = worst_margin(judged, row.minimum, row.maximum)
         cells = [_number(figures[corner_name]) if corner_name in row.corners else ""
                  for corner_name in corners]
-        lines.append([label, _limit_text(row), *cells, source, f"{_number(margin, 3)} at {corner}"])
+        lines.append([
+            _row_label(row, corners), _limit_text(row), *cells, source, run.place,
+            f"{_number(margin, 3)} at {corner}",
+        ])
     if not lines:
         raise ValueError("no rows for the table")
-    return _table(["Row", "Limit", *corners, "Source", "Margin"], lines)
+    return _table(["Row", "Limit", *corners, "Source", "Run", "Margin"], lines)
 
 
-def characterisation_table(figures, specification):
-    corners = specification.corners
+def characterisation_table(leaves, macro):
+    corners = leaves.specification.corners
+    benches = list(leaves.specification.benches)
+    benches += [bench for bench in macro.specification.benches if bench not in benches]
     lines = []
-    for bench in specification.benches:
-        places = figures[bench]
+    for bench in benches:
+        run, source = source_of(bench, leaves, macro)
+        places = run.figures[bench]
         names = []
         for (_, qualifier), printed in places.items():
             for name in printed:
@@ -459,9 +556,8 @@ def characterisation_table(figures, specification):
             for corner in corners:
                 figure = places.get((corner, qualifier), {}).get(name)
                 cells.append(figure.text if figure else "")
-            lines.append([bench, label, *cells])
-    return _table(["Bench", "Figure", *corners], lines)
-
+            lines.append([bench, label, *cells, source])
+    return _table(["Bench", "Figure", *corners, "Source"], lines)
 
 # Datasheet parameters: label, bench, figure, qualifier, unit
 PARAMETERS = (
@@ -484,6 +580,11 @@ PARAMETERS = (
     ("PSRR- of the filter, 1 kHz", "filter_psrr", "filter_psrr_neg_db", "", "dB"),
     ("PSRR- of the filter, 200 kHz", "filter_psrr", "filter_psrr_neg_200k_db", "", "dB"),
     ("PSRR- of the filter, 2 MHz", "filter_psrr", "filter_psrr_neg_2m_db", "", "dB"),
+    ("PSRR+ of the filter, 20 MHz", "filter_psrr", "filter_psrr_pos_20m_db", "", "dB"),
+    ("PSRR+ of the filter, 100 MHz", "filter_psrr", "filter_psrr_pos_100m_db", "", "dB"),
+    ("PSRR+ of the filter, 200 MHz", "filter_psrr", "filter_psrr_pos_200m_db", "", "dB"),
+    ("PSRR+ of the filter, worst to 200 MHz", "filter_psrr", "filter_psrr_pos_worst_db", "", "dB"),
+    ("PSRR- of the filter, worst to 200 MHz", "filter_psrr", "filter_psrr_neg_worst_db", "", "dB"),
     ("Output resistance, open loop", "opamp_zout", "rout_ohm", "", "Ohm"),
     ("Output impedance of the follower, 200 kHz", "opamp_zout", "zout_200k_ohm", "", "Ohm"),
     ("Output impedance of the follower, 2 MHz", "opamp_zout", "zout_2m_ohm", "", "Ohm"),
@@ -509,6 +610,13 @@ PARAMETERS = (
     ("Model SNDR in channel, 4 MHz blocker", "model", "sndr_4m_db", "", "dB"),
 )
 
+OVERLOAD = (
+    ("Overshoot after 5 us at 0 V, upward", "filter_overload", "overload_low_overshoot_mv", "", "mV"),
+    ("Settling to 0.1 mV after 5 us at 0 V", "filter_overload", "overload_low_settle_us", "", "us"),
+    ("Overshoot after 5 us at vdd, downward", "filter_overload", "overload_high_overshoot_mv", "", "mV"),
+    ("Settling to 0.1 mV after 5 us at vdd", "filter_overload", "overload_high_settle_us", "", "us"),
+)
+
 # The bipolar original, from Investigation of operational amplifier parameters, a
 # PSPICE example: its sections "Simulation results for presented OA (in open loop
 # without load)" and "... (in follower configuration with 5k load)", at +-5 V.
@@ -529,289 +637,265 @@ ORIGINAL = (
 )
 
 
-def parameter_table(figures, specification):
-    corners = specification.corners
+def _cell(run, bench, name, qualifier, corner):
+    figure = run.figures.get(bench, {}).get((corner, qualifier), {}).get(name)
+    if figure is None:
+        raise ValueError(f"{run.place}/sim.log has no {bench} {name} at {corner}")
+    return figure.text
+
+
+def figure_table(entries, leaves, macro, first="Parameter"):
+    """One line an entry (label, bench, figure, qualifier, unit), from the bench's source."""
+    corners = leaves.specification.corners
     lines = []
-    for label, bench, name, qualifier, unit in PARAMETERS:
-        if bench not in figures:
-            raise ValueError(f"sim.log has no figures of {bench} for the parameter table")
-        cells = []
-        for corner in corners:
-            figure = figures[bench].get((corner, qualifier), {}).get(name)
-            if figure is None:
-                raise ValueError(f"sim.log has no {bench} {name} at {corner}")
-            cells.append(figure.text)
-        lines.append([f"{label} ({unit})", *cells, bench])
-    return _table(["Parameter", *corners, "Bench"], lines)
+    for label, bench, name, qualifier, unit in entries:
+        run, source = source_of(bench, leaves, macro)
+        cells = [_cell(run, bench, name, qualifier, corner) for corner in corners]
+        lines.append([f"{label} ({unit})", *cells, bench, source])
+    return _table([first, *corners, "Bench", "Source"], lines)
 
 
-def original_table(figures):
+def original_table(leaves, macro):
     lines = []
     for label, original, bench, name, conditions in ORIGINAL:
-        try:
-            figure = figures[bench][("tt", "")][name]
-        except KeyError as error:
-            raise ValueError(f"sim.log has no {bench} {name} at tt") from error
-        lines.append([label, original, f"{figure.text} {conditions}"])
+        run, _ = source_of(bench, leaves, macro)
+        lines.append([label, original, f"{_cell(run, bench, name, '', 'tt')} {conditions}"])
     return _table(["Parameter", "Bipolar original", "sakbb at tt"], lines)
 
 
+def load_table(corners, path=LOADS):
+    """Phase margin of the follower loop against its load, from make load."""
+    places = read_record(path, "filter_loop", "load")
+    loads = []
+    for _, qualifier in places:
+        if not qualifier.startswith("load=") or not qualifier.endswith("p"):
+            raise ValueError(f"{path}: filter_loop line with {qualifier!r}, not load=...p")
+        if qualifier not in loads:
+            loads.append(qualifier)
+    lines = []
+    for qualifier in loads:
+        cells = []
+        for corner in corners:
+            figure = places.get((corner, qualifier), {}).get("pm_deg")
+            if figure is None or figure.value is None:
+                raise ValueError(f"{path}: no pm_deg at {corner} with {qualifier}")
+            cells.append(_number(figure.value, 3))
+        lines.append([qualifier[len("load="):-1], *cells])
+    return _table(["Load (pF)", *[f"{corner} (deg)" for corner in corners]], lines)
+
+
+def blocker_table(leaves, path=BLOCKER):
+    """In-channel distortion on transistors with and without the 4 MHz blocker, beside the model."""
+    places = read_record(path, BLOCKER_BENCH, "blocker")
+    lines = []
+    for (corner, qualifier), printed in places.items():
+        if qualifier:
+            raise ValueError(f"{path}: {BLOCKER_BENCH} at {corner} has a qualifier {qualifier!r}")
+        cells = []
+        for name in BLOCKER_FIGURES:
+            figure = printed.get(name)
+            if figure is None:
+                raise ValueError(f"{path}: no {name} at {corner}")
+            cells.append(figure.text)
+        model = _cell(leaves, MODEL_BENCH, "sndr_4m_db", "", corner)
+        lines.append([corner, *cells, model])
+    if not lines:
+        raise ValueError(f"{path}: no lines")
+    return _table(["Corner", *BLOCKER_HEADERS, "Model SNDR, 4 MHz blocker (dB)"], lines)
+
+
+def schematic_benches():
+    specification = read_specification(CONFIG)
+    return [specification.row(name).bench for name in SCHEMATIC_ROWS]
+
+
+def schematic_table(folder, leaves, macro):
+    """The rows stated on the schematic, on the schematic and on their drawn source."""
+    corners = leaves.specification.corners
+    path = folder / SCHEMATIC / "sim.log"
+    if not path.is_file():
+        raise ValueError(f"{path}: missing")
+    schematic = parse_sim_log(path.read_text(encoding="utf-8"), corners, str(path))
+    lines = []
+    for name in SCHEMATIC_ROWS:
+        row = leaves.specification.row(name)
+        qualifier = "mismatch" if row.sampling else ""
+        cells = []
+        for corner in corners:
+            figure = schematic.get(row.bench, {}).get((corner, qualifier), {}).get(row.figure)
+            if figure is None or figure.value is None:
+                raise ValueError(f"{path}: no {row.bench} {row.figure} at {corner}")
+            cells.append(_number(figure.value))
+        label = _row_label(row, corners)
+        lines.append([label, _limit_text(row), *cells, "schematic", f"{folder / SCHEMATIC}"])
+        run, source = source_of(row.bench, leaves, macro)
+        if run is macro and not row.sampling:
+            drawn = bench_figure(macro.figures, row.bench, row.figure, corners)
+        else:
+            run, source = leaves, leaves.source
+            drawn = leaves.values.get(row.name, {})
+        lines.append([label, _limit_text(row),
+                      *[_number(drawn[corner]) if corner in drawn else "" for corner in corners],
+                      source, run.place])
+    return _table(["Row", "Limit", *corners, "Source", "Run"], lines)
+
+
+def finite_gain_text(leaves):
+    """The corner's move from finite gain, in the model and on the transistors."""
+    corners = leaves.specification.corners
+    parts = []
+    for name, where in FINITE_GAIN:
+        figures = bench_figure(leaves.figures, MODEL_BENCH, name, corners)
+        values = ", ".join(f"{figures[corner]:+.2f}" for corner in corners)
+        parts.append(f"{values} % {where}")
+    return (" and ".join(parts) + f" at {', '.join(corners)} (bench {MODEL_BENCH}, "
+            f"{leaves.place}/sim.log)")
+
+
 # Plots
-
-def _pyplot():
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
-
-    pyplot.rcParams.update({"font.size": 8, "lines.linewidth": 1.0})
-    return pyplot
-
-
-def _save(pyplot, figure, name):
-    path = DOC / f"datasheet_{name}.png"
-    figure.tight_layout()
-    figure.savefig(path, dpi=FIGURE_DPI, pil_kwargs={"optimize": True})
-    pyplot.close(figure)
-    return path.name
-
 
 def _image(name, title, caption):
     return f"![{title}]({name})\n\n{caption}"
 
 
-def _corner_colours(corners):
-    palette = ["black", "tab:blue", "tab:red", "tab:green", "tab:orange"]
-    return {corner: palette[index % len(palette)] for index, corner in enumerate(corners)}
+def _plot_path(name):
+    return DOC / f"datasheet_{name}.png"
 
 
-def plot_filter_ac(run, corners):
-    pyplot = _pyplot()
-    colours = _corner_colours(corners)
-    figure, (magnitude_axes, delay_axes) = pyplot.subplots(2, 1, sharex=True, figsize=FIGURE_SIZE)
+def _responses(run, bench, corners):
+    responses = {}
     for corner in corners:
-        data = _wrdata(run, "filter_ac", corner, 3, "frequency, real, imaginary")
-        frequency = data[:, 0]
-        response = data[:, 1] + 1j * data[:, 2]
-        corner_hz = f3db_hz(frequency, response)
-        label = f"{corner}, -3 dB at {corner_hz / 1e6:.3f} MHz"
-        magnitude = 20 * np.log10(np.abs(response))
-        delay = group_delay(frequency, response) * 1e9
-        magnitude_axes.semilogx(frequency, magnitude, color=colours[corner], label=label)
-        delay_axes.semilogx(frequency, delay, color=colours[corner])
-    magnitude_axes.set_ylabel("magnitude (dB)")
-    magnitude_axes.set_ylim(-60, 5)
-    magnitude_axes.legend(loc="lower left")
-    delay_axes.set_ylabel("group delay (ns)")
-    delay_axes.set_xlabel("frequency (Hz)")
-    for axes in (magnitude_axes, delay_axes):
-        axes.grid(True, alpha=0.3)
-    name = _save(pyplot, figure, "filter_ac")
+        data = _wrdata(run, bench, corner, 3, "frequency, real, imaginary")
+        responses[corner] = (data[:, 0], data[:, 1] + 1j * data[:, 2])
+    return responses
+
+
+def plot_filter_ac(leaves, macro, corners):
+    run, _ = source_of("filter_ac", leaves, macro)
+    path = _plot_path("filter_ac")
+    plots.filter_ac(_responses(run, "filter_ac", corners), path)
     return _image(
-        name, "filter_ac magnitude and group delay",
+        path.name, "filter_ac magnitude and group delay",
         "Magnitude and group delay of the whole filter from the 1 kOhm source to out, with "
-        "2 pF load (filter_ac). " + RUN_NOTE,
+        "2 pF load (filter_ac). " + run.note,
     )
 
 
-def plot_opamp_ol(run, corners, figures):
-    pyplot = _pyplot()
-    colours = _corner_colours(corners)
-    gain_at_dc = bench_figure(figures, "opamp_ol", "gain_db", corners)
-    unity = bench_figure(figures, "opamp_ol", "ugf_mhz", corners)
-    figure, axes = pyplot.subplots(2, 2, sharex="col", figsize=FIGURE_SIZE)
-    for corner in corners:
-        frequency, gain, phase = _gain_phase(run, "opamp_ol", corner)
-        colour = colours[corner]
-        axes[0, 0].semilogx(
-            frequency, gain, color=colour, label=f"{corner}, UGF {unity[corner]:.1f} MHz"
-        )
-        axes[1, 0].semilogx(frequency, phase, color=colour)
-        window = (frequency >= 1e3) & (frequency <= 1e6)
-        peak = int(np.argmax(np.where(window, gain, -np.inf)))
-        rise = gain[peak] - gain_at_dc[corner]
-        label = f"{corner}, peak +{rise:.1f} dB at {frequency[peak] / 1e3:.0f} kHz"
-        axes[0, 1].semilogx(frequency[window], gain[window], color=colour, label=label)
-        axes[1, 1].semilogx(frequency[window], phase[window], color=colour)
-    axes[0, 0].set_title("1 Hz to 10 GHz")
-    axes[0, 1].set_title("1 kHz to 1 MHz, Miller branch doublet")
-    axes[0, 0].set_ylabel("gain (dB)")
-    axes[1, 0].set_ylabel("phase (deg)")
-    for column in (0, 1):
-        axes[1, column].set_xlabel("frequency (Hz)")
-        axes[0, column].legend(loc="lower left", fontsize=6)
-    for each in axes.flat:
-        each.grid(True, alpha=0.3)
-    name = _save(pyplot, figure, "opamp_ol")
+def plot_stopband(leaves, macro, corners):
+    run, _ = source_of("filter_stopband", leaves, macro)
+    row = leaves.specification.row(STOPBAND_ROW)
+    path = _plot_path("filter_stopband")
+    level = bench_figure(run.figures, "filter_stopband", "stopband_db", corners)
+    at_mhz = bench_figure(run.figures, "filter_stopband", "stopband_mhz", corners)
+    worst = {corner: (level[corner], at_mhz[corner]) for corner in corners}
+    plots.stopband(
+        _responses(run, "filter_stopband", corners), worst, row.maximum, STOPBAND_BAND, path
+    )
     return _image(
-        name, "opamp_ol gain and phase",
+        path.name, "filter_stopband magnitude to 1 GHz",
+        f"Magnitude of the whole filter from 40 kHz to 1 GHz, with the row {row.name} "
+        f"(at most {_number(row.maximum)} dB from 40 MHz to 1 GHz) drawn over its band "
+        "(filter_stopband). " + run.note,
+    )
+
+
+def plot_filter_psrr(leaves, macro, corners):
+    run, _ = source_of("filter_psrr", leaves, macro)
+    curves = {
+        corner: _two_curves(run, "filter_psrr", corner, "frequency, PSRR+, frequency, PSRR-")
+        for corner in corners
+    }
+    path = _plot_path("filter_psrr")
+    plots.supply_rejection(curves, path)
+    return _image(
+        path.name, "filter_psrr to 200 MHz",
+        "Gain from vdd (PSRR+) and from the vss pin (PSRR-) to the filter output, with the "
+        "input and the 2 pF load referred to the test bench's ground (filter_psrr). "
+        + run.note,
+    )
+
+
+def plot_opamp_ol(leaves, macro, corners):
+    run, _ = source_of("opamp_ol", leaves, macro)
+    curves = {
+        corner: _two_curves(run, "opamp_ol", corner, "frequency, gain, frequency, phase")
+        for corner in corners
+    }
+    gain_at_dc = bench_figure(run.figures, "opamp_ol", "gain_db", corners)
+    unity = bench_figure(run.figures, "opamp_ol", "ugf_mhz", corners)
+    path = _plot_path("opamp_ol")
+    plots.opamp_ol(curves, gain_at_dc, unity, path)
+    return _image(
+        path.name, "opamp_ol gain and phase",
         "Open-loop gain and phase of the op-amp between its input pins, with 2 pF load "
         "(opamp_ol). The right-hand panels show the doublet of Rb in the Miller branch. "
-        "The peak is given against the DC gain. " + RUN_NOTE,
+        "The peak is given against the DC gain. " + run.note,
     )
 
 
-def plot_filter_loop(run, corners, figures):
-    pyplot = _pyplot()
-    colours = _corner_colours(corners)
-    margin = bench_figure(figures, "filter_loop", "pm_deg", corners)
-    figure, (gain_axes, phase_axes) = pyplot.subplots(2, 1, sharex=True, figsize=FIGURE_SIZE)
-    for corner in corners:
-        frequency, gain, phase = _gain_phase(run, "filter_loop", corner)
-        label = f"{corner}, PM {margin[corner]:.1f} deg"
-        gain_axes.semilogx(frequency, gain, color=colours[corner], label=label)
-        phase_axes.semilogx(frequency, phase, color=colours[corner])
-    gain_axes.axhline(0, color="grey", linewidth=0.8)
-    phase_axes.axhline(-180, color="grey", linewidth=0.8)
-    gain_axes.set_ylabel("loop gain (dB)")
-    gain_axes.legend(loc="lower left")
-    phase_axes.set_ylabel("loop phase (deg)")
-    phase_axes.set_xlabel("frequency (Hz)")
-    for axes in (gain_axes, phase_axes):
-        axes.grid(True, alpha=0.3)
-    name = _save(pyplot, figure, "filter_loop")
+def plot_filter_loop(leaves, macro, corners):
+    run, _ = source_of("filter_loop", leaves, macro)
+    curves = {
+        corner: _two_curves(run, "filter_loop", corner, "frequency, gain, frequency, phase")
+        for corner in corners
+    }
+    path = _plot_path("filter_loop")
+    plots.filter_loop(curves, bench_figure(run.figures, "filter_loop", "pm_deg", corners), path)
     return _image(
-        name, "filter_loop gain and phase",
+        path.name, "filter_loop gain and phase",
         "Gain and phase of the follower loop, broken at the op-amp output with the network "
-        "and 2 pF load in place (filter_loop). " + RUN_NOTE,
+        "and 2 pF load in place (filter_loop). " + run.note,
     )
 
 
-def plot_filter_step(run, corners, specification):
-    if STEP_BENCH not in specification.benches:
-        raise ValueError(f"{STEP_BENCH} is not a bench of {CONFIG.name}")
+def plot_filter_step(leaves, macro, corners):
+    run, _ = source_of(STEP_BENCH, leaves, macro)
     records = {}
     for corner in corners:
         data = _wrdata(run, STEP_BENCH, corner, 2, "time, value")
-        time, value = data[:, 0], data[:, 1]
-        step = value[-1] - value[0]
-        if abs(step) < 1e-6:
-            raise ValueError(f"{STEP_BENCH}.txt at {corner}: the output holds no step")
-        progress = (value - value[0]) / step
-        halfway = time[int(np.argmax(progress >= 0.5))]
-        arrival = time[int(np.argmax(progress >= 1.0))]
-        records[corner] = (time, value, halfway, arrival)
-
-    # The record runs for tens of microseconds after the edge, so only the edge is shown.
-    start = min(record[2] for record in records.values()) - 0.5e-6
-    end = max(record[2] for record in records.values()) + 2.5e-6
-    pyplot = _pyplot()
-    colours = _corner_colours(corners)
-    figure, (value_axes, error_axes) = pyplot.subplots(2, 1, sharex=True, figsize=FIGURE_SIZE)
-    largest = 0.0
-    for corner, (time, value, halfway, arrival) in records.items():
-        shown = (time >= start) & (time <= end)
-        error = (value - value[-1]) * 1e3
-        largest = max(largest, float(np.max(np.abs(error[time >= arrival]))))
-        value_axes.plot(time[shown] * 1e6, value[shown], color=colours[corner], label=corner)
-        error_axes.plot(time[shown] * 1e6, error[shown], color=colours[corner])
-    error_axes.set_ylim(-1.5 * largest, 1.5 * largest)
-    value_axes.set_ylabel("v(out) (V)")
-    value_axes.legend(loc="lower right")
-    error_axes.set_ylabel("v(out) - final (mV)")
-    error_axes.set_xlabel("time (us)")
-    for axes in (value_axes, error_axes):
-        axes.grid(True, alpha=0.3)
-    name = _save(pyplot, figure, "filter_step")
+        records[corner] = (data[:, 0], data[:, 1])
+    path = _plot_path("filter_step")
+    plots.filter_step(records, path)
     return _image(
-        name, "filter_step response",
+        path.name, "filter_step response",
         f"Output of the whole filter around the input step ({STEP_BENCH}), and its distance from "
-        "the final value at the end of the record, scaled to show the overshoot. " + RUN_NOTE,
+        "the final value at the end of the record, scaled to show the overshoot. " + run.note,
     )
 
 
-def thd_spectrum(time, value, fundamental_hz):
-    """Return the spectrum of a tone's record cut to whole periods of the tone.
-
-    The result is the frequencies (Hz), the levels (dBc), the number of periods and
-    the THD (dB) from sakbb.measure.
-    """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    periods = math.floor((time[-1] - time[0]) * fundamental_hz * (1 + 1e-9))
-    if periods < 1:
-        raise ValueError(f"the record is shorter than one period of {fundamental_hz:g} Hz")
-    end = time[0] + periods / fundamental_hz
-    keep = time <= end + 0.01 * (time[1] - time[0])
-    time, value = time[keep], value[keep]
-    distortion = thd_db(time, value, fundamental_hz, THD_HARMONICS)
-
-    # The last sample repeats the first one period of the record later.
-    record = value[:-1] - value[:-1].mean()
-    spectrum = np.abs(np.fft.rfft(record))
-    step = (time[-1] - time[0]) / (time.size - 1)
-    frequency = np.fft.rfftfreq(record.size, step)
-    level = 20 * np.log10(np.maximum(spectrum, 1e-30) / spectrum[periods])
-    return frequency, level, periods, distortion
-
-
-def plot_filter_thd(run, corners, figures):
-    thd = bench_figure(figures, "filter_thd", "thd_db", corners)
+def plot_filter_thd(leaves, macro, corners):
+    run, _ = source_of("filter_thd", leaves, macro)
+    thd = bench_figure(run.figures, "filter_thd", "thd_db", corners)
     corner = worst_corner(thd, higher_is_worse=True)
     data = _wrdata(run, "filter_thd", corner, 2, "time, value")
-    frequency, level, periods, distortion = thd_spectrum(data[:, 0], data[:, 1], THD_FUNDAMENTAL)
-
-    pyplot = _pyplot()
-    figure, axes = pyplot.subplots(figsize=FIGURE_SIZE)
-    shown = frequency <= (THD_HARMONICS + 1) * THD_FUNDAMENTAL
-    floor = -160
-    axes.vlines(frequency[shown] / 1e6, floor, np.maximum(level[shown], floor), color="tab:blue")
-    for order in range(2, THD_HARMONICS + 1):
-        index = order * periods
-        axes.plot(frequency[index] / 1e6, level[index], "v", color="tab:red", markersize=4)
-        axes.annotate(
-            f"{order}", (frequency[index] / 1e6, level[index]),
-            textcoords="offset points", xytext=(0, 5), ha="center", fontsize=7,
-        )
-    axes.set_ylim(floor, 10)
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("level (dBc)")
-    axes.set_title(f"filter_thd at {corner}, THD {distortion:.1f} dB")
-    axes.grid(True, alpha=0.3)
-    name = _save(pyplot, figure, "filter_thd")
+    path = _plot_path("filter_thd")
+    periods, _ = plots.filter_thd(data[:, 0], data[:, 1], THD_FUNDAMENTAL, corner, path)
     return _image(
-        name, "filter_thd spectrum",
+        path.name, "filter_thd spectrum",
         f"Spectrum of the output with a 0.3 Vpp 200 kHz tone about 0.95 V at {corner}, the "
         f"corner with the highest THD, over {periods} whole periods with no window. The "
-        "harmonics are marked with their order. " + RUN_NOTE,
+        "harmonics are marked with their order. " + run.note,
     )
 
 
-def plot_f3db_corners(corners, figures, specification):
-    locked = bench_figure(figures, "filter_ac", "f3db_mhz", corners)
+def plot_f3db_corners(leaves, macro, corners):
+    run, _ = source_of("filter_ac", leaves, macro)
+    locked = bench_figure(run.figures, "filter_ac", "f3db_mhz", corners)
     crossings = read_crossings()
-    row = specification.row("f3db")
-
-    pyplot = _pyplot()
-    figure, axes = pyplot.subplots(figsize=FIGURE_SIZE)
-    names = list(locked) + list(crossings)
-    values = list(locked.values()) + list(crossings.values())
-    positions = list(range(len(names)))
-    axes.axvspan(row.minimum, row.maximum, color="tab:green", alpha=0.12, zorder=0)
-    for limit in (row.minimum, row.maximum):
-        axes.axvline(limit, color="tab:green", linewidth=1.0, zorder=1)
-    axes.plot(list(locked.values()), positions[:len(locked)], "o", color="tab:blue",
-              label="make datasheet")
-    axes.plot(list(crossings.values()), positions[len(locked):], "s", color="tab:orange",
-              label="make crossings")
-    for position, value in zip(positions, values):
-        axes.annotate(f"{value:.3f}", (value, position), textcoords="offset points",
-                      xytext=(6, -3), fontsize=7)
-    axes.set_yticks(positions, names)
-    axes.invert_yaxis()
-    span = max(values + [row.maximum]) - min(values + [row.minimum])
-    left = min(values + [row.minimum]) - 0.1 * span
-    axes.set_xlim(left, max(values + [row.maximum]) + 0.2 * span)
-    axes.set_xlabel("-3 dB frequency (MHz)")
-    axes.legend(loc="lower right")
-    axes.grid(True, axis="x", alpha=0.3)
-    name = _save(pyplot, figure, "f3db_corners")
+    row = leaves.specification.row("f3db")
+    path = _plot_path("f3db_corners")
+    groups = [
+        (f"{run.source}, make datasheet", "o", locked),
+        ("extracted leaves, make crossings", "s", crossings),
+    ]
+    plots.f3db_corners(groups, (row.minimum, row.maximum), path)
     return _image(
-        name, "-3 dB frequency over corners",
+        path.name, "-3 dB frequency over corners",
         f"Untrimmed -3 dB frequency with the {_number(row.minimum)} to {_number(row.maximum)} MHz "
-        f"window shaded. The {len(locked)} locked corners are from `make datasheet`, the "
-        f"{len(crossings)} crossing corners from `make crossings` (runs/crossings.txt), which "
-        "sets the passives against the transistors and the supply against the temperature.",
+        f"window shaded. The {len(locked)} locked corners are on the {run.source} from `make "
+        f"datasheet`, the {len(crossings)} crossing corners on the extracted leaves from `make "
+        "crossings` (runs/crossings.txt), which sets the passives against the transistors and "
+        "the supply against the temperature.",
     )
 
 
@@ -825,6 +909,14 @@ def layout_image():
                              f"{caption} Drawn by layout/{cell}.py, rendered by `make layout-png`."))
     return "\n\n".join(images)
 
+
+def run_list(leaves, macro):
+    lines = []
+    for run in (macro, leaves):
+        lines.append([run.source, str(run.config.relative_to(ROOT)), run.place + "/sim.log"])
+    lines.append(["model", f"bench {MODEL_BENCH} of {CONFIG.relative_to(ROOT)}",
+                  leaves.place + "/sim.log"])
+    return _table(["Source", "Configuration", "Log"], lines)
 
 # Document
 
@@ -846,25 +938,30 @@ def _read_text(path):
     return path.read_text(encoding="utf-8")
 
 
-def build(run):
-    specification = read_specification(CONFIG)
-    corners = specification.corners
-    figures = read_sim_log(run, specification)
-    values = read_values(run, specification)
+def build(folder):
+    leaves, macro = read_runs(folder)
+    corners = leaves.specification.corners
     sections = {
-        "corners": corner_table(specification),
-        "spec_table": spec_table(specification, values, project=False),
-        "project_table": spec_table(specification, values, project=True),
-        "run_note": RUN_NOTE,
-        "parameters": parameter_table(figures, specification),
-        "characterisation": characterisation_table(figures, specification),
-        "original": original_table(figures),
-        "plot_filter_ac": plot_filter_ac(run, corners),
-        "plot_opamp_ol": plot_opamp_ol(run, corners, figures),
-        "plot_filter_loop": plot_filter_loop(run, corners, figures),
-        "plot_filter_step": plot_filter_step(run, corners, specification),
-        "plot_filter_thd": plot_filter_thd(run, corners, figures),
-        "plot_f3db_corners": plot_f3db_corners(corners, figures, specification),
+        "corners": corner_table(leaves.specification),
+        "runs": run_list(leaves, macro),
+        "spec_table": spec_table(leaves, macro, project=False),
+        "project_table": spec_table(leaves, macro, project=True),
+        "parameters": figure_table(PARAMETERS, leaves, macro),
+        "overload": figure_table(OVERLOAD, leaves, macro, first="Recovery"),
+        "schematic": schematic_table(folder, leaves, macro),
+        "finite_gain": finite_gain_text(leaves),
+        "load": load_table(corners),
+        "blocker": blocker_table(leaves),
+        "characterisation": characterisation_table(leaves, macro),
+        "original": original_table(leaves, macro),
+        "plot_filter_ac": plot_filter_ac(leaves, macro, corners),
+        "plot_stopband": plot_stopband(leaves, macro, corners),
+        "plot_filter_psrr": plot_filter_psrr(leaves, macro, corners),
+        "plot_opamp_ol": plot_opamp_ol(leaves, macro, corners),
+        "plot_filter_loop": plot_filter_loop(leaves, macro, corners),
+        "plot_filter_step": plot_filter_step(leaves, macro, corners),
+        "plot_filter_thd": plot_filter_thd(leaves, macro, corners),
+        "plot_f3db_corners": plot_f3db_corners(leaves, macro, corners),
         "layout": layout_image(),
         "changes": _read_text(CHANGES),
     }
@@ -876,15 +973,20 @@ def build(run):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m sakbb.datasheet",
-        description="Write doc/datasheet.md and its plots from the folder of a signoff sim run.",
+        description="Write doc/datasheet.md and its plots from the folder of make datasheet's runs.",
     )
-    parser.add_argument("run", nargs="?", type=Path, metavar="RUN_FOLDER")
-    parser.add_argument("--benches", action="store_true",
-                        help=f"print the benches of {CONFIG.name} and stop")
+    parser.add_argument("run", nargs="?", type=Path, metavar="RUN_FOLDER",
+                        help=f"holds {LEAVES}/ ({CONFIG.name}) and {MACRO}/ ({TOP_CONFIG.name})")
+    parser.add_argument("--benches", choices=(LEAVES, MACRO, SCHEMATIC),
+                        help="print the benches of that run's configuration and stop")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.benches == SCHEMATIC:
+            print(" ".join(schematic_benches()))
+            return 0
         if arguments.benches:
-            print(" ".join(read_specification(CONFIG).benches))
+            config = CONFIG if arguments.benches == LEAVES else TOP_CONFIG
+            print(" ".join(read_specification(config).benches))
             return 0
         if arguments.run is None:
             parser.error("RUN_FOLDER is needed")

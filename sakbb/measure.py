@@ -39,6 +39,10 @@ PASSBAND_SPAN = 10.0
 # frequency, so the first point then lies within about 0.005 dB of that level.
 PASSBAND_FLATNESS_DB = 0.5
 
+# A band edge within this fraction of the bin spacing of a bin takes that bin,
+# despite rounding in the division.
+BAND_EDGE_TOLERANCE = 1e-6
+
 MINIMUM_SAMPLES = 4
 MINIMUM_SWEEP_POINTS = 3
 
@@ -251,6 +255,52 @@ def tone_gain_db(t, vin, vout, frequency_hz):
     return 20.0 * math.log10(abs(output_component) / abs(input_component))
 
 
+def in_band_distortion_db(t, v, tone_hz, low_hz, high_hz, blocker_hz=None):
+    """Return the power of every bin from low_hz to high_hz but the tone's, in dB against the tone.
+
+    The record must be uniformly sampled and span a whole number of periods of
+    the tone, and of the blocker where one is given, from its first to its last
+    sample. The tone must be the record's largest tone, and the blocker must lie
+    outside the band, whose upper edge must lie below the Nyquist frequency.
+    """
+    time = _vector("t", t)
+    values = _vector("v", v)
+    _same_length(t=time, v=values)
+    tone = _positive_frequency("tone_hz", tone_hz)
+    low = _positive_frequency("low_hz", low_hz)
+    high = _positive_frequency("high_hz", high_hz)
+    if low >= high:
+        raise ValueError(f"the band must rise: {low:.6g} Hz to {high:.6g} Hz")
+    step, tolerance = _uniform_step(time)
+    periods = _whole_periods(time, tone, tolerance)
+    if blocker_hz is not None:
+        blocker = _positive_frequency("blocker_hz", blocker_hz)
+        if low <= blocker <= high:
+            raise ValueError(
+                f"the blocker at {blocker:.6g} Hz lies inside the band "
+                f"{low:.6g} Hz to {high:.6g} Hz, where it would count as distortion"
+            )
+        _whole_periods(time, blocker, tolerance)
+    samples = time.size - 1
+    resolution = tone / periods
+    first = math.ceil(low / resolution - BAND_EDGE_TOLERANCE)
+    last = math.floor(high / resolution + BAND_EDGE_TOLERANCE)
+    _check_below_nyquist(last, samples, high, step, "the band's upper edge")
+    bins = [index for index in range(first, last + 1) if index != periods]
+    if not bins:
+        raise ValueError(
+            f"the band {low:.6g} Hz to {high:.6g} Hz holds no bin but the tone's "
+            f"(bins are {resolution:.6g} Hz apart): lengthen the record"
+        )
+    spectrum, root_mean_square = _spectrum("v", values)
+    tone_component = _tone("v", spectrum, root_mean_square, samples, periods, tone)
+    _check_dominant("v", spectrum, samples, periods, tone)
+    distortion_power = float(np.sum(np.abs(spectrum[bins]) ** 2))
+    if distortion_power == 0.0:
+        return -math.inf
+    return 10.0 * math.log10(distortion_power / abs(tone_component) ** 2)
+
+
 def _check_flat_start(frequency, level):
     """Refuse a sweep whose magnitude is not flat from its first point up to a decade above it."""
     count = int(np.count_nonzero(frequency < PASSBAND_SPAN * frequency[0]))
@@ -398,6 +448,28 @@ def _run_tones(arguments):
     ]
 
 
+def _run_sdr(arguments):
+    data = read_wrdata(
+        resolve_path(arguments.file), 4, "time, tone alone, time, tone with blocker"
+    )
+    time, alone, mixed_time, mixed = data.T
+    differing = time != mixed_time
+    if differing.any():
+        row = int(np.argmax(differing))
+        raise ValueError(
+            f"the two time columns disagree at data row {row + 1} "
+            f"({time[row]:.9g} s against {mixed_time[row]:.9g} s)"
+        )
+    low, high = arguments.band
+    figures = []
+    for name, values in (("sdr_tone_db", alone), ("sdr_blocker_db", mixed)):
+        distortion = in_band_distortion_db(
+            time, values, arguments.tone, low, high, arguments.blocker
+        )
+        figures.append(_figure(name, -distortion, 4))
+    return figures
+
+
 def _run_f3db(arguments):
     data = read_wrdata(resolve_path(arguments.file), 3, "frequency, real, imaginary")
     corner = f3db_hz(data[:, 0], data[:, 1] + 1j * data[:, 2])
@@ -431,6 +503,24 @@ def _parser():
     tones.add_argument("--passband", type=float, required=True, help="passband tone in Hz")
     tones.add_argument("--stopband", type=float, required=True, help="stopband tone in Hz")
     tones.set_defaults(run=_run_tones)
+
+    sdr = commands.add_parser(
+        "sdr",
+        help="in-band signal-to-distortion ratio of a tone alone and beside a blocker, "
+        "from a 4-column file (time, tone alone, time, tone with blocker)",
+    )
+    sdr.add_argument("file", metavar="FILE")
+    sdr.add_argument("--tone", type=float, required=True, help="tone in Hz")
+    sdr.add_argument("--blocker", type=float, required=True, help="blocker in Hz")
+    sdr.add_argument(
+        "--band",
+        type=float,
+        nargs=2,
+        required=True,
+        metavar=("LOW", "HIGH"),
+        help="band in Hz whose bins, but the tone's, count as distortion",
+    )
+    sdr.set_defaults(run=_run_sdr)
 
     f3db = commands.add_parser(
         "f3db", help="-3 dB frequency from a 3-column AC file (frequency, real, imaginary)"

@@ -59,6 +59,9 @@ class OpAmp:
     leaving the node, so the DC gain gm1 r_out1 gm6 r_out is positive. The sink
     M7 couples out into the bias node vbn through its Cgd and answers with gm7,
     which loads out with about a picofarad below the bias node's pole.
+
+    Half of gm1 reaches out1 through the pfet mirror, whose gate node lags by
+    mirror_tau. A mirror_tau of zero leaves that node out.
     """
 
     gm1: float
@@ -78,6 +81,7 @@ class OpAmp:
     c_gd7: float
     r_bias: float
     c_bias: float
+    mirror_tau: float = 0.0
     g_input: float = 0.0
     c_input: float = 0.0
     offset: float = 0.0
@@ -108,6 +112,8 @@ class OpAmp:
 FILTER_NODES = ("in", "mid", "inp", "out1", "a", "b", "out", "vbn")
 # Node order of the op-amp alone, driven at its pins
 OPAMP_NODES = ("out1", "a", "b", "out", "vbn")
+# Gate node of the stage 1 mirror, present where mirror_tau is set
+MIRROR = "mirror"
 
 
 class Circuit:
@@ -167,8 +173,20 @@ class Circuit:
         )
 
 
+def _inner_nodes(opamp):
+    return (MIRROR,) if opamp.mirror_tau > 0.0 else ()
+
+
 def _stamp_opamp(circuit, opamp, inp, inn):
-    circuit.transconductance("out1", inp, inn, opamp.gm1)
+    if opamp.mirror_tau > 0.0:
+        # The mirror node is scaled to a unit conductance, so its capacitance is mirror_tau.
+        circuit.transconductance("out1", inp, inn, opamp.gm1 / 2.0)
+        circuit.transconductance(MIRROR, inp, inn, opamp.gm1 / 2.0)
+        circuit.conductance(MIRROR, None, 1.0)
+        circuit.capacitor(MIRROR, None, opamp.mirror_tau)
+        circuit.transconductance("out1", MIRROR, None, -1.0)
+    else:
+        circuit.transconductance("out1", inp, inn, opamp.gm1)
     circuit.conductance("out1", None, 1.0 / opamp.r_out1)
     circuit.capacitor("out1", None, opamp.c_out1)
     circuit.capacitor("out1", "a", opamp.ca)
@@ -189,7 +207,7 @@ def _stamp_opamp(circuit, opamp, inp, inn):
 
 def opamp_circuit(opamp):
     """The op-amp alone with its differential input as the drive (inn at ground)."""
-    circuit = Circuit(OPAMP_NODES + ("drive",))
+    circuit = Circuit(OPAMP_NODES + ("drive",) + _inner_nodes(opamp))
     _stamp_opamp(circuit, opamp, "drive", None)
     # The drive node is held by a unit conductance fed with a unit current.
     circuit.conductance("drive", None, 1.0)
@@ -205,10 +223,10 @@ def open_loop_gain(opamp, frequency):
 
 def filter_circuit(network, opamp):
     """The whole filter: source, network, follower op-amp with its input loading."""
+    nodes = FILTER_NODES + _inner_nodes(opamp)
     if network.has_pole:
-        circuit = Circuit(FILTER_NODES[:1] + ("pole",) + FILTER_NODES[1:])
-    else:
-        circuit = Circuit(FILTER_NODES)
+        nodes = nodes[:1] + ("pole",) + nodes[1:]
+    circuit = Circuit(nodes)
     circuit.conductance("in", None, 1.0 / network.source)
     circuit.capacitor("in", None, network.c_in)
     for first, second, resistance in _r1_pieces(network):
@@ -260,10 +278,33 @@ def gain_error(network, opamp):
     return 1.0 - abs(filter_response(network, opamp, np.array([1.0]))[0])
 
 
+def ideal_opamp(opamp, unity_gain_hz=10e9):
+    """An op-amp close to wt/s far beyond the filter, with the input loading and offset of opamp.
+
+    Rz is 1/gm6 and the inner capacitances are a femtofarad against a 1 pF Cc,
+    which puts the second pole near 80 THz.
+    """
+    ca, cb = 1.5e-12, 3e-12
+    return OpAmp(
+        gm1=2.0 * math.pi * unity_gain_hz * ca * cb / (ca + cb), r_out1=1e9, c_out1=1e-15,
+        ca=ca, c_a=1e-15, rb=1e12, rz=1.0, c_b=1e-15, cb=cb,
+        gm6=1.0, c_gd6=1e-18, r_out=1e6, c_load=1e-15,
+        gm7=1e-6, c_gd7=1e-18, r_bias=1e3, c_bias=1e-15,
+        g_input=opamp.g_input, c_input=opamp.c_input, offset=opamp.offset,
+    )
+
+
+def _input_injection(circuit, opamp):
+    """Currents into the op-amp's nodes for a unit differential input, as gm1 hands them out."""
+    if opamp.mirror_tau > 0.0:
+        return -opamp.gm1 / 2.0 * (circuit.vector("out1") + circuit.vector(MIRROR))
+    return -opamp.gm1 * circuit.vector("out1")
+
+
 def output_noise_density(network, opamp, frequency, temperature_c):
     """Output noise density in V/sqrt(Hz): the three resistors and the op-amp's input noise.
 
-    The op-amp's noise enters as gm1 en into out1, the same path as a signal at inp.
+    The op-amp's noise enters through gm1, the same path as a signal at inp.
     """
     thermal = 4.0 * BOLTZMANN * (temperature_c + ZERO_CELSIUS)
     circuit = filter_circuit(network, opamp)
@@ -276,7 +317,7 @@ def output_noise_density(network, opamp, frequency, temperature_c):
             injection = injection - circuit.vector(second)
         transfer = circuit.solve(frequency, injection)[:, out]
         power += np.abs(transfer) ** 2 * thermal / resistance
-    transfer = circuit.solve(frequency, circuit.vector("out1", opamp.gm1))[:, out]
+    transfer = circuit.solve(frequency, _input_injection(circuit, opamp))[:, out]
     power += np.abs(transfer) ** 2 * opamp.input_noise(frequency) ** 2
     return np.sqrt(power)
 
@@ -287,9 +328,23 @@ def integrated_noise(network, opamp, temperature_c, low=CHANNEL_LOW, high=CHANNE
     return math.sqrt(np.trapezoid(density**2, frequency))
 
 
-def distortion_coefficients(amplitude, hd2, hd3):
-    """a2, a3 of y + a2 y^2 + a3 y^3 that give harmonics hd2, hd3 (fractions) at amplitude."""
-    return 2.0 * hd2 / amplitude, 4.0 * hd3 / amplitude**2
+def distortion_coefficients(amplitude, ratios):
+    """a2, a3, ... of y + a2 y^2 + a3 y^3 + ... that give the harmonics HD2, HD3, ...
+
+    ratios are fractions of the amplitude of y. The power y^n of a cosine holds
+    harmonics n, n - 2, ... with weights C(n, (n - k)/2) / 2^(n - 1), so the
+    system is triangular.
+    """
+    ratios = np.asarray(ratios, dtype=float)
+    orders = np.arange(2, ratios.size + 2)
+    weights = np.zeros((ratios.size, ratios.size))
+    for column, power in enumerate(orders):
+        for row, harmonic in enumerate(orders):
+            if harmonic <= power and (power - harmonic) % 2 == 0:
+                weights[row, column] = (
+                    math.comb(power, (power - harmonic) // 2) / 2.0 ** (power - 1) * amplitude**power
+                )
+    return tuple(np.linalg.solve(weights, ratios * amplitude))
 
 
 @dataclass
@@ -306,7 +361,7 @@ def sndr(
     opamp,
     temperature_c,
     tones,
-    distortion=(0.0, 0.0),
+    distortion=(),
     seed=1,
     samples=RECORD_SAMPLES,
     rate=SAMPLE_RATE,
@@ -334,8 +389,9 @@ def sndr(
         spectrum[index] += amplitude * response * samples / 2.0
 
     output = np.fft.irfft(spectrum, n=samples)
-    a2, a3 = distortion
-    output = output + a2 * output**2 + a3 * output**3
+    output = output + sum(
+        coefficient * output**power for power, coefficient in enumerate(distortion, start=2)
+    )
 
     if noise:
         generator = np.random.default_rng(seed)
@@ -409,13 +465,20 @@ def network_from_admittances(frequency, drive_in, drive_inp, source):
 
 PARAMETERS = (
     "gm1", "r_out1", "c_out1", "ca", "c_a", "rb", "rz", "c_b", "cb",
-    "gm6", "c_gd6", "r_out", "c_load", "gm7", "c_gd7", "r_bias", "c_bias",
+    "gm6", "c_gd6", "r_out", "c_load", "gm7", "c_gd7", "r_bias", "c_bias", "mirror_tau",
 )
 
 
 # The Miller plates and Rb keep their node-by-node values. Left free, the joint fit
 # trades them against gm1 and Rz and drifts far from the drawn plates.
 HELD = ("ca", "cb", "rb")
+
+# The mirror pole starts above the band, where it barely shows, and the search brings it down.
+MIRROR_START_HZ = 300e6
+
+# The drive run's out node is A(jf) itself, which the filter's loop closes around,
+# so it weighs this much more than the inner nodes.
+OPEN_LOOP_WEIGHT = 10.0
 
 
 def _node_voltages(opamp, frequency, drive, currents):
@@ -453,9 +516,12 @@ def _starting_point(s, runs):
     """A first guess node by node, each KCL linear in its elements.
 
     runs holds (voltages, currents): the node voltages (v_diff, v_out1, v_a,
-    v_b, v_out, v_vbn) and the test currents into out and vbn.
+    v_b, v_out, v_vbn) and the test currents into out and vbn. Only the bias
+    node takes the run with a current into vbn. That current also moves the
+    tail, which the form leaves out, and fitted into out it would pull Cb and
+    the load low and c_gd6 to zero, with Ca, Rz and gm1 after them.
     """
-    def stacked(columns, targets, bias_run=True):
+    def stacked(columns, targets, bias_run=False):
         rows, target = [], []
         for voltages, currents in runs:
             if not bias_run and np.any(currents["vbn"]):
@@ -468,6 +534,7 @@ def _starting_point(s, runs):
     g_bias, c_bias, c_gd7 = stacked(
         lambda vd, v1, va, vb, vo, vn: [vn, s * vn, s * (vn - vo)],
         lambda vd, v1, va, vb, vo, vn, currents: currents["vbn"],
+        bias_run=True,
     )
     # out: gm6 v1 + g_out vo + s c_load vo + s cb (vo - vb) + s c_gd6 (vo - v1) + gm7 vn
     #      = i_out - s c_gd7 (vo - vn)
@@ -486,13 +553,13 @@ def _starting_point(s, runs):
         lambda vd, v1, va, vb, vo, vn, currents: -g_z * (va - vb),
     )
     # out1: gm1 vd + g_out1 v1 + s c_out1 v1 = -s ca (v1 - va) - s c_gd6 (v1 - vo)
-    # A current into vbn also moves the tail, which the form leaves out.
+    # The mirror's lag is left to the search.
     gm1, g_out1, c_out1 = stacked(
         lambda vd, v1, va, vb, vo, vn: [vd, v1, s * v1],
         lambda vd, v1, va, vb, vo, vn, currents: -s * ca * (v1 - va) - s * c_gd6 * (v1 - vo),
-        bias_run=False,
     )
     values = dict(
+        mirror_tau=1.0 / (2.0 * math.pi * MIRROR_START_HZ),
         gm1=gm1, r_out1=1.0 / g_out1, c_out1=c_out1, ca=ca, c_a=c_a, rb=1.0 / g_b,
         rz=1.0 / g_z, c_b=c_b, cb=cb, gm6=gm6, c_gd6=c_gd6, r_out=1.0 / g_out,
         c_load=c_load, gm7=gm7, c_gd7=c_gd7, r_bias=1.0 / g_bias, c_bias=c_bias,
@@ -514,7 +581,7 @@ def opamp_from_runs(frequency, runs):
     and vbn (keys "out" and "vbn"). The node voltages of the form are fitted to
     every run at once, as log-magnitude and phase, from a first guess that
     takes the nodes one at a time. A run with a current into vbn is compared at
-    vbn alone.
+    vbn alone, and out in the run without test currents weighs OPEN_LOOP_WEIGHT.
     """
     frequency = np.asarray(frequency, dtype=float)
     s = 2j * math.pi * frequency
@@ -543,6 +610,8 @@ def opamp_from_runs(frequency, runs):
             if np.any(currents["vbn"]):
                 # only the bias node itself, since the form has no tail
                 error = error[:, OPAMP_NODES.index("vbn")]
+            elif not np.any(currents["out"]):
+                error[:, OPAMP_NODES.index("out")] *= OPEN_LOOP_WEIGHT
             errors.append(error.ravel())
         errors = np.concatenate(errors)
         return np.concatenate([errors.real, errors.imag])

@@ -21,6 +21,7 @@ DECKS = {
     "follower": "benches/model/follower.sp",
     "filter_ac": "benches/filter_ac.sp",
     "filter_thd": "benches/filter_thd.sp",
+    "filter_noise": "benches/filter_noise.sp",
 }
 
 # The same settings as signoff's own runs
@@ -38,9 +39,16 @@ BLOCKERS = {"sndr_db": 10e6, "sndr_4m_db": 4e6}
 INPUT_LOADING_FREQUENCY = 2e6
 NOISE_SEED = 1
 
-# The open-loop fit stops where the mirror pole and the wiring take over.
+# The open-loop fit stops where the wiring takes over.
 FIT_LOW = 1e3
 FIT_HIGH = 200e6
+
+# Band in which the fitted A(jf) is held to the op-amp's run
+CHECK_LOW = 10e3
+CHECK_HIGH = 50e6
+
+# HD2 to HD5 set the model's distortion
+HARMONICS = 4
 
 _ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 _PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
@@ -153,11 +161,44 @@ def fit_opamp(folder, follower_log):
     return opamp, frequency, simulated
 
 
+def _open_loop_ratio(opamp, frequency, simulated, low, high):
+    """Fitted A(jf) over the simulated one, in the band."""
+    frequency = np.asarray(frequency, dtype=float)
+    band = (frequency >= low) & (frequency <= high)
+    if not np.any(band):
+        raise BenchError(f"the run has no point from {low:g} Hz to {high:g} Hz")
+    return model.open_loop_gain(opamp, frequency[band]) / np.asarray(simulated)[band]
+
+
+# Project rows
+
+def open_loop_magnitude_error_db(opamp, frequency, simulated, low=CHECK_LOW, high=CHECK_HIGH):
+    """Worst magnitude error of the fitted A(jf) against drive[4]/drive[0] of the run."""
+    ratio = _open_loop_ratio(opamp, frequency, simulated, low, high)
+    return float(np.max(np.abs(20.0 * np.log10(np.abs(ratio)))))
+
+
+def open_loop_phase_error_deg(opamp, frequency, simulated, low=CHECK_LOW, high=CHECK_HIGH):
+    """Worst phase error of the fitted A(jf) against the run, in the same band."""
+    ratio = _open_loop_ratio(opamp, frequency, simulated, low, high)
+    return float(np.max(np.abs(np.degrees(np.angle(ratio)))))
+
+
+def noise_error_pct(network, opamp, temperature, transistor_uvrms):
+    """The model's integrated output noise, 10 kHz to 2 MHz, against filter_noise's vn_uvrms."""
+    modelled = model.integrated_noise(network, opamp, temperature) * 1e6
+    return 100.0 * abs(modelled - transistor_uvrms) / transistor_uvrms
+
+
 def open_loop_misfit_db(opamp, frequency, simulated):
     """Largest gain error of the fitted A(jf) from 10 kHz to 100 MHz."""
-    band = (frequency >= 10e3) & (frequency <= 100e6)
-    fitted = model.open_loop_gain(opamp, frequency[band])
-    return float(np.max(np.abs(20.0 * np.log10(np.abs(fitted / simulated[band])))))
+    return open_loop_magnitude_error_db(opamp, frequency, simulated, 10e3, 100e6)
+
+
+def f3db_shift_pct(f3db, network, opamp, frequency):
+    """Move of a -3 dB frequency from the model with an ideal op-amp and the same input loading."""
+    ideal = model.filter_f3db_hz(network, model.ideal_opamp(opamp), frequency)
+    return 100.0 * (f3db - ideal) / ideal
 
 
 def run():
@@ -182,8 +223,9 @@ def run():
     error = 100.0 * abs(model_f3db - transistor_f3db) / transistor_f3db
 
     tone = read_wrdata(folder / "filter_thd.txt", 2, "time, value")
-    amplitude, ratios = harmonics_of(tone[:, 0], tone[:, 1], TONE_FREQUENCY)
-    distortion = model.distortion_coefficients(amplitude, ratios[0], ratios[1])
+    amplitude, ratios = harmonics_of(tone[:, 0], tone[:, 1], TONE_FREQUENCY, HARMONICS + 1)
+    distortion = model.distortion_coefficients(amplitude, ratios)
+    transistor_noise = printed(logs["filter_noise"], "vn_uvrms")
 
     figures = {
         "f3db_mhz": transistor_f3db / 1e6,
@@ -199,6 +241,8 @@ def run():
         "r_out1_kohm": opamp.r_out1 / 1e3,
         "c_out1_pf": opamp.c_out1 * 1e12,
         "cc_pf": opamp.cc * 1e12,
+        "ca_pf": opamp.ca * 1e12,
+        "cb_pf": opamp.cb * 1e12,
         "rz_kohm": opamp.rz / 1e3,
         "rb_kohm": opamp.rb / 1e3,
         "gm6_ms": opamp.gm6 * 1e3,
@@ -207,14 +251,21 @@ def run():
         "c_input_ff": opamp.c_input * 1e15,
         "dc_gain_db": 20.0 * math.log10(opamp.dc_gain),
         "gbw_mhz": opamp.gbw / 1e6,
+        "mirror_pole_mhz": 1e-6 / (2.0 * math.pi * opamp.mirror_tau),
         "open_loop_misfit_db": open_loop_misfit_db(opamp, frequency, simulated),
+        "open_loop_magnitude_error_db": open_loop_magnitude_error_db(opamp, frequency, simulated),
+        "open_loop_phase_error_deg": open_loop_phase_error_deg(opamp, frequency, simulated),
+        "f3db_shift_model_pct": f3db_shift_pct(model_f3db, network, opamp, sweep[:, 0]),
+        "f3db_shift_transistor_pct": f3db_shift_pct(transistor_f3db, network, opamp, sweep[:, 0]),
         "gain_error_pct": 100.0 * model.gain_error(network, opamp),
         "offset_mv": opamp.offset * 1e3,
         "noise_1m_nv": float(opamp.input_noise(np.array([1e6]))[0]) * 1e9,
         "vn_uvrms": model.integrated_noise(network, opamp, temperature) * 1e6,
-        "hd2_db": 20.0 * math.log10(ratios[0]),
-        "hd3_db": 20.0 * math.log10(ratios[1]),
+        "filter_vn_uvrms": transistor_noise,
+        "noise_error_pct": noise_error_pct(network, opamp, temperature, transistor_noise),
     }
+    for order, ratio in enumerate(ratios, start=2):
+        figures[f"hd{order}_db"] = 20.0 * math.log10(ratio)
     for name, blocker in BLOCKERS.items():
         record = model.sndr(
             network,

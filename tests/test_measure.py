@@ -13,6 +13,7 @@ from sakbb.measure import (
     PASSBAND_FLATNESS_DB,
     f3db_hz,
     harmonics_of,
+    in_band_distortion_db,
     read_wrdata,
     thd_db,
     tone_gain_db,
@@ -23,6 +24,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 FUNDAMENTAL = 200e3
 BLOCKER = 10e6
+NEAR_BLOCKER = 4e6
+CHANNEL = (10e3, 2e6)
 CORNER = 2e6
 
 
@@ -393,6 +396,106 @@ def test_tone_gain_rejects_bad_input(name):
 def test_tone_gain_below_nyquist_is_accepted():
     values = tone(SLOW_TIME, FUNDAMENTAL, 0.1) + tone(SLOW_TIME, 800e3, 0.1, phase=0.5)
     assert tone_gain_db(SLOW_TIME, values, 0.5 * values, 800e3) == pytest.approx(-6.0206, abs=0.001)
+
+
+# in_band_distortion_db
+
+
+def channel_record(products, offset=0.95, blocker=0.05, periods=2, samples_per_period=200):
+    """The tone at FUNDAMENTAL beside a blocker at NEAR_BLOCKER, with tones at the given frequencies and amplitudes."""
+    time = coherent_time(FUNDAMENTAL, periods, samples_per_period)
+    values = offset + tone(time, FUNDAMENTAL, 0.15) + tone(time, NEAR_BLOCKER, blocker, phase=1.1)
+    for number, (frequency, amplitude) in enumerate(products.items()):
+        values += tone(time, frequency, amplitude, phase=0.4 * number)
+    return time, values
+
+
+def test_in_band_distortion_sums_every_product_in_the_channel():
+    time, values = channel_record({400e3: 0.0015})
+    assert in_band_distortion_db(time, values, FUNDAMENTAL, *CHANNEL, NEAR_BLOCKER) == pytest.approx(
+        -40.0, abs=0.001
+    )
+    time, values = channel_record({400e3: 0.0015, 1.1e6: 0.0015, 1.9e6: 0.0015})
+    assert in_band_distortion_db(time, values, FUNDAMENTAL, *CHANNEL, NEAR_BLOCKER) == pytest.approx(
+        -40.0 + 10.0 * math.log10(3.0), abs=0.001
+    )
+
+
+def test_in_band_distortion_leaves_out_dc_the_blocker_and_products_past_the_band():
+    time, values = channel_record({400e3: 0.0015, 2.1e6: 0.01, 3.8e6: 0.01}, offset=5.0, blocker=0.1)
+    assert in_band_distortion_db(time, values, FUNDAMENTAL, *CHANNEL, NEAR_BLOCKER) == pytest.approx(
+        -40.0, abs=0.001
+    )
+    assert in_band_distortion_db(time, values, FUNDAMENTAL, *CHANNEL) == pytest.approx(
+        -40.0, abs=0.001
+    )
+
+
+def test_in_band_distortion_takes_the_bins_on_the_band_edges():
+    time, values = channel_record({100e3: 0.0015, 2e6: 0.0015})
+    both = in_band_distortion_db(time, values, FUNDAMENTAL, 100e3, 2e6, NEAR_BLOCKER)
+    assert both == pytest.approx(-40.0 + 10.0 * math.log10(2.0), abs=0.001)
+    inner = in_band_distortion_db(time, values, FUNDAMENTAL, 150e3, 1.95e6, NEAR_BLOCKER)
+    assert inner < -200.0
+
+
+def test_in_band_distortion_of_the_ngspice_fixture_column_by_column():
+    data = read_wrdata(CASES / "square_sdr.txt", 4, "")
+    time, alone, _, mixed = data.T
+    assert in_band_distortion_db(time, alone, 100e3, 10e3, 450e3, 500e3) == pytest.approx(
+        20.0 * math.log10(0.005), abs=0.005
+    )
+    assert in_band_distortion_db(time, mixed, 100e3, 10e3, 450e3, 500e3) == pytest.approx(
+        20.0 * math.log10(0.005) + 10.0 * math.log10(2.0), abs=0.005
+    )
+
+
+CHANNEL_TIME, CHANNEL_VALUES = channel_record({400e3: 0.0015})
+SLOW_CHANNEL_TIME, SLOW_CHANNEL_VALUES = channel_record(
+    {400e3: 0.0015}, blocker=0.0, samples_per_period=20
+)
+
+CHANNEL_FAILURES = {
+    "blocker off its periods": dict(blocker_hz=4.05e6),
+    "blocker inside the band": dict(blocker_hz=1e6),
+    "band falls": dict(low_hz=2e6, high_hz=10e3),
+    "band up to nyquist": dict(t=SLOW_CHANNEL_TIME, v=SLOW_CHANNEL_VALUES, blocker_hz=None),
+    "no bin but the tone's": dict(low_hz=150e3, high_hz=250e3),
+    "tone off its periods": dict(tone_hz=210e3),
+    "tone not dominant": dict(tone_hz=400e3),
+    "zero low edge": dict(low_hz=0.0),
+    "nan tone": dict(tone_hz=math.nan),
+    "flat": dict(v=np.full(CHANNEL_TIME.size, 0.95)),
+}
+
+
+@pytest.mark.parametrize("name", sorted(CHANNEL_FAILURES))
+def test_in_band_distortion_rejects_bad_input(name):
+    case = {
+        "t": CHANNEL_TIME,
+        "v": CHANNEL_VALUES,
+        "tone_hz": FUNDAMENTAL,
+        "low_hz": CHANNEL[0],
+        "high_hz": CHANNEL[1],
+        "blocker_hz": NEAR_BLOCKER,
+    }
+    case.update(CHANNEL_FAILURES[name])
+    with pytest.raises(ValueError):
+        in_band_distortion_db(**case)
+
+
+def test_in_band_distortion_messages_name_the_fault():
+    with pytest.raises(ValueError, match="inside the band"):
+        in_band_distortion_db(CHANNEL_TIME, CHANNEL_VALUES, FUNDAMENTAL, *CHANNEL, 1e6)
+    with pytest.raises(ValueError, match="not a whole number"):
+        in_band_distortion_db(CHANNEL_TIME, CHANNEL_VALUES, FUNDAMENTAL, *CHANNEL, 4.05e6)
+    with pytest.raises(ValueError, match="no bin but the tone's"):
+        in_band_distortion_db(CHANNEL_TIME, CHANNEL_VALUES, FUNDAMENTAL, 150e3, 250e3)
+    with pytest.raises(ValueError, match="Nyquist"):
+        in_band_distortion_db(SLOW_CHANNEL_TIME, SLOW_CHANNEL_VALUES, FUNDAMENTAL, *CHANNEL)
+    assert in_band_distortion_db(
+        SLOW_CHANNEL_TIME, SLOW_CHANNEL_VALUES, FUNDAMENTAL, 10e3, 1.9e6
+    ) == pytest.approx(-40.0, abs=0.001)
 
 
 # f3db_hz
@@ -900,3 +1003,65 @@ def test_cli_rejects_bad_arguments(tmp_path, arguments):
 def test_cli_rejects_a_nan_fundamental(tmp_path):
     path = write_thd_file(tmp_path / "thd.txt")
     assert_fails(run_measure("thd", path, "--fundamental", "nan"))
+
+
+# sdr on the command line
+
+
+SDR_ARGUMENTS = ("--tone", "200e3", "--blocker", "4e6", "--band", "10e3", "2e6")
+
+
+def write_sdr_file(path):
+    time, alone = channel_record({400e3: 0.0015}, blocker=0.0)
+    _, mixed = channel_record({400e3: 0.0015, 1.2e6: 0.003})
+    return write_wrdata(path, time, alone, time, mixed)
+
+
+def test_cli_sdr(tmp_path):
+    values = figures(run_measure("sdr", write_sdr_file(tmp_path / "sdr.txt"), *SDR_ARGUMENTS))
+    assert set(values) == {"sdr_tone_db", "sdr_blocker_db"}
+    assert values["sdr_tone_db"] == pytest.approx(40.0, abs=0.001)
+    expected = -10.0 * math.log10((0.0015**2 + 0.003**2) / 0.15**2)
+    assert values["sdr_blocker_db"] == pytest.approx(expected, abs=0.001)
+
+
+def test_cli_sdr_on_ngspice_square_fixture():
+    values = figures(
+        run_measure(
+            "sdr", "square_sdr.txt", "--tone", "100e3", "--blocker", "500e3",
+            "--band", "10e3", "450e3", signoff_dir=CASES,
+        )
+    )
+    assert values["sdr_tone_db"] == pytest.approx(-20.0 * math.log10(0.005), abs=0.005)
+    assert values["sdr_blocker_db"] == pytest.approx(
+        -20.0 * math.log10(0.005) - 10.0 * math.log10(2.0), abs=0.005
+    )
+
+
+SDR_FAILURES = {
+    "two columns": write_thd_file,
+    "time columns disagree": garble(write_sdr_file, lambda lines: shifted_time_column(lines, 2)),
+    "record off its periods": garble(write_sdr_file, lambda lines: lines[:-5]),
+    "missing": None,
+}
+
+
+@pytest.mark.parametrize("name", sorted(SDR_FAILURES))
+def test_cli_sdr_rejects_bad_files(tmp_path, name):
+    path = tmp_path / "sdr.txt"
+    if SDR_FAILURES[name] is not None:
+        SDR_FAILURES[name](path)
+    assert_fails(run_measure("sdr", path, *SDR_ARGUMENTS))
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        ("--tone", "200e3", "--blocker", "4e6"),
+        ("--tone", "200e3", "--blocker", "4e6", "--band", "10e3"),
+        ("--tone", "200e3", "--band", "10e3", "2e6"),
+        ("--tone", "200e3", "--blocker", "1e6", "--band", "10e3", "2e6"),
+    ],
+)
+def test_cli_sdr_rejects_bad_arguments(tmp_path, arguments):
+    assert_fails(run_measure("sdr", write_sdr_file(tmp_path / "sdr.txt"), *arguments))

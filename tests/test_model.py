@@ -59,6 +59,7 @@ TYPICAL = dict(
     gm1=0.31e-3, r_out1=220e3, c_out1=55e-15, ca=1.3e-12, c_a=35e-15, rb=480e3,
     rz=1.9e3, c_b=42e-15, cb=0.85e-12, gm6=3.2e-3, c_gd6=22e-15, r_out=18e3,
     c_load=0.45e-12, gm7=2.1e-3, c_gd7=12e-15, r_bias=5.5e3, c_bias=0.31e-12,
+    mirror_tau=1.0 / (2.0 * math.pi * 140e6),
 )
 
 
@@ -114,6 +115,94 @@ def test_corner_of_an_unequal_network_matches_the_closed_form(r1, r2):
     expected = f3db_hz(FINE, sallen_key_closed_form(FINE, network))
     corner = model.filter_f3db_hz(network, ideal_opamp(), FINE)
     assert corner == pytest.approx(expected, rel=1e-3, abs=0)
+
+
+def sallen_key_with_node_capacitances(frequency, network, c_input=0.0):
+    """H(jf) of the unity-gain Sallen-Key with an ideal follower, c_in and c_mid included.
+
+    With out at 1 V the nodes follow one by one from inp back to the source.
+    """
+    s = 2j * math.pi * frequency
+    v_mid = 1.0 + s * network.r2 * (network.c_inp + c_input)
+    v_in = v_mid + network.r1 * (
+        s * network.c_mid * v_mid + s * network.c1 * (v_mid - 1.0) + (v_mid - 1.0) / network.r2
+    )
+    source = v_in + network.source * (s * network.c_in * v_in + (v_in - v_mid) / network.r1)
+    return 1.0 / source
+
+
+def test_node_capacitances_match_the_closed_form():
+    # A 3 kOhm source lets c_in move the corner by 2 %, and c_mid moves it by 8 %.
+    network = butterworth_network(source=3e3, r1=7e3, c_in=2e-12, c_mid=1e-12)
+    opamp = model.ideal_opamp(typical_opamp(c_input=80e-15), unity_gain_hz=1e12)
+    frequency = np.array([10e3, 1e6, 2e6, 5e6, 20e6])
+    expected = sallen_key_with_node_capacitances(frequency, network, 80e-15)
+    response = model.filter_response(network, opamp, frequency)
+    assert np.allclose(response, expected, rtol=1e-4, atol=0)
+
+    corner = f3db_hz(FINE, sallen_key_with_node_capacitances(FINE, network, 80e-15))
+    assert model.filter_f3db_hz(network, opamp, FINE) == pytest.approx(corner, rel=1e-4, abs=0)
+    for name in ("c_in", "c_mid"):
+        doubled = replace(network, **{name: 2.0 * getattr(network, name)})
+        moved = f3db_hz(FINE, sallen_key_with_node_capacitances(FINE, doubled, 80e-15))
+        assert abs(moved / corner - 1.0) > 0.01, name
+
+
+# Gain error
+
+def test_gain_error_of_a_finite_gain_follower():
+    network = butterworth_network()
+    opamp = typical_opamp()
+    expected = 1.0 / (1.0 + opamp.dc_gain)
+    assert model.gain_error(network, opamp) == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+def test_gain_error_adds_the_input_conductance_divider():
+    network = butterworth_network(source=1e3, r1=9e3, r2=10e3)
+    opamp = typical_opamp(g_input=2e-6)
+    follower = opamp.dc_gain / (1.0 + opamp.dc_gain)
+    expected = 1.0 - follower / (1.0 + 2e-6 * 20e3)
+    assert model.gain_error(network, opamp) == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+# Ideal op-amp of the model
+
+def test_the_ideal_opamp_keeps_the_input_loading_and_offset():
+    loaded = typical_opamp(g_input=3e-9, c_input=70e-15, offset=1.2e-3)
+    ideal = model.ideal_opamp(loaded)
+    assert (ideal.g_input, ideal.c_input, ideal.offset) == (3e-9, 70e-15, 1.2e-3)
+    assert ideal.gbw == pytest.approx(10e9, rel=1e-12, abs=0)
+    assert ideal.mirror_tau == 0.0
+    network = butterworth_network()
+    assert abs(model.gain_error(network, replace(ideal, g_input=0.0))) < 1e-9
+
+
+# Stage 1 mirror
+
+def test_the_mirror_delays_half_of_gm1():
+    slow = typical_opamp()
+    plain = typical_opamp(mirror_tau=0.0)
+    frequency = np.logspace(3, 9, 25)
+    lag = 1.0 / (1.0 + 2j * math.pi * frequency * slow.mirror_tau)
+    expected = model.open_loop_gain(plain, frequency) * (1.0 + lag) / 2.0
+    assert np.allclose(model.open_loop_gain(slow, frequency), expected, rtol=1e-9, atol=0)
+
+
+def test_a_fast_mirror_leaves_the_filter_and_its_noise_as_they_were():
+    network = butterworth_network(c_in=0.2e-12, c_mid=0.3e-12)
+    plain = white(typical_opamp(mirror_tau=0.0), 20e-9)
+    fast = replace(plain, mirror_tau=1e-18)
+    frequency = np.logspace(4, 8, 17)
+    assert np.allclose(
+        model.filter_response(network, fast, frequency),
+        model.filter_response(network, plain, frequency),
+        rtol=1e-6, atol=0,
+    )
+    assert np.allclose(
+        model.output_noise_density(network, fast, frequency, 27.0),
+        model.output_noise_density(network, plain, frequency, 27.0),
+        rtol=1e-6, atol=0,
+    )
 
 
 # Input loading of the follower
@@ -449,16 +538,32 @@ def test_far_above_the_corner_only_r2_and_the_opamp_are_heard():
 
 # Distortion coefficients and SNDR
 
-@pytest.mark.parametrize("hd2, hd3", [(2e-3, 5e-4), (5e-4, 2e-3)])
-def test_distortion_coefficients_give_the_asked_harmonics(hd2, hd3):
+@pytest.mark.parametrize(
+    "ratios",
+    [(2e-3, 5e-4), (5e-4, 2e-3), (2e-3, 5e-4, 3e-4, 1e-4), (1e-4, 3e-4, 5e-4, 2e-3)],
+)
+def test_distortion_coefficients_give_the_asked_harmonics(ratios):
     amplitude = 0.15
     samples = 64
     phase = 2.0 * math.pi * np.arange(samples) / samples
     tone = amplitude * np.cos(phase)
-    a2, a3 = model.distortion_coefficients(amplitude, hd2, hd3)
-    spectrum = np.abs(np.fft.rfft(tone + a2 * tone**2 + a3 * tone**3)) * 2.0 / samples
-    assert spectrum[2] / amplitude == pytest.approx(hd2, rel=1e-9, abs=0)
-    assert spectrum[3] / amplitude == pytest.approx(hd3, rel=1e-9, abs=0)
+    coefficients = model.distortion_coefficients(amplitude, ratios)
+    assert len(coefficients) == len(ratios)
+    distorted = tone + sum(a * tone**power for power, a in enumerate(coefficients, start=2))
+    spectrum = np.abs(np.fft.rfft(distorted)) * 2.0 / samples
+    for harmonic, ratio in enumerate(ratios, start=2):
+        assert spectrum[harmonic] / amplitude == pytest.approx(ratio, rel=1e-9, abs=0), harmonic
+    assert np.all(spectrum[len(ratios) + 2 :] < 1e-12)
+
+
+def test_the_fourth_and_fifth_powers_trim_the_second_and_third():
+    # y^4 also makes a second harmonic and y^5 a third, so a2 and a3 must make up for them.
+    amplitude = 0.15
+    alone = model.distortion_coefficients(amplitude, (2e-3, 8e-4))
+    with_higher = model.distortion_coefficients(amplitude, (2e-3, 8e-4, 3e-4, 1e-4))
+    a4, a5 = with_higher[2:]
+    assert with_higher[0] == pytest.approx(alone[0] - a4 * amplitude**2, rel=1e-9, abs=0)
+    assert with_higher[1] == pytest.approx(alone[1] - 1.25 * a5 * amplitude**2, rel=1e-9, abs=0)
 
 
 def record_settings(opamp, **changes):
@@ -478,7 +583,7 @@ def output_amplitude(network, opamp):
 def test_sndr_of_a_single_harmonic(hd2, hd3):
     network = butterworth_network()
     opamp = noiseless(ideal_opamp())
-    distortion = model.distortion_coefficients(output_amplitude(network, opamp), hd2, hd3)
+    distortion = model.distortion_coefficients(output_amplitude(network, opamp), (hd2, hd3))
     record = model.sndr(**record_settings(opamp), distortion=distortion, noise=False)
     assert record.sndr_db == pytest.approx(-20.0 * math.log10(max(hd2, hd3)), abs=0.1)
 
@@ -516,7 +621,7 @@ def test_sndr_repeats_with_the_same_seed():
 
 def test_sndr_record_sits_at_the_common_mode_plus_the_offset():
     opamp = replace(noiseless(ideal_opamp()), offset=4e-3)
-    distortion = model.distortion_coefficients(AMPLITUDE, 0.0, 1e-3)
+    distortion = model.distortion_coefficients(AMPLITUDE, (0.0, 1e-3))
     settings = record_settings(opamp)
     record = model.sndr(**settings, distortion=distortion, noise=False, common_mode=0.95)
     assert record.output.size == model.RECORD_SAMPLES

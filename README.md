@@ -86,6 +86,8 @@ specification's row. The others are the project's own rows on the macro.
 | thd (dB) | filter_thd | <= -50 | -78.7 | -58.1 | -78.2 | met |
 | step_overshoot (%), 100 mV step | filter_step | <= 8 | 3.77 | 3.75 | 3.72 | met |
 | stopband (dB), 40 MHz to 1 GHz | filter_stopband | <= -50 | -56.2 | -58.5 | -53.5 | met |
+| overload_recovery_low (us), after 5 us at 0 V | filter_overload | <= 2.5 | 1.39 | 1.70 | 1.10 | met |
+| overload_recovery_high (us), after 5 us at vdd | filter_overload | <= 2.5 | 1.51 | 1.60 | 1.30 | met |
 
 The network is centred midway between the two configurations. On the macro the -3 dB
 corner is 0.59 % inside the window at ss_cold and 0.65 % at ff_hot, and on the leaves
@@ -98,7 +100,7 @@ figures).
 
 ### The extracted leaves
 
-From `make datasheet` (build/datasheet/sim.log), which runs every bench of
+From `make datasheet` (build/datasheet/leaves/sim.log), which runs every bench of
 signoff/sakbb.toml at the three corners with `signoff sim`. CI's `signoff run
 signoff/sakbb.toml` simulates the same netlists.
 
@@ -107,7 +109,7 @@ signoff/sakbb.toml` simulates the same netlists.
 | f3db (MHz) | filter_ac | 1.6 to 2.4 | 1.9327 | 1.6097 | 2.3850 | met |
 | ol_gain (dB) | opamp_ol | >= 60 | 65.0 | 64.5 | 63.8 | met |
 | ugf (MHz) | opamp_ol | >= 50 | 90.3 | 90.3 | 99.9 | met |
-| phase_margin (deg) | filter_loop | >= 55 | 70.4 | 74.2 | 65.9 | met |
+| phase_margin (deg) | filter_loop | >= 55 | 70.6 | 74.3 | 66.1 | met |
 | thd (dB) | filter_thd | <= -50 | -78.7 | -58.1 | -78.2 | met |
 | offset_sigma (mV, 30 seeds) | opamp_offset | <= 4 | 1.39 | 1.36 | 1.45 | met |
 | power (mW), tt only | filter_power | <= 1.6 | 0.850 | | | met |
@@ -118,10 +120,12 @@ signoff/sakbb.toml` simulates the same netlists.
 | function_rejection_tt (dB) | filter_function | >= 20 | 29.7 | | | met |
 | function_passband (dB) | filter_function | -0.5 to 0.5 | -0.002 | -0.007 | -0.002 | met |
 | function_rejection (dB) | filter_function | >= 20 | 29.7 | 33.6 | 25.5 | met |
-| model_f3db (%), the model against the leaves | model | <= 3 | 0.31 | 0.29 | 0.34 | met |
+| model_f3db (%), the model against the leaves | model | <= 3 | 0.26 | 0.23 | 0.29 | met |
 
 The specification states offset and noise on the schematic, and these rows run on the
-extracted leaves like the others. The offset row is judged at tt, where CI runs its 30
+extracted leaves like the others. On the schematic (`make datasheet`,
+build/datasheet/schematic/sim.log) offset_sigma reads 1.42, 1.40 and 1.46 mV and noise
+57.98, 51.98 and 60.51 uVrms at tt, ss_cold and ff_hot. The offset row is judged at tt, where CI runs its 30
 fixed seeds, and the ss_cold and ff_hot sigmas are from the same `make datasheet` run. The
 slew figure is the slower edge (falling). The rising edge gives 74.1, 49.5 and
 102.4 V/us.
@@ -141,16 +145,21 @@ configuration). feedback_cap reads C1 from the current into in and inp, held at 
 ground, with out driven at 10 kHz. It carries the met4 excess above (0.53 % of C1).
 
 The project adds rows of its own for the design review's findings in
-signoff/sakbb.toml, on the extracted leaves (`make datasheet`):
+signoff/sakbb.toml, on the extracted leaves (`make datasheet`, build/datasheet/leaves):
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | stopband (dB), 40 MHz to 1 GHz | filter_stopband | <= -50 | -56.2 | -58.5 | -53.5 | met |
-| trough_ringing (%) | filter_trough | <= 20 | 4.4 | 5.4 | 4.8 | met |
+| overload_recovery_low (us), after 5 us at 0 V | filter_overload | <= 2.5 | 1.38 | 1.70 | 1.10 | met |
+| overload_recovery_high (us), after 5 us at vdd | filter_overload | <= 2.5 | 1.51 | 1.60 | 1.30 | met |
+| trough_ringing (%) | filter_trough | <= 20 | 4.35 | 5.36 | 4.83 | met |
 | mz_tracking (mV), VSGz - VSG6 | opamp_dc | -30 to 30 | -2.2 | -9.7 | 6.8 | met |
 | gain_low_input (dB), input at 0.8 V | opamp_ol | >= 60 | 65.5 | 66.1 | 64.1 | met |
 | gain_high_input (dB), input at 1.1 V | opamp_ol | >= 60 | 64.1 | 53.5 | 63.4 | missed, pending |
-| model_corner (MHz), the model's -3 dB | model | 1.6 to 2.4 | 1.927 | 1.605 | 2.378 | met |
+| model_corner (MHz), the model's -3 dB | model | 1.6 to 2.4 | 1.928 | 1.606 | 2.378 | met |
+| model_open_loop_magnitude (dB), A(jf) 10 kHz to 50 MHz | model | <= 0.1 | 0.038 | 0.043 | 0.035 | met |
+| model_open_loop_phase (deg), A(jf) 10 kHz to 50 MHz | model | <= 1.5 | 0.60 | 0.69 | 0.58 | met |
+| model_noise (%), against filter_noise | model | <= 2 | 0.32 | 0.34 | 0.27 | met |
 | cmrr (dB), 1 kHz | opamp_cmrr | >= 60 | 69.5 | 70.5 | 68.9 | met |
 | psrr_pos (dB), vdd to follower output, 1 kHz | opamp_psrr | <= -45 | -57.6 | -55.6 | -57.6 | met |
 | psrr_neg (dB), vss to follower output, 1 kHz | opamp_psrr | <= -45 | -59.2 | -57.3 | -59.7 | met |
@@ -160,7 +169,8 @@ signoff/sakbb.toml, on the extracted leaves (`make datasheet`):
 | step_overshoot (%), 100 mV step | filter_step | <= 8 | 3.77 | 3.75 | 3.72 | met |
 | step_settling (ns), to 0.1 mV | filter_step | <= 1500 | 648 | 779 | 525 | met |
 
-The stopband's worst gain is at 40 MHz at every corner. The pole ahead of the network
+The stopband's worst gain is at 40 MHz at every corner, and the datasheet plots the
+response to 1 GHz on the macro. The pole ahead of the network
 (R1's first piece with a 25 um plate to vss, near 12 MHz) makes the response fall
 steadily up to 1 GHz, where it used to climb back to -39 dB near 170 MHz.
 
@@ -209,13 +219,19 @@ and are not part of CI.
 - `make crossings` (runs/crossings.txt): six corners that cross the locked ones, with
   the passives against the transistors and the supply against the temperature. The
   op-amp's resting gain (61.6 dB or more), UGF (59 MHz or more) and the loop's phase
-  margin (63.8 degrees or more) hold. The untrimmed -3 dB corner does not: it reads
+  margin (63.9 degrees or more) hold. The untrimmed -3 dB corner does not: it reads
   2.672 MHz at ss, 1.62 V, -40 C with res and cap low, and 1.432 MHz at ff, 1.98 V,
   85 C with res and cap high. The gain with the input at 1.1 V reads 51.2 dB at ss,
   1.62 V, -40 C and 59.9 dB at ff, 1.62 V, 85 C.
 - `make mismatch` (runs/mismatch.txt): 30 fixed seeds of the offset at the three
   corners (sigma 1.39, 1.36 and 1.45 mV, systematic 0.16, -0.02 and 0.44 mV), of the
-  loop at ss_cold (phase margin 71.6 to 76.1 degrees) and of Rz·gm6 at ss_cold.
+  loop at ss_cold (phase margin 71.7 to 76.2 degrees) and of Rz·gm6 at ss_cold.
+- `make load` (runs/load.txt): filter_loop with 0.5 to 10 pF on out. The phase margin
+  stays above 50 degrees up to 5 pF, and falls to 45.0, 50.0 and 41.1 degrees with
+  10 pF at tt, ss_cold and ff_hot.
+- `make blocker` (runs/blocker.txt): the in-channel signal-to-distortion ratio on the
+  macro with a 4 MHz blocker as large as the 200 kHz tone, and with the tone alone. At
+  ss_cold it falls from 58.07 to 57.35 dB, and at tt and ff_hot by 0.12 and 0.51 dB.
 - `make attempts` (runs/attempts/): three attempts at the gain with the input at 1.1 V,
   also run at the two crossings where it misses, three at the -3 dB window over the
   crossings, and two layouts of Mz beside the kept one at the wire-resistance budget.
@@ -226,37 +242,51 @@ and are not part of CI.
 
 sakbb/model.py holds the filter as nodal equations: the source, R1 with the stopband
 pole at its first piece, R2, C1 and C2 with their parasitics, and the op-amp as its
-two-stage small-signal form (gm1, the first stage's output resistance and capacitance,
-Ca, Rz, Rb and Cb of the Miller branch, gm6, the output resistance and load, and M7's
-coupling into the bias node), with its input loading, offset and input noise. The bench
-`model` (sakbb/model_bench.py) simulates the network, the core open loop, the
-follower's input admittance and the op-amp's noise at its corner, fits the model to
-them, and simulates the whole filter's -3 dB corner on transistors beside it. It also
-gives the long-record in-channel SNDR: a 200 kHz tone of 0.3 Vpp with an equal blocker at
-10 MHz (or 4 MHz), 2^16 samples at 65.536 MHz, noise from a fixed-seed generator shaped
-by the model's output noise density, and the HD2 and HD3 that filter_thd measures at that
-corner.
+two-stage small-signal form (gm1 with the first stage's mirror pole, the first stage's
+output resistance and capacitance, Ca, Rz, Rb and Cb of the Miller branch, gm6, the
+output resistance and load, and M7's coupling into the bias node), with its input
+loading, offset and input noise. The bench `model` (sakbb/model_bench.py) simulates the
+network, the core open loop, the follower's input admittance and the op-amp's noise at
+its corner, fits the model to them, and simulates the whole filter's -3 dB corner and
+output noise on transistors beside it. Three project rows hold the fitted open-loop gain
+to the core's own run from 10 kHz to 50 MHz and the model's noise to filter_noise (in the
+table above). It also gives the long-record in-channel SNDR: a 200 kHz tone of 0.3 Vpp
+with an equal blocker at 10 MHz (or 4 MHz), 2^16 samples at 65.536 MHz, noise from a
+fixed-seed generator shaped by the model's output noise density, and HD2 to HD5 as
+filter_thd measures them at that corner.
 
 | Figure (model bench, `make datasheet`) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -3 dB, model (MHz) | 1.9267 | 1.6051 | 2.3768 |
+| -3 dB, model (MHz) | 1.9277 | 1.6059 | 2.3780 |
 | -3 dB, extracted leaves (MHz) | 1.9327 | 1.6097 | 2.3850 |
-| f3db_error_pct (%) | 0.31 | 0.29 | 0.34 |
-| The pole's piece of R1 (kOhm) and its plate (pF), fitted | 10.15, 1.277 | 10.88, 1.433 | 9.24, 1.129 |
+| f3db_error_pct (%) | 0.26 | 0.23 | 0.29 |
+| Ca and Cb, fitted (pF) | 5.758, 2.873 | 6.453, 3.229 | 5.099, 2.537 |
+| Corner's move from finite gain, model (%) | +0.80 | +0.76 | +0.83 |
+| Corner's move from finite gain, transistors (%) | +1.06 | +1.00 | +1.13 |
 | Output noise of the model, 10 kHz to 2 MHz (uVrms) | 57.5 | 51.5 | 60.1 |
-| sndr_db, 10 MHz blocker (dB) | 65.1 | 57.8 | 64.7 |
-| sndr_4m_db, 4 MHz blocker (dB) | 65.1 | 57.8 | 64.7 |
+| sndr_db, 10 MHz blocker (dB) | 65.1 | 57.5 | 64.7 |
+| sndr_4m_db, 4 MHz blocker (dB) | 65.1 | 56.9 | 64.6 |
 
-The SNDR is set by the noise at tt and ff_hot and by the distortion at ss_cold. The SNDR
-is a figure of the model and gates nothing.
+The corner's move from finite gain is taken against the same model with an ideal
+op-amp and the same input loading. The SNDR is set by the noise at tt and ff_hot and by
+the distortion at ss_cold. It is a figure of the model and gates nothing. The
+transistors' own figure with the 4 MHz blocker is under `make blocker` above.
 
 ### Datasheet
 
-doc/datasheet.md is generated by `make datasheet` with its plots (doc/datasheet_*.png):
-every row at the three corners with its source and margin, the op-amp's open-loop and
-follower parameters, the filter's PSRR, and the changes from the bipolar original. Note
-that vss is the filter's signal reference (C2 and the pole's plate return to it), so it
-must be the same ground as the mixer's and the ADC's reference.
+doc/datasheet.md is generated by `make datasheet` with its plots (doc/datasheet_*.png).
+It runs the benches of the macro's configuration on the extracted macro, those of
+signoff/sakbb.toml on the extracted leaves, and the offset and noise benches on the
+schematic, and takes each figure from the macro where the macro has its bench. Every
+row names its source and run. It gives the pins, the rows at the three corners with
+their margins, the op-amp's open-loop and follower parameters, PSRR+ and PSRR- to
+200 MHz, the stopband to 1 GHz, the phase margin against the load (`make load`), the
+overload recovery, the model against the transistors with the 4 MHz blocker (`make
+blocker`), and the changes from the bipolar original. sakbb/datasheet.py reads the runs
+and writes the tables, and sakbb/plots.py draws the plots. Note that vdd must be a
+filtered analog supply, because PSRR+ reaches 0 dB near 100 MHz, and that vss is the
+filter's signal reference (C2 and the pole's plate return to it), so it must be the same
+ground as the mixer's and the ADC's reference.
 
 One clean run of `.ci/run`, in a fresh clone with ../shared beside it, an empty HOME and
 CI=true, took 8 min 1 s on this machine (8 cores), with SIGNOFF PASS for the macro and
@@ -346,8 +376,10 @@ on signoff/pending.
 | `make headroom` | THD at ss_cold about 0.90, 0.95 and 1.00 V, and the open-loop gains, writes runs/headroom.txt |
 | `make crossings` | each block's shortest bench at the corners of sweeps/crossings.toml, writes runs/crossings.txt |
 | `make mismatch` | 30 fixed seeds of offset, loop and Rz·gm6, writes runs/mismatch.txt |
+| `make load` | filter_loop with 0.5 to 10 pF on out at the three corners, writes runs/load.txt |
+| `make blocker` | in-channel distortion of the macro with and without a 4 MHz blocker, writes runs/blocker.txt |
 | `make attempts` | the recorded attempts at the rows that stay out of reach, writes runs/attempts/ |
-| `make datasheet` | every bench at tt, ss_cold and ff_hot, then writes doc/datasheet.md and its plots |
+| `make datasheet` | every bench at tt, ss_cold and ff_hot on the macro and the leaves, offset and noise on the schematic, then writes doc/datasheet.md and its plots |
 
 The testbenches are plain ngspice decks in benches/. Waveform measurements (THD from a
 coherent record, single-bin DFT gain, -3 dB from an AC sweep) are in sakbb/measure.py,
@@ -360,7 +392,7 @@ model_corner), miller_plates_swapped (Ca drawn with its plates the other way rou
 fails lvs of sakbb_ota) and macro_feedback_on_inp (the macro's feedback jumper dropped
 onto the core's inp bus instead of inn, fails lvs of sakbb). sakbb has no logic, so it has no logic fault, logic testbench
 or OpenROAD flow. sweeps/ holds the configurations of the crossing, mismatch and rail
-runs and the patches of the recorded attempts.
+runs, of the blocker run and the patches of the recorded attempts.
 
 ## Documents
 

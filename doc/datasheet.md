@@ -21,19 +21,28 @@ no clock and no trim.
 
 The op-amp's nulling resistor is a triode pfet_01v8 (Mz) biased at the current density
 of the output device M6, so the compensation zero follows 1/gm6 over process and
-temperature. The -3 dB corner is placed at 1.933 MHz at tt on the extracted leaves, and the
-kit's process, supply and temperature spread keeps it between 1.6 and 2.4 MHz at the
-slow-cold and fast-hot corners without trimming. R1 is 1 kOhm shorter than R2, because the
-1 kOhm source (the mixer) completes it.
+temperature. The -3 dB corner is placed at 1.932 MHz at tt on the extracted macro, and
+the kit's process, supply and temperature spread keeps it between 1.6 and 2.4 MHz at the
+slow-cold and fast-hot corners without trimming. R1 is 1 kOhm shorter than R2, because
+the 1 kOhm source (the mixer) completes it.
 
-## Ports
+## Pins
 
-| Port | Direction | Description |
-|---|---|---|
-| vdd | supply | 1.62 to 1.98 V |
-| vss | ground | |
-| in | input | signal at 0.95 V common mode, from a 1 kOhm source |
-| out | output | filtered signal into the ADC's 2 pF input |
+sakbb is one macro of 194.74 x 101.58 um (19,782 um2), drawn by layout/sakbb.py from its
+three leaves.
+
+| Pin | Type | Description | Edge, metal |
+|---|---|---|---|
+| in | analog input | signal at 0.95 V common mode, from a 1 kOhm source (the mixer) | left, met2 |
+| out | analog output | filtered signal into the ADC's 2 pF input | bottom, met3 |
+| vdd | power | 1.62 to 1.98 V, a filtered analog supply | top, met4 |
+| vss | ground | ground and the filter's signal reference | bottom, met4 |
+
+The supply current is about 0.47 mA at tt (0.85 mW). vdd must be a filtered analog
+supply, because the filter's rejection of it falls to about 0 dB near 100 MHz (see
+supply rejection below). vss is the filter's signal reference, since C2 and the pole's
+plate return to it, so it must be the same ground as the mixer's output reference and
+the ADC's reference, routed as a signal ground.
 
 ## Operating conditions
 
@@ -54,66 +63,84 @@ the least headroom, and fast is hot. The resistors and capacitors move with them
 | ss_cold | ss | 1.62 V | -40 C | res high, cap high |
 | ff_hot | ff | 1.98 V | 85 C | res low, cap low |
 
+Each figure names its source. The extracted macro is the whole of sakbb extracted from
+its layout (capacitance only), with the wiring between the leaves. The extracted leaves
+are the three leaves (the bias generator sakbb_bias, the op-amp core sakbb_ota and the
+network sakbb_sk) extracted on their own and joined by the schematic's top levels, which
+is where the loop can be broken and the core's inner nets probed. The model is the
+system model, fitted at each corner from block runs on the extracted leaves. Every
+filter bench runs on the macro, and the datasheet takes its figures from there. The
+op-amp's benches, the follower loop, the trough bench and the model run on the leaves.
+
+| Source | Configuration | Log |
+|---|---|---|
+| extracted macro | signoff/sakbb_top.toml | build/datasheet/macro/sim.log |
+| extracted leaves | signoff/sakbb.toml | build/datasheet/leaves/sim.log |
+| model | bench model of signoff/sakbb.toml | build/datasheet/leaves/sim.log |
+
 ## Specification
 
-The rows of the specification, with their limits:
+The rows of the specification, with their limits. The margin is the distance from the
+limit at the worst corner, in the row's unit, and is negative where the row is missed. A
+row limited to tt is judged there alone, and its figures at the other corners are in
+the characterisation below. Every row that is not met yet is listed in signoff/pending.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source | Margin |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Run | Margin |
+|---|---|---|---|---|---|---|---|
+| f3db (MHz) | 1.6 to 2.4 | 1.932 | 1.609 | 2.385 | extracted macro | build/datasheet/macro | 0.0094 at ss_cold |
+| ol_gain (dB) | >= 60 | 65.02 | 64.49 | 63.84 | extracted leaves | build/datasheet/leaves | 3.84 at ff_hot |
+| ugf (MHz) | >= 50 | 90.34 | 90.26 | 99.89 | extracted leaves | build/datasheet/leaves | 40.3 at ss_cold |
+| phase_margin (deg) | >= 55 | 70.56 | 74.34 | 66.07 | extracted leaves | build/datasheet/leaves | 11.1 at ff_hot |
+| thd (dB) | <= -50 | -78.72 | -58.06 | -78.2 | extracted macro | build/datasheet/macro | 8.06 at ss_cold |
+| offset_sigma (mV), sigma of 30 samples | <= 4 | 1.391 | 1.357 | 1.454 | extracted leaves | build/datasheet/leaves | 2.55 at ff_hot |
+| power (mW), tt only | <= 1.6 | 0.8499 |  |  | extracted macro | build/datasheet/macro | 0.75 at tt |
+| slew (V/us), stretch | >= 30 | 49.67 | 38.18 | 65.2 | extracted leaves | build/datasheet/leaves | 8.18 at ss_cold |
+| noise (uVrms), stretch | <= 120 | 57.68 | 51.65 | 60.3 | extracted macro | build/datasheet/macro | 59.7 at ff_hot |
+| function_passband_tt (dB), tt only | -0.5 to 0.5 | -0.0023 |  |  | extracted macro | build/datasheet/macro | 0.498 at tt |
+| function_rejection_tt (dB), tt only | >= 20 | 29.66 |  |  | extracted macro | build/datasheet/macro | 9.66 at tt |
+| function_passband (dB) | -0.5 to 0.5 | -0.0023 | -0.0066 | -0.0024 | extracted macro | build/datasheet/macro | 0.493 at ss_cold |
+| function_rejection (dB) | >= 20 | 29.66 | 33.56 | 25.48 | extracted macro | build/datasheet/macro | 5.48 at ff_hot |
+| startup (us) | <= 10 | 0.2739 | 0.509 | 0.08572 | extracted macro | build/datasheet/macro | 9.49 at ss_cold |
+| model_f3db (%) | <= 3 | 0.257 | 0.2347 | 0.2934 | model | build/datasheet/leaves | 2.71 at ff_hot |
+
+The specification states offset and noise on the schematic. Here offset_sigma runs on
+the extracted leaves and noise on the extracted macro, like the other rows, and the
+schematic's figures are given beside them:
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| f3db (MHz) | 1.6 to 2.4 | 1.933 | 1.61 | 2.385 | extracted leaves | 0.00967 at ss_cold |
-| ol_gain (dB) | >= 60 | 65.02 | 64.49 | 63.84 | extracted leaves | 3.84 at ff_hot |
-| ugf (MHz) | >= 50 | 90.34 | 90.26 | 99.89 | extracted leaves | 40.3 at ss_cold |
-| phase_margin (deg) | >= 55 | 70.4 | 74.18 | 65.91 | extracted leaves | 10.9 at ff_hot |
-| thd (dB) | <= -50 | -78.72 | -58.06 | -78.21 | extracted leaves | 8.06 at ss_cold |
-| offset_sigma (mV), sigma of 30 samples | <= 4 | 1.391 | 1.357 | 1.454 | extracted leaves | 2.55 at ff_hot |
-| power (mW), tt only | <= 1.6 | 0.8499 |  |  | extracted leaves | 0.75 at tt |
-| slew (V/us), stretch | >= 30 | 49.67 | 38.18 | 65.2 | extracted leaves | 8.18 at ss_cold |
-| noise (uVrms), stretch | <= 120 | 57.69 | 51.65 | 60.3 | extracted leaves | 59.7 at ff_hot |
-| function_passband_tt (dB), tt only | -0.5 to 0.5 | -0.0023 |  |  | extracted leaves | 0.498 at tt |
-| function_rejection_tt (dB), tt only | >= 20 | 29.66 |  |  | extracted leaves | 9.66 at tt |
-| function_passband (dB) | -0.5 to 0.5 | -0.0023 | -0.0066 | -0.0023 | extracted leaves | 0.493 at ss_cold |
-| function_rejection (dB) | >= 20 | 29.66 | 33.55 | 25.47 | extracted leaves | 5.47 at ff_hot |
-| startup (us) | <= 10 | 0.2739 | 0.509 | 0.08572 | extracted leaves | 9.49 at ss_cold |
-| model_f3db (%) | <= 3 | 0.3082 | 0.2854 | 0.3427 | model | 2.66 at ff_hot |
-
-From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
-
-The three leaves (the bias generator sakbb_bias, the op-amp core sakbb_ota and the network
-sakbb_sk) are extracted from their layouts (capacitance only). The wiring between them is
-drawn in the macro sakbb and left out of these figures. On the whole extracted macro
-(`signoff run signoff/sakbb_top.toml`) the -3 dB corner reads 0.016 to 0.020 % lower, and
-the README gives its rows. A row whose source is
-"model" judges the system model (the bench model). The margin is the distance from the limit at the
-worst corner, in the row's unit, and is negative where the row is missed. A row limited
-to tt is judged there alone, and its figures at the other corners are in the
-characterisation below. Every row that is not met yet is listed in signoff/pending.
+| offset_sigma (mV), sigma of 30 samples | <= 4 | 1.42 | 1.4 | 1.46 | schematic | build/datasheet/schematic |
+| offset_sigma (mV), sigma of 30 samples | <= 4 | 1.391 | 1.357 | 1.454 | extracted leaves | build/datasheet/leaves |
+| noise (uVrms), stretch | <= 120 | 57.98 | 51.98 | 60.51 | schematic | build/datasheet/schematic |
+| noise (uVrms), stretch | <= 120 | 57.68 | 51.65 | 60.3 | extracted macro | build/datasheet/macro |
 
 The project adds rows of its own:
 
-| Row | Limit | tt | ss_cold | ff_hot | Source | Margin |
-|---|---|---|---|---|---|---|
-| stopband (dB) | <= -50 | -56.2 | -58.49 | -53.5 | extracted leaves | 3.5 at ff_hot |
-| gain_low_input (dB) | >= 60 | 65.48 | 66.1 | 64.12 | extracted leaves | 4.12 at ff_hot |
-| gain_high_input (dB) | >= 60 | 64.15 | 53.52 | 63.39 | extracted leaves | -6.48 at ss_cold |
-| trough_ringing (%) | <= 20 | 4.353 | 5.373 | 4.843 | extracted leaves | 14.6 at ss_cold |
-| mz_tracking (mV) | -30 to 30 | -2.249 | -9.697 | 6.821 | extracted leaves | 20.3 at ss_cold |
-| cmrr (dB) | >= 60 | 69.54 | 70.54 | 68.91 | extracted leaves | 8.91 at ff_hot |
-| psrr_pos (dB) | <= -45 | -57.59 | -55.61 | -57.61 | extracted leaves | 10.6 at ss_cold |
-| psrr_neg (dB) | <= -45 | -59.23 | -57.34 | -59.72 | extracted leaves | 12.3 at ss_cold |
-| filter_psrr_pos (dB) | <= -40 | -58 | -53.38 | -59.2 | extracted leaves | 13.4 at ss_cold |
-| zout_follower (Ohm) | <= 25 | 11.44 | 13.1 | 9.861 | extracted leaves | 11.9 at ss_cold |
-| thd_follower (dB) | <= -60 | -84.85 | -70.09 | -83.79 | extracted leaves | 10.1 at ss_cold |
-| step_overshoot (%) | <= 8 | 3.775 | 3.753 | 3.72 | extracted leaves | 4.23 at tt |
-| step_settling (ns) | <= 1500 | 647.9 | 779.3 | 525.2 | extracted leaves | 721 at ss_cold |
-| model_corner (MHz) | 1.6 to 2.4 | 1.927 | 1.605 | 2.377 | model | 0.00508 at ss_cold |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Run | Margin |
+|---|---|---|---|---|---|---|---|
+| stopband (dB) | <= -50 | -56.2 | -58.48 | -53.5 | extracted macro | build/datasheet/macro | 3.5 at ff_hot |
+| gain_low_input (dB) | >= 60 | 65.48 | 66.1 | 64.12 | extracted leaves | build/datasheet/leaves | 4.12 at ff_hot |
+| gain_high_input (dB) | >= 60 | 64.15 | 53.52 | 63.39 | extracted leaves | build/datasheet/leaves | -6.48 at ss_cold |
+| overload_recovery_low (us) | <= 2.5 | 1.386 | 1.701 | 1.101 | extracted macro | build/datasheet/macro | 0.799 at ss_cold |
+| overload_recovery_high (us) | <= 2.5 | 1.508 | 1.6 | 1.302 | extracted macro | build/datasheet/macro | 0.9 at ss_cold |
+| trough_ringing (%) | <= 20 | 4.351 | 5.363 | 4.831 | extracted leaves | build/datasheet/leaves | 14.6 at ss_cold |
+| mz_tracking (mV) | -30 to 30 | -2.249 | -9.697 | 6.821 | extracted leaves | build/datasheet/leaves | 20.3 at ss_cold |
+| cmrr (dB) | >= 60 | 69.54 | 70.54 | 68.91 | extracted leaves | build/datasheet/leaves | 8.91 at ff_hot |
+| psrr_pos (dB) | <= -45 | -57.59 | -55.61 | -57.61 | extracted leaves | build/datasheet/leaves | 10.6 at ss_cold |
+| psrr_neg (dB) | <= -45 | -59.23 | -57.34 | -59.72 | extracted leaves | build/datasheet/leaves | 12.3 at ss_cold |
+| filter_psrr_pos (dB) | <= -40 | -57.96 | -53.35 | -59.16 | extracted macro | build/datasheet/macro | 13.4 at ss_cold |
+| zout_follower (Ohm) | <= 25 | 11.44 | 13.1 | 9.861 | extracted leaves | build/datasheet/leaves | 11.9 at ss_cold |
+| thd_follower (dB) | <= -60 | -84.85 | -70.09 | -83.79 | extracted leaves | build/datasheet/leaves | 10.1 at ss_cold |
+| step_overshoot (%) | <= 8 | 3.773 | 3.751 | 3.718 | extracted macro | build/datasheet/macro | 4.23 at tt |
+| step_settling (ns) | <= 1500 | 648 | 779.4 | 525.3 | extracted macro | build/datasheet/macro | 721 at ss_cold |
+| model_corner (MHz) | 1.6 to 2.4 | 1.928 | 1.606 | 2.378 | model | build/datasheet/leaves | 0.0059 at ss_cold |
+| model_open_loop_magnitude (dB) | <= 0.1 | 0.0375 | 0.04323 | 0.03476 | model | build/datasheet/leaves | 0.0568 at ss_cold |
+| model_open_loop_phase (deg) | <= 1.5 | 0.601 | 0.6904 | 0.5765 | model | build/datasheet/leaves | 0.81 at ss_cold |
+| model_noise (%) | <= 2 | 0.3156 | 0.335 | 0.2687 | model | build/datasheet/leaves | 1.66 at ss_cold |
 
 The feedback capacitor C1 is judged on the drawn network alone, from its port currents at
 10 kHz (bench network_ac, `signoff run signoff/sakbb_sk.toml`): 2.54, 2.86 and 2.25 pF at
-tt, ss_cold and ff_hot against the specification's 3 pF. A pole ahead of the network (R1's
-first piece with one 25 um plate to vss, near 12 MHz) holds the stopband, so the response
-falls steadily from 40 MHz to 1 GHz (row stopband).
-
-From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
+tt, ss_cold and ff_hot against the specification's 3 pF.
 
 ## Characterisation
 
@@ -122,60 +149,55 @@ at each corner. PSRR is given as the gain from the supply pin to the output, so 
 negative figure is better. The op-amp's benches load it with 2 pF and drive it through
 1 kOhm at a 0.95 V common mode.
 
-| Parameter | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|
-| Input offset, systematic (mV) | 0.15768 | -0.017904 | 0.43697 | model |
-| Input offset, 30 fixed seeds (mV) | -3.3043 to 2.6266, sigma 1.39 | -3.3211 to 2.2715, sigma 1.36 | -3.2132 to 3.096, sigma 1.45 | opamp_offset |
-| Differential gain, 1 kHz (dB) | 65.023 | 64.489 | 63.837 | opamp_cmrr |
-| Common-mode gain, 1 kHz (dB) | -4.5154 | -6.0498 | -5.0705 | opamp_cmrr |
-| CMRR, 1 kHz (dB) | 69.538 | 70.539 | 68.908 | opamp_cmrr |
-| CMRR, 200 kHz (dB) | 69.438 | 70.405 | 68.83 | opamp_cmrr |
-| CMRR, 2 MHz (dB) | 67.904 | 68.232 | 67.53 | opamp_cmrr |
-| PSRR+ of the follower, 1 kHz (dB) | -57.587 | -55.61 | -57.611 | opamp_psrr |
-| PSRR+ of the follower, 200 kHz (dB) | -65.146 | -61.58 | -64.335 | opamp_psrr |
-| PSRR+ of the follower, 2 MHz (dB) | -32.101 | -30.659 | -33.783 | opamp_psrr |
-| PSRR- of the follower, 1 kHz (dB) | -59.228 | -57.338 | -59.723 | opamp_psrr |
-| PSRR- of the follower, 200 kHz (dB) | -60.331 | -58.592 | -60.523 | opamp_psrr |
-| PSRR- of the follower, 2 MHz (dB) | -72.734 | -66.295 | -75.674 | opamp_psrr |
-| PSRR+ of the filter, 1 kHz (dB) | -57.587 | -55.61 | -57.611 | filter_psrr |
-| PSRR+ of the filter, 200 kHz (dB) | -57.999 | -53.378 | -59.198 | filter_psrr |
-| PSRR+ of the filter, 2 MHz (dB) | -25.427 | -24.054 | -27.211 | filter_psrr |
-| PSRR- of the filter, 1 kHz (dB) | -57.397 | -55.618 | -58.305 | filter_psrr |
-| PSRR- of the filter, 200 kHz (dB) | -15.997 | -14.433 | -17.827 | filter_psrr |
-| PSRR- of the filter, 2 MHz (dB) | 2.0761 | 2.2517 | 1.3004 | filter_psrr |
-| Output resistance, open loop (Ohm) | 8733.6 | 9660.3 | 7285.7 | opamp_zout |
-| Output impedance of the follower, 200 kHz (Ohm) | 5.6176 | 6.6403 | 5.1769 | opamp_zout |
-| Output impedance of the follower, 2 MHz (Ohm) | 11.442 | 13.1 | 9.8615 | opamp_zout |
-| Unity-gain frequency, 2 pF (MHz) | 90.338 | 90.26 | 99.892 | opamp_ol |
-| GBW of the fitted model, gm1/(2 pi Cc) (MHz) | 85.985 | 72.525 | 104.71 | model |
-| Phase margin, open loop with 2 pF (deg) | 68.945 | 73.012 | 63.986 | opamp_ol |
-| Phase margin, follower loop with the network (deg) | 70.401 | 74.183 | 65.915 | filter_loop |
-| Gain margin, follower loop with the network (dB) | 14.453 | 13.499 | 14.767 | filter_loop |
-| Slew rate, rising (V/us) | 74.118 | 49.53 | 102.35 | opamp_slew |
-| Slew rate, falling (V/us) | 49.669 | 38.183 | 65.197 | opamp_slew |
-| Follower THD by .four, 0.3 Vpp 200 kHz (dB) | -84.851 | -70.09 | -83.786 | opamp_four |
-| Follower HD2 by .four (dB) | -85.129 | -70.935 | -84.1 | opamp_four |
-| Follower HD3 by .four (dB) | -97.336 | -79.235 | -95.754 | opamp_four |
-| Filter THD by FFT, 0.3 Vpp 200 kHz (dB) | -78.718 | -58.057 | -78.205 | filter_thd |
-| Step overshoot, 100 mV (%) | 3.7749 | 3.7534 | 3.72 | filter_step |
-| Settling to 1 mV (ns) | 546.54 | 656.73 | 442.14 | filter_step |
-| Settling to 0.1 mV (ns) | 647.86 | 779.28 | 525.17 | filter_step |
-| Supply current, idle (uA) | 472.17 | 361.82 | 606.26 | filter_power |
-| Output noise, 10 kHz to 2 MHz (uVrms) | 57.688 | 51.653 | 60.301 | filter_noise |
-| Output noise of the model, 10 kHz to 2 MHz (uVrms) | 57.484 | 51.46 | 60.121 | model |
-| Model -3 dB error against the transistors (%) | 0.30819 | 0.28545 | 0.3427 | model |
-| Model SNDR in channel, 10 MHz blocker (dB) | 65.067 | 57.756 | 64.677 | model |
-| Model SNDR in channel, 4 MHz blocker (dB) | 65.067 | 57.757 | 64.677 | model |
-
-From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
-
-Note that PSRR- of the filter is poor (in the table above, about -17 dB at 200 kHz and
-+2 dB at 2 MHz at tt), while the bare follower rejects vss by about 60 dB. C2 and the
-wire loads of the network return to vss, so vss is the filter's signal reference, and
-noise on it reaches the output through the Sallen-Key network as a signal would. vss
-must therefore be the same ground as the mixer's output reference and the ADC's
-reference, routed as a signal ground. PSRR+ of the filter stays within about 8 dB of
-the follower's, because nothing of the network returns to vdd.
+| Parameter | tt | ss_cold | ff_hot | Bench | Source |
+|---|---|---|---|---|---|
+| Input offset, systematic (mV) | 0.15768 | -0.0179041 | 0.436966 | model | model |
+| Input offset, 30 fixed seeds (mV) | -3.3043 to 2.6266, sigma 1.39 | -3.3211 to 2.2715, sigma 1.36 | -3.2132 to 3.096, sigma 1.45 | opamp_offset | extracted leaves |
+| Differential gain, 1 kHz (dB) | 65.023 | 64.489 | 63.837 | opamp_cmrr | extracted leaves |
+| Common-mode gain, 1 kHz (dB) | -4.5154 | -6.0498 | -5.0705 | opamp_cmrr | extracted leaves |
+| CMRR, 1 kHz (dB) | 69.538 | 70.539 | 68.908 | opamp_cmrr | extracted leaves |
+| CMRR, 200 kHz (dB) | 69.438 | 70.405 | 68.83 | opamp_cmrr | extracted leaves |
+| CMRR, 2 MHz (dB) | 67.904 | 68.232 | 67.53 | opamp_cmrr | extracted leaves |
+| PSRR+ of the follower, 1 kHz (dB) | -57.587 | -55.61 | -57.611 | opamp_psrr | extracted leaves |
+| PSRR+ of the follower, 200 kHz (dB) | -65.146 | -61.58 | -64.335 | opamp_psrr | extracted leaves |
+| PSRR+ of the follower, 2 MHz (dB) | -32.101 | -30.659 | -33.783 | opamp_psrr | extracted leaves |
+| PSRR- of the follower, 1 kHz (dB) | -59.228 | -57.338 | -59.723 | opamp_psrr | extracted leaves |
+| PSRR- of the follower, 200 kHz (dB) | -60.331 | -58.592 | -60.523 | opamp_psrr | extracted leaves |
+| PSRR- of the follower, 2 MHz (dB) | -72.734 | -66.295 | -75.674 | opamp_psrr | extracted leaves |
+| PSRR+ of the filter, 1 kHz (dB) | -57.587 | -55.61 | -57.611 | filter_psrr | extracted macro |
+| PSRR+ of the filter, 200 kHz (dB) | -57.962 | -53.354 | -59.163 | filter_psrr | extracted macro |
+| PSRR+ of the filter, 2 MHz (dB) | -25.423 | -24.051 | -27.205 | filter_psrr | extracted macro |
+| PSRR- of the filter, 1 kHz (dB) | -57.396 | -55.618 | -58.305 | filter_psrr | extracted macro |
+| PSRR- of the filter, 200 kHz (dB) | -15.995 | -14.432 | -17.826 | filter_psrr | extracted macro |
+| PSRR- of the filter, 2 MHz (dB) | 2.0758 | 2.2512 | 1.3005 | filter_psrr | extracted macro |
+| PSRR+ of the filter, 20 MHz (dB) | -11.358 | -10.427 | -12.547 | filter_psrr | extracted macro |
+| PSRR+ of the filter, 100 MHz (dB) | -0.074847 | -0.15818 | -0.31679 | filter_psrr | extracted macro |
+| PSRR+ of the filter, 200 MHz (dB) | 0.037058 | -0.084532 | 0.6926 | filter_psrr | extracted macro |
+| PSRR+ of the filter, worst to 200 MHz (dB) | 1.7942 | 2.1764 | 1.8 | filter_psrr | extracted macro |
+| PSRR- of the filter, worst to 200 MHz (dB) | 2.2775 | 2.2515 | 2.2685 | filter_psrr | extracted macro |
+| Output resistance, open loop (Ohm) | 8733.6 | 9660.3 | 7285.7 | opamp_zout | extracted leaves |
+| Output impedance of the follower, 200 kHz (Ohm) | 5.6176 | 6.6403 | 5.1769 | opamp_zout | extracted leaves |
+| Output impedance of the follower, 2 MHz (Ohm) | 11.442 | 13.1 | 9.8615 | opamp_zout | extracted leaves |
+| Unity-gain frequency, 2 pF (MHz) | 90.338 | 90.26 | 99.892 | opamp_ol | extracted leaves |
+| GBW of the fitted model, gm1/(2 pi Cc) (MHz) | 84.1247 | 71.012 | 102.326 | model | model |
+| Phase margin, open loop with 2 pF (deg) | 68.945 | 73.012 | 63.986 | opamp_ol | extracted leaves |
+| Phase margin, follower loop with the network (deg) | 70.557 | 74.336 | 66.071 | filter_loop | extracted leaves |
+| Gain margin, follower loop with the network (dB) | 14.437 | 13.484 | 14.754 | filter_loop | extracted leaves |
+| Slew rate, rising (V/us) | 74.118 | 49.53 | 102.35 | opamp_slew | extracted leaves |
+| Slew rate, falling (V/us) | 49.669 | 38.183 | 65.197 | opamp_slew | extracted leaves |
+| Follower THD by .four, 0.3 Vpp 200 kHz (dB) | -84.851 | -70.09 | -83.786 | opamp_four | extracted leaves |
+| Follower HD2 by .four (dB) | -85.129 | -70.935 | -84.1 | opamp_four | extracted leaves |
+| Follower HD3 by .four (dB) | -97.336 | -79.235 | -95.754 | opamp_four | extracted leaves |
+| Filter THD by FFT, 0.3 Vpp 200 kHz (dB) | -78.717 | -58.057 | -78.205 | filter_thd | extracted macro |
+| Step overshoot, 100 mV (%) | 3.7729 | 3.7514 | 3.718 | filter_step | extracted macro |
+| Settling to 1 mV (ns) | 546.6 | 656.79 | 442.19 | filter_step | extracted macro |
+| Settling to 0.1 mV (ns) | 647.98 | 779.4 | 525.27 | filter_step | extracted macro |
+| Supply current, idle (uA) | 472.17 | 361.82 | 606.26 | filter_power | extracted macro |
+| Output noise, 10 kHz to 2 MHz (uVrms) | 57.684 | 51.649 | 60.298 | filter_noise | extracted macro |
+| Output noise of the model, 10 kHz to 2 MHz (uVrms) | 57.5059 | 51.4795 | 60.1391 | model | model |
+| Model -3 dB error against the transistors (%) | 0.256972 | 0.234704 | 0.293388 | model | model |
+| Model SNDR in channel, 10 MHz blocker (dB) | 65.0624 | 57.4782 | 64.6726 | model | model |
+| Model SNDR in channel, 4 MHz blocker (dB) | 65.0524 | 56.8856 | 64.6449 | model | model |
 
 Rb, which holds node a of the Miller branch at vdd, forms a pole-zero doublet with Ca
 and Cb near 100 kHz. The open-loop gain rises about 4 dB above its DC value there before
@@ -185,122 +207,228 @@ where the loop gain is still near 69 dB, so its slow settling component is divid
 that gain. filter_step shows no slow tail. A 100 mV step settles to 0.1 mV within the
 times of the table above and stays there for the 60 us of the record.
 
+### Supply rejection
+
+PSRR- of the filter is poor from 100 kHz up, and a little above 0 dB near 2 MHz, while
+the bare follower rejects vss by about 60 dB. C2 and the pole's plate return to vss, so
+noise on it reaches the output through the network as a signal would. PSRR+ holds
+through the passband, but the follower's rejection falls with its loop gain. It reaches
+0 dB near 100 MHz and peaks about 2 dB above it near 150 MHz (the table above gives the
+figures), so ripple on vdd in that band passes to the output whole. vdd must therefore be
+a filtered analog supply, and vss the shared signal reference.
+
+![filter_psrr to 200 MHz](datasheet_filter_psrr.png)
+
+Gain from vdd (PSRR+) and from the vss pin (PSRR-) to the filter output, with the input and the 2 pF load referred to the test bench's ground (filter_psrr). From `make datasheet` on the extracted macro (signoff sim of signoff/sakbb_top.toml at the three corners, log in build/datasheet/macro/sim.log).
+
+### Stopband
+
+A pole ahead of the network (R1's first piece with one 25 um plate to vss, near 12 MHz)
+holds the stopband, so the response falls steadily from 40 MHz to 1 GHz (row stopband).
+Without it the response stopped falling near 40 MHz and rose to about -39 dB near
+170 MHz, where C1 carries the input to the output and the output's impedance rises.
+
+![filter_stopband magnitude to 1 GHz](datasheet_filter_stopband.png)
+
+Magnitude of the whole filter from 100 kHz to 1 GHz, with the row stopband (at most -50 dB from 40 MHz to 1 GHz) drawn over its band (filter_stopband). From `make datasheet` on the extracted macro (signoff sim of signoff/sakbb_top.toml at the three corners, log in build/datasheet/macro/sim.log).
+
+### Capacitive load
+
+The follower's phase margin against the load on out, from `make load` (filter_loop on
+the extracted leaves with the load swept, runs/load.txt). The specification's load is
+2 pF. Up to 5 pF the margin stays above 50 degrees at every corner, and at 10 pF it
+falls below 45 degrees at ff_hot.
+
+| Load (pF) | tt (deg) | ss_cold (deg) | ff_hot (deg) |
+|---|---|---|---|
+| 0.5 | 85.8 | 90.1 | 81.5 |
+| 1 | 79.9 | 83.9 | 75.5 |
+| 2 | 70.6 | 74.3 | 66.1 |
+| 5 | 55.4 | 60 | 51.1 |
+| 10 | 45 | 50 | 41.1 |
+
+### Overload recovery
+
+The input is held at 0 V for 5 us and then returned to 0.95 V, and the same with the
+input held at vdd (filter_overload). The table gives the overshoot past the resting
+output on the return, and the time from the input's return edge until the output stays
+within 0.1 mV of its final value.
+
+| Recovery | tt | ss_cold | ff_hot | Bench | Source |
+|---|---|---|---|---|---|
+| Overshoot after 5 us at 0 V, upward (mV) | 181.1 | 219.68 | 148.12 | filter_overload | extracted macro |
+| Settling to 0.1 mV after 5 us at 0 V (us) | 1.3859 | 1.701 | 1.1013 | filter_overload | extracted macro |
+| Overshoot after 5 us at vdd, downward (mV) | 177.16 | 51.269 | 208.2 | filter_overload | extracted macro |
+| Settling to 0.1 mV after 5 us at vdd (us) | 1.5082 | 1.5996 | 1.302 | filter_overload | extracted macro |
+
+After the hold at 0 V the output overshoots once and settles. After the hold at vdd it
+rings near 130 MHz for a few tenths of a microsecond at tt and ff_hot, before it
+settles. The output's fall from near vdd drags nodes a and b of the Miller branch below
+vdd through Cb, so Mz's VSG drops, its channel carries a drop of its own and Rz rises
+until Rb brings node a back (the design notes give a run with the nodes probed). The
+ringing has died out well inside the settling times above.
+
+### System model
+
+The model's open loop is held to the op-amp's runs from 10 kHz to 50 MHz and its noise to
+filter_noise by the project rows above. Finite open-loop gain and bandwidth move the
+corner by +0.80, +0.76, +0.83 % in the model and +1.06, +1.00, +1.13 % on the transistors against the model's ideal op-amp at tt, ss_cold, ff_hot (bench model, build/datasheet/leaves/sim.log).
+
+With a 4 MHz blocker as large as the tone, the transistors' in-channel distortion is
+measured once at each corner on the extracted macro (`make blocker`, runs/blocker.txt),
+beside the model's SNDR. The transient holds no noise, so the transistors give the
+signal-to-distortion ratio, and the model adds its noise to that. At ss_cold, where the
+distortion sets the SNDR, the blocker costs about 0.7 dB on the transistors.
+
+| Corner | SDR, tone alone (dB) | SDR, with the 4 MHz blocker (dB) | Model SNDR, 4 MHz blocker (dB) |
+|---|---|---|---|
+| tt | 78.712 | 78.596 | 65.0524 |
+| ss_cold | 58.065 | 57.352 | 56.8856 |
+| ff_hot | 78.2 | 77.69 | 64.6449 |
+
 ### All bench figures
 
-Every figure that each bench prints, at each corner. A figure marked "mismatch" is the
-spread of 30 fixed seeds with its sigma. A range without a sigma is a figure that the
-bench prints twice, such as the rising and falling slew rates.
+Every figure that each bench prints, at each corner, from its source. A figure marked
+"mismatch" is the spread of 30 fixed seeds with its sigma. A range without a sigma is a
+figure that the bench prints twice, such as the rising and falling slew rates.
 
-| Bench | Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| filter_ac | f3db_mhz | 1.9327 | 1.6097 | 2.385 |
-| filter_stopband | stopband_db | -56.198 | -58.486 | -53.503 |
-| filter_stopband | stopband_mhz | 40 | 40 | 40 |
-| filter_function | passband_db | -0.0023 | -0.0066 | -0.0023 |
-| filter_function | rejection_db | 29.661 | 33.555 | 25.475 |
-| filter_thd | thd_db | -78.718 | -58.057 | -78.205 |
-| filter_power | idd_ua | 472.17 | 361.82 | 606.26 |
-| filter_power | power_mw | 0.84991 | 0.58616 | 1.2004 |
-| filter_startup | final | 0.95016 | 0.94998 | 0.95044 |
-| filter_startup | last_exit | 1.2739e-06 | 1.509e-06 | 1.0857e-06 |
-| filter_startup | settle_us | 0.27385 | 0.509 | 0.085717 |
-| filter_noise | vn_uvrms | 57.688 | 51.653 | 60.301 |
-| filter_loop | crossover | 8.4089e+07 | 8.3824e+07 | 9.2599e+07 |
-| filter_loop | crossover_phase | -109.6 | -105.82 | -114.09 |
-| filter_loop | crossover_mhz | 84.089 | 83.824 | 92.599 |
-| filter_loop | pm_deg | 70.401 | 74.183 | 65.915 |
-| filter_loop | gm_db | 14.453 | 13.499 | 14.767 |
-| filter_loop | gm_mhz | 280.35 | 259.36 | 306.26 |
-| opamp_ol | gain_db | 65.024 | 64.49 | 63.839 |
-| opamp_ol | ugf | 9.0338e+07 | 9.026e+07 | 9.9892e+07 |
-| opamp_ol | phase_ugf | -111.06 | -106.99 | -116.01 |
-| opamp_ol | ugf_mhz | 90.338 | 90.26 | 99.892 |
-| opamp_ol | ol_pm_deg | 68.945 | 73.012 | 63.986 |
-| opamp_ol | gain_low_db | 65.481 | 66.101 | 64.122 |
-| opamp_ol | gain_high_db | 64.15 | 53.518 | 63.392 |
-| opamp_offset | vos_mv, mismatch | -3.3043 to 2.6266, sigma 1.39 | -3.3211 to 2.2715, sigma 1.36 | -3.2132 to 3.096, sigma 1.45 |
-| opamp_slew | low | 0.59917 | 0.59854 | 0.59956 |
-| opamp_slew | high | 1.3001 | 1.2721 | 1.3003 |
-| opamp_slew | rise20 | 1.0011e-06 | 1.0012e-06 | 1.0011e-06 |
-| opamp_slew | rise80 | 1.0068e-06 | 1.0093e-06 | 1.0052e-06 |
-| opamp_slew | fall80 | 3.0055e-06 | 3.0071e-06 | 3.0046e-06 |
-| opamp_slew | fall20 | 3.014e-06 | 3.0176e-06 | 3.0111e-06 |
-| opamp_slew | sr_rise_vus | 74.118 | 49.53 | 102.35 |
-| opamp_slew | sr_fall_vus | 49.669 | 38.183 | 65.197 |
-| opamp_slew | sr_vus | 49.669 to 74.118 | 38.183 to 49.53 | 65.197 to 102.35 |
-| filter_trough | vsgz_rest | 0.91799 | 1.0595 | 0.79637 |
-| filter_trough | vsgz_trough | 0.91364 | 1.0527 | 0.79386 |
-| filter_trough | vsgz_drop_mv | 4.3541 | 6.791 | 2.5123 |
-| filter_trough | kick_peak | -0.0058206 | -0.0062874 | -0.0052889 |
-| filter_trough | tail_max | -0.00015329 | -0.00018779 | -0.00011972 |
-| filter_trough | tail_min | -0.00040663 | -0.00052559 | -0.00037587 |
-| filter_trough | trough_ring_pct | 4.3526 | 5.3726 | 4.8431 |
-| opamp_dc | mz_vsg_error_mv | -2.2486 | -9.6966 | 6.8214 |
-| opamp_dc | mz_vds_mv | 2.3015e-09 | 2.089e-09 | 2.2953e-09 |
-| opamp_dc | vsg6_mv | 935.58 | 1085.3 | 803.28 |
-| opamp_cmrr | dm_gain_db | 65.023 | 64.489 | 63.837 |
-| opamp_cmrr | cm_gain_db | -4.5154 | -6.0498 | -5.0705 |
-| opamp_cmrr | cmrr_db | 69.538 | 70.539 | 68.908 |
-| opamp_cmrr | cmrr_200k_db | 69.438 | 70.405 | 68.83 |
-| opamp_cmrr | cmrr_2m_db | 67.904 | 68.232 | 67.53 |
-| opamp_psrr | psrr_pos_db | -57.587 | -55.61 | -57.611 |
-| opamp_psrr | psrr_neg_db | -59.228 | -57.338 | -59.723 |
-| opamp_psrr | psrr_pos_200k_db | -65.146 | -61.58 | -64.335 |
-| opamp_psrr | psrr_neg_200k_db | -60.331 | -58.592 | -60.523 |
-| opamp_psrr | psrr_pos_2m_db | -32.101 | -30.659 | -33.783 |
-| opamp_psrr | psrr_neg_2m_db | -72.734 | -66.295 | -75.674 |
-| filter_psrr | filter_psrr_pos_db | -57.587 | -55.61 | -57.611 |
-| filter_psrr | filter_psrr_neg_db | -57.397 | -55.618 | -58.305 |
-| filter_psrr | filter_psrr_pos_200k_db | -57.999 | -53.378 | -59.198 |
-| filter_psrr | filter_psrr_neg_200k_db | -15.997 | -14.433 | -17.827 |
-| filter_psrr | filter_psrr_pos_2m_db | -25.427 | -24.054 | -27.211 |
-| filter_psrr | filter_psrr_neg_2m_db | 2.0761 | 2.2517 | 1.3004 |
-| opamp_zout | rout_ohm | 8733.6 | 9660.3 | 7285.7 |
-| opamp_zout | zout_200k_ohm | 5.6176 | 6.6403 | 5.1769 |
-| opamp_zout | zout_2m_ohm | 11.442 | 13.1 | 9.8615 |
-| opamp_four | thd_four_db | -84.851 | -70.09 | -83.786 |
-| opamp_four | hd2_db | -85.129 | -70.935 | -84.1 |
-| opamp_four | hd3_db | -97.336 | -79.235 | -95.754 |
-| filter_step | initial | 0.90017 | 0.89999 | 0.90045 |
-| filter_step | final | 1.0001 | 0.99996 | 1.0004 |
-| filter_step | peak | 1.0039 | 1.0037 | 1.0041 |
-| filter_step | step_overshoot_pct | 3.7749 | 3.7534 | 3.72 |
-| filter_step | exit_1pct | 4.0547e-05 | 4.0657e-05 | 4.0442e-05 |
-| filter_step | exit_01pct | 4.0648e-05 | 4.0779e-05 | 4.0525e-05 |
-| filter_step | settle_1pct_ns | 546.54 | 656.73 | 442.14 |
-| filter_step | settle_01pct_ns | 647.86 | 779.28 | 525.17 |
-| model | f3db_mhz | 1.9327 | 1.6097 | 2.385 |
-| model | model_f3db_mhz | 1.9267 | 1.6051 | 2.3768 |
-| model | f3db_error_pct | 0.30819 | 0.28545 | 0.3427 |
-| model | r1_kohm | 40.589 | 43.512 | 36.956 |
-| model | r2_kohm | 41.661 | 44.66 | 37.934 |
-| model | r1_pole_kohm | 10.147 | 10.878 | 9.239 |
-| model | c_pole_pf | 1.2766 | 1.4328 | 1.1288 |
-| model | c1_pf | 2.5429 | 2.8552 | 2.2476 |
-| model | c2_pf | 1.2771 | 1.4334 | 1.1294 |
-| model | gm1_ms | 0.89126 | 0.87187 | 0.91887 |
-| model | r_out1_kohm | 53.816 | 47.297 | 50.907 |
-| model | c_out1_pf | 0.92044 | 0.96171 | 0.87742 |
-| model | cc_pf | 1.6497 | 1.9133 | 1.3967 |
-| model | rz_kohm | 0.98181 | 1.0935 | 0.91357 |
-| model | rb_kohm | 55.896 | 57.978 | 53.163 |
-| model | gm6_ms | 4.2592 | 4.2126 | 4.5709 |
-| model | r_out_kohm | 8.8266 | 9.7635 | 7.3552 |
-| model | c_load_pf | 2.5102 | 2.5126 | 2.5445 |
-| model | c_input_ff | 68.306 | 74.643 | 66.464 |
-| model | dc_gain_db | 65.121 | 64.589 | 63.932 |
-| model | gbw_mhz | 85.985 | 72.525 | 104.71 |
-| model | open_loop_misfit_db | 0.37622 | 0.37642 | 0.43215 |
-| model | gain_error_pct | 0.055426 | 0.058927 | 0.063547 |
-| model | offset_mv | 0.15768 | -0.017904 | 0.43697 |
-| model | noise_1m_nv | 8.6771 | 7.4552 | 9.5025 |
-| model | vn_uvrms | 57.484 | 51.46 | 60.121 |
-| model | hd2_db | -78.91 | -59.982 | -78.365 |
-| model | hd3_db | -92.55 | -63.372 | -93.023 |
-| model | sndr_db | 65.067 | 57.756 | 64.677 |
-| model | sndr_4m_db | 65.067 | 57.757 | 64.677 |
-
-From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
+| Bench | Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| filter_ac | f3db_mhz | 1.9323 | 1.6094 | 2.3845 | extracted macro |
+| filter_stopband | stopband_db | -56.197 | -58.485 | -53.503 | extracted macro |
+| filter_stopband | stopband_mhz | 40 | 40 | 40 | extracted macro |
+| filter_function | passband_db | -0.0023 | -0.0066 | -0.0024 | extracted macro |
+| filter_function | rejection_db | 29.663 | 33.556 | 25.477 | extracted macro |
+| filter_thd | thd_db | -78.717 | -58.057 | -78.205 | extracted macro |
+| filter_power | idd_ua | 472.17 | 361.82 | 606.26 | extracted macro |
+| filter_power | power_mw | 0.84991 | 0.58616 | 1.2004 | extracted macro |
+| filter_startup | final | 0.95016 | 0.94998 | 0.95044 | extracted macro |
+| filter_startup | last_exit | 1.2739e-06 | 1.509e-06 | 1.0857e-06 | extracted macro |
+| filter_startup | settle_us | 0.27386 | 0.50898 | 0.085721 | extracted macro |
+| filter_noise | vn_uvrms | 57.684 | 51.649 | 60.298 | extracted macro |
+| filter_loop | crossover | 8.4215e+07 | 8.3964e+07 | 9.274e+07 | extracted leaves |
+| filter_loop | crossover_phase | -109.44 | -105.66 | -113.93 | extracted leaves |
+| filter_loop | crossover_mhz | 84.215 | 83.964 | 92.74 | extracted leaves |
+| filter_loop | pm_deg | 70.557 | 74.336 | 66.071 | extracted leaves |
+| filter_loop | gm_db | 14.437 | 13.484 | 14.754 | extracted leaves |
+| filter_loop | gm_mhz | 281.09 | 260.03 | 307.11 | extracted leaves |
+| opamp_ol | gain_db | 65.024 | 64.49 | 63.839 | extracted leaves |
+| opamp_ol | ugf | 9.0338e+07 | 9.026e+07 | 9.9892e+07 | extracted leaves |
+| opamp_ol | phase_ugf | -111.06 | -106.99 | -116.01 | extracted leaves |
+| opamp_ol | ugf_mhz | 90.338 | 90.26 | 99.892 | extracted leaves |
+| opamp_ol | ol_pm_deg | 68.945 | 73.012 | 63.986 | extracted leaves |
+| opamp_ol | gain_low_db | 65.481 | 66.101 | 64.122 | extracted leaves |
+| opamp_ol | gain_high_db | 64.15 | 53.518 | 63.392 | extracted leaves |
+| opamp_offset | vos_mv, mismatch | -3.3043 to 2.6266, sigma 1.39 | -3.3211 to 2.2715, sigma 1.36 | -3.2132 to 3.096, sigma 1.45 | extracted leaves |
+| opamp_slew | low | 0.59917 | 0.59854 | 0.59956 | extracted leaves |
+| opamp_slew | high | 1.3001 | 1.2721 | 1.3003 | extracted leaves |
+| opamp_slew | rise20 | 1.0011e-06 | 1.0012e-06 | 1.0011e-06 | extracted leaves |
+| opamp_slew | rise80 | 1.0068e-06 | 1.0093e-06 | 1.0052e-06 | extracted leaves |
+| opamp_slew | fall80 | 3.0055e-06 | 3.0071e-06 | 3.0046e-06 | extracted leaves |
+| opamp_slew | fall20 | 3.014e-06 | 3.0176e-06 | 3.0111e-06 | extracted leaves |
+| opamp_slew | sr_rise_vus | 74.118 | 49.53 | 102.35 | extracted leaves |
+| opamp_slew | sr_fall_vus | 49.669 | 38.183 | 65.197 | extracted leaves |
+| opamp_slew | sr_vus | 49.669 to 74.118 | 38.183 to 49.53 | 65.197 to 102.35 | extracted leaves |
+| filter_overload | low_final | 0.95016 | 0.94998 | 0.95044 | extracted macro |
+| filter_overload | high_final | 0.95016 | 0.94998 | 0.95044 | extracted macro |
+| filter_overload | low_peak | 1.1313 | 1.1697 | 1.0986 | extracted macro |
+| filter_overload | high_trough | 0.77299 | 0.89871 | 0.74223 | extracted macro |
+| filter_overload | overload_low_overshoot_mv | 181.1 | 219.68 | 148.12 | extracted macro |
+| filter_overload | overload_high_overshoot_mv | 177.16 | 51.269 | 208.2 | extracted macro |
+| filter_overload | overload_low_settle_us | 1.3859 | 1.701 | 1.1013 | extracted macro |
+| filter_overload | overload_high_settle_us | 1.5082 | 1.5996 | 1.302 | extracted macro |
+| filter_trough | vsgz_rest | 0.91799 | 1.0595 | 0.79637 | extracted leaves |
+| filter_trough | vsgz_trough | 0.91364 | 1.0527 | 0.79386 | extracted leaves |
+| filter_trough | vsgz_drop_mv | 4.3545 | 6.792 | 2.5126 | extracted leaves |
+| filter_trough | kick_peak | -0.005833 | -0.0063024 | -0.0053019 | extracted leaves |
+| filter_trough | tail_max | -0.00015331 | -0.00018779 | -0.00011973 | extracted leaves |
+| filter_trough | tail_min | -0.00040709 | -0.00052582 | -0.00037585 | extracted leaves |
+| filter_trough | trough_ring_pct | 4.3508 | 5.3635 | 4.8306 | extracted leaves |
+| opamp_dc | mz_vsg_error_mv | -2.2486 | -9.6966 | 6.8214 | extracted leaves |
+| opamp_dc | mz_vds_mv | 2.3015e-09 | 2.089e-09 | 2.2953e-09 | extracted leaves |
+| opamp_dc | vsg6_mv | 935.58 | 1085.3 | 803.28 | extracted leaves |
+| opamp_cmrr | dm_gain_db | 65.023 | 64.489 | 63.837 | extracted leaves |
+| opamp_cmrr | cm_gain_db | -4.5154 | -6.0498 | -5.0705 | extracted leaves |
+| opamp_cmrr | cmrr_db | 69.538 | 70.539 | 68.908 | extracted leaves |
+| opamp_cmrr | cmrr_200k_db | 69.438 | 70.405 | 68.83 | extracted leaves |
+| opamp_cmrr | cmrr_2m_db | 67.904 | 68.232 | 67.53 | extracted leaves |
+| opamp_psrr | psrr_pos_db | -57.587 | -55.61 | -57.611 | extracted leaves |
+| opamp_psrr | psrr_neg_db | -59.228 | -57.338 | -59.723 | extracted leaves |
+| opamp_psrr | psrr_pos_200k_db | -65.146 | -61.58 | -64.335 | extracted leaves |
+| opamp_psrr | psrr_neg_200k_db | -60.331 | -58.592 | -60.523 | extracted leaves |
+| opamp_psrr | psrr_pos_2m_db | -32.101 | -30.659 | -33.783 | extracted leaves |
+| opamp_psrr | psrr_neg_2m_db | -72.734 | -66.295 | -75.674 | extracted leaves |
+| filter_psrr | filter_psrr_pos_db | -57.587 | -55.61 | -57.611 | extracted macro |
+| filter_psrr | filter_psrr_neg_db | -57.396 | -55.618 | -58.305 | extracted macro |
+| filter_psrr | filter_psrr_pos_200k_db | -57.962 | -53.354 | -59.163 | extracted macro |
+| filter_psrr | filter_psrr_neg_200k_db | -15.995 | -14.432 | -17.826 | extracted macro |
+| filter_psrr | filter_psrr_pos_2m_db | -25.423 | -24.051 | -27.205 | extracted macro |
+| filter_psrr | filter_psrr_neg_2m_db | 2.0758 | 2.2512 | 1.3005 | extracted macro |
+| filter_psrr | filter_psrr_pos_20m_db | -11.358 | -10.427 | -12.547 | extracted macro |
+| filter_psrr | filter_psrr_neg_20m_db | -0.51345 | -0.74216 | -0.37613 | extracted macro |
+| filter_psrr | filter_psrr_pos_100m_db | -0.074847 | -0.15818 | -0.31679 | extracted macro |
+| filter_psrr | filter_psrr_neg_100m_db | -2.118 | -2.2449 | -1.5305 | extracted macro |
+| filter_psrr | filter_psrr_pos_200m_db | 0.037058 | -0.084532 | 0.6926 | extracted macro |
+| filter_psrr | filter_psrr_neg_200m_db | -8.387 | -7.8403 | -7.1489 | extracted macro |
+| filter_psrr | filter_psrr_pos_worst_db | 1.7942 | 2.1764 | 1.8 | extracted macro |
+| filter_psrr | filter_psrr_pos_worst_mhz | 151.71 | 151.71 | 158.86 | extracted macro |
+| filter_psrr | filter_psrr_neg_worst_db | 2.2775 | 2.2515 | 2.2685 | extracted macro |
+| filter_psrr | filter_psrr_neg_worst_mhz | 2.4028 | 1.9985 | 2.9562 | extracted macro |
+| opamp_zout | rout_ohm | 8733.6 | 9660.3 | 7285.7 | extracted leaves |
+| opamp_zout | zout_200k_ohm | 5.6176 | 6.6403 | 5.1769 | extracted leaves |
+| opamp_zout | zout_2m_ohm | 11.442 | 13.1 | 9.8615 | extracted leaves |
+| opamp_four | thd_four_db | -84.851 | -70.09 | -83.786 | extracted leaves |
+| opamp_four | hd2_db | -85.129 | -70.935 | -84.1 | extracted leaves |
+| opamp_four | hd3_db | -97.336 | -79.235 | -95.754 | extracted leaves |
+| filter_step | initial | 0.90017 | 0.89999 | 0.90045 | extracted macro |
+| filter_step | final | 1.0001 | 0.99996 | 1.0004 | extracted macro |
+| filter_step | peak | 1.0039 | 1.0037 | 1.0041 | extracted macro |
+| filter_step | step_overshoot_pct | 3.7729 | 3.7514 | 3.718 | extracted macro |
+| filter_step | exit_1pct | 4.0547e-05 | 4.0657e-05 | 4.0442e-05 | extracted macro |
+| filter_step | exit_01pct | 4.0648e-05 | 4.0779e-05 | 4.0525e-05 | extracted macro |
+| filter_step | settle_1pct_ns | 546.6 | 656.79 | 442.19 | extracted macro |
+| filter_step | settle_01pct_ns | 647.98 | 779.4 | 525.27 | extracted macro |
+| model | f3db_mhz | 1.93267 | 1.60967 | 2.38497 | model |
+| model | model_f3db_mhz | 1.9277 | 1.6059 | 2.37797 | model |
+| model | f3db_error_pct | 0.256972 | 0.234704 | 0.293388 | model |
+| model | r1_kohm | 40.5889 | 43.5124 | 36.956 | model |
+| model | r2_kohm | 41.6612 | 44.66 | 37.9336 | model |
+| model | r1_pole_kohm | 10.1472 | 10.8782 | 9.23895 | model |
+| model | c_pole_pf | 1.27656 | 1.43284 | 1.12879 | model |
+| model | c1_pf | 2.54292 | 2.85522 | 2.24763 | model |
+| model | c2_pf | 1.27714 | 1.43344 | 1.12936 | model |
+| model | gm1_ms | 1.01296 | 0.960191 | 1.08911 | model |
+| model | r_out1_kohm | 47.5487 | 43.1375 | 43.0733 | model |
+| model | c_out1_pf | 0.896186 | 0.923205 | 0.879239 | model |
+| model | cc_pf | 1.91641 | 2.15202 | 1.69397 | model |
+| model | ca_pf | 5.75763 | 6.45349 | 5.09949 | model |
+| model | cb_pf | 2.87252 | 3.22867 | 2.53658 | model |
+| model | rz_kohm | 1.03973 | 1.18314 | 0.936961 | model |
+| model | rb_kohm | 47.8532 | 51.2802 | 43.5647 | model |
+| model | gm6_ms | 4.23748 | 4.19158 | 4.54985 | model |
+| model | r_out_kohm | 8.73811 | 9.65897 | 7.29005 | model |
+| model | c_load_pf | 2.51459 | 2.56305 | 2.49758 | model |
+| model | c_input_ff | 68.3058 | 74.6431 | 66.4644 | model |
+| model | dc_gain_db | 65.0251 | 64.4904 | 63.8402 | model |
+| model | gbw_mhz | 84.1247 | 71.012 | 102.326 | model |
+| model | mirror_pole_mhz | 137.174 | 133.204 | 145.84 | model |
+| model | open_loop_misfit_db | 0.0374967 | 0.0545126 | 0.0347626 | model |
+| model | open_loop_magnitude_error_db | 0.0374967 | 0.0432253 | 0.0347626 | model |
+| model | open_loop_phase_error_deg | 0.600963 | 0.690352 | 0.576525 | model |
+| model | f3db_shift_model_pct | 0.79884 | 0.759321 | 0.833366 | model |
+| model | f3db_shift_transistor_pct | 1.05853 | 0.996364 | 1.13007 | model |
+| model | gain_error_pct | 0.0560404 | 0.0595964 | 0.0642262 | model |
+| model | offset_mv | 0.15768 | -0.0179041 | 0.436966 | model |
+| model | noise_1m_nv | 8.67708 | 7.45522 | 9.50249 | model |
+| model | vn_uvrms | 57.5059 | 51.4795 | 60.1391 | model |
+| model | filter_vn_uvrms | 57.688 | 51.6525 | 60.3012 | model |
+| model | noise_error_pct | 0.315598 | 0.335003 | 0.268715 | model |
+| model | hd2_db | -78.9105 | -59.9821 | -78.3646 | model |
+| model | hd3_db | -92.55 | -63.3722 | -93.0229 | model |
+| model | hd4_db | -106.341 | -70.5599 | -103.844 | model |
+| model | hd5_db | -113.749 | -79.6644 | -114.019 | model |
+| model | sndr_db | 65.0624 | 57.4782 | 64.6726 | model |
+| model | sndr_4m_db | 65.0524 | 56.8856 | 64.6449 | model |
 
 ## Plots
 
@@ -308,39 +436,43 @@ From `make datasheet` (signoff sim at the three corners on the extracted leaves,
 
 ![filter_ac magnitude and group delay](datasheet_filter_ac.png)
 
-Magnitude and group delay of the whole filter from the 1 kOhm source to out, with 2 pF load (filter_ac). From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
+Magnitude and group delay of the whole filter from the 1 kOhm source to out, with 2 pF load (filter_ac). From `make datasheet` on the extracted macro (signoff sim of signoff/sakbb_top.toml at the three corners, log in build/datasheet/macro/sim.log).
 
 ### Op-amp open loop
 
 ![opamp_ol gain and phase](datasheet_opamp_ol.png)
 
-Open-loop gain and phase of the op-amp between its input pins, with 2 pF load (opamp_ol). The right-hand panels show the doublet of Rb in the Miller branch. The peak is given against the DC gain. From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
+Open-loop gain and phase of the op-amp between its input pins, with 2 pF load (opamp_ol). The right-hand panels show the doublet of Rb in the Miller branch. The peak is given against the DC gain. From `make datasheet` on the extracted leaves (signoff sim of signoff/sakbb.toml at the three corners, log in build/datasheet/leaves/sim.log).
 
 ### Follower loop
 
 ![filter_loop gain and phase](datasheet_filter_loop.png)
 
-Gain and phase of the follower loop, broken at the op-amp output with the network and 2 pF load in place (filter_loop). From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
+Gain and phase of the follower loop, broken at the op-amp output with the network and 2 pF load in place (filter_loop). From `make datasheet` on the extracted leaves (signoff sim of signoff/sakbb.toml at the three corners, log in build/datasheet/leaves/sim.log).
 
 ### Step response
 
 ![filter_step response](datasheet_filter_step.png)
 
-Output of the whole filter around the input step (filter_step), and its distance from the final value at the end of the record, scaled to show the overshoot. From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
+Output of the whole filter around the input step (filter_step), and its distance from the final value at the end of the record, scaled to show the overshoot. From `make datasheet` on the extracted macro (signoff sim of signoff/sakbb_top.toml at the three corners, log in build/datasheet/macro/sim.log).
 
 ### Distortion
 
 ![filter_thd spectrum](datasheet_filter_thd.png)
 
-Spectrum of the output with a 0.3 Vpp 200 kHz tone about 0.95 V at ss_cold, the corner with the highest THD, over 2 whole periods with no window. The harmonics are marked with their order. From `make datasheet` (signoff sim at the three corners on the extracted leaves, log in build/datasheet/sim.log).
+Spectrum of the output with a 0.3 Vpp 200 kHz tone about 0.95 V at ss_cold, the corner with the highest THD, over 2 whole periods with no window. The harmonics are marked with their order. From `make datasheet` on the extracted macro (signoff sim of signoff/sakbb_top.toml at the three corners, log in build/datasheet/macro/sim.log).
 
 ### -3 dB frequency over corners
 
 ![-3 dB frequency over corners](datasheet_f3db_corners.png)
 
-Untrimmed -3 dB frequency with the 1.6 to 2.4 MHz window shaded. The 3 locked corners are from `make datasheet`, the 6 crossing corners from `make crossings` (runs/crossings.txt), which sets the passives against the transistors and the supply against the temperature.
+Untrimmed -3 dB frequency with the 1.6 to 2.4 MHz window shaded. The 3 locked corners are on the extracted macro from `make datasheet`, the 6 crossing corners on the extracted leaves from `make crossings` (runs/crossings.txt), which sets the passives against the transistors and the supply against the temperature.
 
-### Layout
+## Layout
+
+![sakbb layout](sakbb_layout.png)
+
+The macro: the core on the right, the network at the upper left and the bias generator, turned round, at the lower left. Drawn by layout/sakbb.py, rendered by `make layout-png`.
 
 ![sakbb_ota layout](sakbb_ota_layout.png)
 
@@ -369,7 +501,7 @@ The changes and their reasons are:
 | Cc is split into Ca (out1 to a) and Cb (b to out), with Mz between them and Rb holding a at vdd | Mz must rest with its channel at a potential that lets its gate reach M6's overdrive. Between out1 and a single Cc the channel would rest at vdd - VSG6 and its gate would have to sit below vss. With the split branch the channel rests at vdd and VSGz equals VSG6 with no body effect. Rb also sets the start-up of the branch. |
 | MOS devices in place of the bipolar pair and mirrors: an nfet_01v8_lvt pair, a pfet_01v8 mirror with res_high_po degeneration, pfet_01v8 M6, nfet_01v8 sinks from one res_high_po reference | The specification names MOS devices for every block, and the kit's bipolar transistors are parasitic vertical devices meant for references, not for a matched pair. The low-threshold pair leaves headroom at 1.62 V, the degeneration keeps the original's idea of matching the mirror by its resistors, and the long nfets carry the gain that the short pfets cannot. |
 | One supply of 1.62 to 1.98 V and a 0.95 V common mode, in place of +-5 V about ground | The receiver runs from the core supply. The stack VDD - VSG6 - VDsat of the pair and the tail leaves about 0.33 V at ss_cold, so the common mode sits near mid-supply and the signal is 0.3 Vpp. |
-| A 2 pF capacitive load and the Sallen-Key network, in place of 1 GOhm or 5 kOhm | sakbb drives an ADC's sampling capacitor through no buffer, and its own network's C1 returns to the output. The unity-gain frequency is set with the 2 pF in place, near 90 MHz against the original's 1.1 MHz GBW, so that the finite gain moves the 2 MHz corner by less than 0.3 %. |
+| A 2 pF capacitive load and the Sallen-Key network, in place of 1 GOhm or 5 kOhm | sakbb drives an ADC's sampling capacitor through no buffer, and its own network's C1 returns to the output. The unity-gain frequency is set with the 2 pF in place, near 90 MHz against the original's 1.1 MHz GBW. Finite gain and bandwidth still move the 2 MHz corner by about 1 %, which the network's centring takes in (the system model section gives the figures). |
 
 | Parameter | Bipolar original | sakbb at tt |
 |---|---|---|
@@ -386,4 +518,5 @@ The changes and their reasons are:
 The original's figures are from Investigation of operational amplifier parameters, a
 PSPICE example (sections "Simulation results for presented OA", in open loop without
 load and in follower configuration with 5k load), at +-5 V. sakbb's are from `make
-datasheet` at tt on the extracted leaves.
+datasheet` at tt, from the sources named above (the op-amp's figures on the extracted
+leaves).

@@ -11,4 +11,4 @@ The changes and their reasons are:
 | Cc is split into Ca (out1 to a) and Cb (b to out), with Mz between them and Rb holding a at vdd | Mz must rest with its channel at a potential that lets its gate reach M6's overdrive. Between out1 and a single Cc the channel would rest at vdd - VSG6 and its gate would have to sit below vss. With the split branch the channel rests at vdd and VSGz equals VSG6 with no body effect. Rb also sets the start-up of the branch. |
 | MOS devices in place of the bipolar pair and mirrors: an nfet_01v8_lvt pair, a pfet_01v8 mirror with res_high_po degeneration, pfet_01v8 M6, nfet_01v8 sinks from one res_high_po reference | The specification names MOS devices for every block, and the kit's bipolar transistors are parasitic vertical devices meant for references, not for a matched pair. The low-threshold pair leaves headroom at 1.62 V, the degeneration keeps the original's idea of matching the mirror by its resistors, and the long nfets carry the gain that the short pfets cannot. |
 | One supply of 1.62 to 1.98 V and a 0.95 V common mode, in place of +-5 V about ground | The receiver runs from the core supply. The stack VDD - VSG6 - VDsat of the pair and the tail leaves about 0.33 V at ss_cold, so the common mode sits near mid-supply and the signal is 0.3 Vpp. |
-| A 2 pF capacitive load and the Sallen-Key network, in place of 1 GOhm or 5 kOhm | sakbb drives an ADC's sampling capacitor through no buffer, and its own network's C1 returns to the output. The unity-gain frequency is set with the 2 pF in place, near 90 MHz against the original's 1.1 MHz GBW, so that the finite gain moves the 2 MHz corner by less than 0.3 %. |
+| A 2 pF capacitive load and the Sallen-Key network, in place of 1 GOhm or 5 kOhm | sakbb drives an ADC's sampling capacitor through no buffer, and its own network's C1 returns to the output. The unity-gain frequency is set with the 2 pF in place, near 90 MHz against the original's 1.1 MHz GBW. Finite gain and bandwidth still move the 2 MHz corner by about 1 %, which the network's centring takes in (the system model section gives the figures). |

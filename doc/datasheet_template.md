@@ -21,19 +21,28 @@ no clock and no trim.
 
 The op-amp's nulling resistor is a triode pfet_01v8 (Mz) biased at the current density
 of the output device M6, so the compensation zero follows 1/gm6 over process and
-temperature. The -3 dB corner is placed at 1.933 MHz at tt on the extracted leaves, and the
-kit's process, supply and temperature spread keeps it between 1.6 and 2.4 MHz at the
-slow-cold and fast-hot corners without trimming. R1 is 1 kOhm shorter than R2, because the
-1 kOhm source (the mixer) completes it.
+temperature. The -3 dB corner is placed at 1.932 MHz at tt on the extracted macro, and
+the kit's process, supply and temperature spread keeps it between 1.6 and 2.4 MHz at the
+slow-cold and fast-hot corners without trimming. R1 is 1 kOhm shorter than R2, because
+the 1 kOhm source (the mixer) completes it.
 
-## Ports
+## Pins
 
-| Port | Direction | Description |
-|---|---|---|
-| vdd | supply | 1.62 to 1.98 V |
-| vss | ground | |
-| in | input | signal at 0.95 V common mode, from a 1 kOhm source |
-| out | output | filtered signal into the ADC's 2 pF input |
+sakbb is one macro of 194.74 x 101.58 um (19,782 um2), drawn by layout/sakbb.py from its
+three leaves.
+
+| Pin | Type | Description | Edge, metal |
+|---|---|---|---|
+| in | analog input | signal at 0.95 V common mode, from a 1 kOhm source (the mixer) | left, met2 |
+| out | analog output | filtered signal into the ADC's 2 pF input | bottom, met3 |
+| vdd | power | 1.62 to 1.98 V, a filtered analog supply | top, met4 |
+| vss | ground | ground and the filter's signal reference | bottom, met4 |
+
+The supply current is about 0.47 mA at tt (0.85 mW). vdd must be a filtered analog
+supply, because the filter's rejection of it falls to about 0 dB near 100 MHz (see
+supply rejection below). vss is the filter's signal reference, since C2 and the pole's
+plate return to it, so it must be the same ground as the mixer's output reference and
+the ADC's reference, routed as a signal ground.
 
 ## Operating conditions
 
@@ -50,23 +59,31 @@ the least headroom, and fast is hot. The resistors and capacitors move with them
 
 {{corners}}
 
+Each figure names its source. The extracted macro is the whole of sakbb extracted from
+its layout (capacitance only), with the wiring between the leaves. The extracted leaves
+are the three leaves (the bias generator sakbb_bias, the op-amp core sakbb_ota and the
+network sakbb_sk) extracted on their own and joined by the schematic's top levels, which
+is where the loop can be broken and the core's inner nets probed. The model is the
+system model, fitted at each corner from block runs on the extracted leaves. Every
+filter bench runs on the macro, and the datasheet takes its figures from there. The
+op-amp's benches, the follower loop, the trough bench and the model run on the leaves.
+
+{{runs}}
+
 ## Specification
 
-The rows of the specification, with their limits:
+The rows of the specification, with their limits. The margin is the distance from the
+limit at the worst corner, in the row's unit, and is negative where the row is missed. A
+row limited to tt is judged there alone, and its figures at the other corners are in
+the characterisation below. Every row that is not met yet is listed in signoff/pending.
 
 {{spec_table}}
 
-{{run_note}}
+The specification states offset and noise on the schematic. Here offset_sigma runs on
+the extracted leaves and noise on the extracted macro, like the other rows, and the
+schematic's figures are given beside them:
 
-The three leaves (the bias generator sakbb_bias, the op-amp core sakbb_ota and the network
-sakbb_sk) are extracted from their layouts (capacitance only). The wiring between them is
-drawn in the macro sakbb and left out of these figures. On the whole extracted macro
-(`signoff run signoff/sakbb_top.toml`) the -3 dB corner reads 0.016 to 0.020 % lower, and
-the README gives its rows. A row whose source is
-"model" judges the system model (the bench model). The margin is the distance from the limit at the
-worst corner, in the row's unit, and is negative where the row is missed. A row limited
-to tt is judged there alone, and its figures at the other corners are in the
-characterisation below. Every row that is not met yet is listed in signoff/pending.
+{{schematic}}
 
 The project adds rows of its own:
 
@@ -74,11 +91,7 @@ The project adds rows of its own:
 
 The feedback capacitor C1 is judged on the drawn network alone, from its port currents at
 10 kHz (bench network_ac, `signoff run signoff/sakbb_sk.toml`): 2.54, 2.86 and 2.25 pF at
-tt, ss_cold and ff_hot against the specification's 3 pF. A pole ahead of the network (R1's
-first piece with one 25 um plate to vss, near 12 MHz) holds the stopband, so the response
-falls steadily from 40 MHz to 1 GHz (row stopband).
-
-{{run_note}}
+tt, ss_cold and ff_hot against the specification's 3 pF.
 
 ## Characterisation
 
@@ -89,16 +102,6 @@ negative figure is better. The op-amp's benches load it with 2 pF and drive it t
 
 {{parameters}}
 
-{{run_note}}
-
-Note that PSRR- of the filter is poor (in the table above, about -17 dB at 200 kHz and
-+2 dB at 2 MHz at tt), while the bare follower rejects vss by about 60 dB. C2 and the
-wire loads of the network return to vss, so vss is the filter's signal reference, and
-noise on it reaches the output through the Sallen-Key network as a signal would. vss
-must therefore be the same ground as the mixer's output reference and the ADC's
-reference, routed as a signal ground. PSRR+ of the filter stays within about 8 dB of
-the follower's, because nothing of the network returns to vdd.
-
 Rb, which holds node a of the Miller branch at vdd, forms a pole-zero doublet with Ca
 and Cb near 100 kHz. The open-loop gain rises about 4 dB above its DC value there before
 the dominant pole takes over, and the phase dips to about -120 degrees and recovers (the
@@ -107,15 +110,73 @@ where the loop gain is still near 69 dB, so its slow settling component is divid
 that gain. filter_step shows no slow tail. A 100 mV step settles to 0.1 mV within the
 times of the table above and stays there for the 60 us of the record.
 
+### Supply rejection
+
+PSRR- of the filter is poor from 100 kHz up, and a little above 0 dB near 2 MHz, while
+the bare follower rejects vss by about 60 dB. C2 and the pole's plate return to vss, so
+noise on it reaches the output through the network as a signal would. PSRR+ holds
+through the passband, but the follower's rejection falls with its loop gain. It reaches
+0 dB near 100 MHz and peaks about 2 dB above it near 150 MHz (the table above gives the
+figures), so ripple on vdd in that band passes to the output whole. vdd must therefore be
+a filtered analog supply, and vss the shared signal reference.
+
+{{plot_filter_psrr}}
+
+### Stopband
+
+A pole ahead of the network (R1's first piece with one 25 um plate to vss, near 12 MHz)
+holds the stopband, so the response falls steadily from 40 MHz to 1 GHz (row stopband).
+Without it the response stopped falling near 40 MHz and rose to about -39 dB near
+170 MHz, where C1 carries the input to the output and the output's impedance rises.
+
+{{plot_stopband}}
+
+### Capacitive load
+
+The follower's phase margin against the load on out, from `make load` (filter_loop on
+the extracted leaves with the load swept, runs/load.txt). The specification's load is
+2 pF. Up to 5 pF the margin stays above 50 degrees at every corner, and at 10 pF it
+falls below 45 degrees at ff_hot.
+
+{{load}}
+
+### Overload recovery
+
+The input is held at 0 V for 5 us and then returned to 0.95 V, and the same with the
+input held at vdd (filter_overload). The table gives the overshoot past the resting
+output on the return, and the time from the input's return edge until the output stays
+within 0.1 mV of its final value.
+
+{{overload}}
+
+After the hold at 0 V the output overshoots once and settles. After the hold at vdd it
+rings near 130 MHz for a few tenths of a microsecond at tt and ff_hot, before it
+settles. The output's fall from near vdd drags nodes a and b of the Miller branch below
+vdd through Cb, so Mz's VSG drops, its channel carries a drop of its own and Rz rises
+until Rb brings node a back (the design notes give a run with the nodes probed). The
+ringing has died out well inside the settling times above.
+
+### System model
+
+The model's open loop is held to the op-amp's runs from 10 kHz to 50 MHz and its noise to
+filter_noise by the project rows above. Finite open-loop gain and bandwidth move the
+corner by {{finite_gain}}.
+
+With a 4 MHz blocker as large as the tone, the transistors' in-channel distortion is
+measured once at each corner on the extracted macro (`make blocker`, runs/blocker.txt),
+beside the model's SNDR. The transient holds no noise, so the transistors give the
+signal-to-distortion ratio, and the model adds its noise to that. At ss_cold, where the
+distortion sets the SNDR, the blocker costs about 0.7 dB on the transistors.
+
+{{blocker}}
+
 ### All bench figures
 
-Every figure that each bench prints, at each corner. A figure marked "mismatch" is the
-spread of 30 fixed seeds with its sigma. A range without a sigma is a figure that the
-bench prints twice, such as the rising and falling slew rates.
+Every figure that each bench prints, at each corner, from its source. A figure marked
+"mismatch" is the spread of 30 fixed seeds with its sigma. A range without a sigma is a
+figure that the bench prints twice, such as the rising and falling slew rates.
 
 {{characterisation}}
-
-{{run_note}}
 
 ## Plots
 
@@ -143,7 +204,7 @@ bench prints twice, such as the rising and falling slew rates.
 
 {{plot_f3db_corners}}
 
-### Layout
+## Layout
 
 {{layout}}
 
@@ -156,4 +217,5 @@ bench prints twice, such as the rising and falling slew rates.
 The original's figures are from Investigation of operational amplifier parameters, a
 PSPICE example (sections "Simulation results for presented OA", in open loop without
 load and in follower configuration with 5k load), at +-5 V. sakbb's are from `make
-datasheet` at tt on the extracted leaves.
+datasheet` at tt, from the sources named above (the op-amp's figures on the extracted
+leaves).

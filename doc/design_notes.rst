@@ -327,7 +327,7 @@ runs/attempts/wires_*.txt), with the kept one in runs/wires.txt:
 
 A scratch run with M6 in 48 fingers of 7.5 um, for a quarter of its gate resistance,
 gave -2.7 % at tt and -3.8 % at ss_cold, no better. The phase margin with wire
-resistance is still 64.3 degrees or more, against the 55 degree row.
+resistance is still 64.4 degrees or more, against the 55 degree row.
 
 The macro
 ---------

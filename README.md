@@ -203,7 +203,7 @@ capacitance-only run, at the three corners (runs/wires.txt):
   under 0.2 %. The rest is the resistance that Magic puts at the core's device
   terminals, and the design notes give the split and the three layouts that were tried.
 
-Both misses stay in signoff/pending. The phase margin with wire resistance is 64.3
+Both misses stay in signoff/pending. The phase margin with wire resistance is 64.4
 degrees or more against the 55 degree row, and the start-up 88 ns against 10 us.
 
 ### Other runs

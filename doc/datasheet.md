@@ -230,7 +230,7 @@ Without it the response stopped falling near 40 MHz and rose to about -39 dB nea
 
 ![filter_stopband magnitude to 1 GHz](datasheet_filter_stopband.png)
 
-Magnitude of the whole filter from 100 kHz to 1 GHz, with the row stopband (at most -50 dB from 40 MHz to 1 GHz) drawn over its band (filter_stopband). From `make datasheet` on the extracted macro (signoff sim of signoff/sakbb_top.toml at the three corners, log in build/datasheet/macro/sim.log).
+Magnitude of the whole filter from 40 kHz to 1 GHz, with the row stopband (at most -50 dB from 40 MHz to 1 GHz) drawn over its band (filter_stopband). From `make datasheet` on the extracted macro (signoff sim of signoff/sakbb_top.toml at the three corners, log in build/datasheet/macro/sim.log).
 
 ### Capacitive load
 

@@ -288,11 +288,13 @@ filtered analog supply, because PSRR+ reaches 0 dB near 100 MHz, and that vss is
 filter's signal reference (C2 and the pole's plate return to it), so it must be the same
 ground as the mixer's and the ADC's reference.
 
-One clean run of `.ci/run`, in a fresh clone with ../shared beside it, an empty HOME and
-CI=true, took 8 min 1 s on this machine (8 cores), with SIGNOFF PASS for the macro and
-the three leaves and SIGNOFF OPEN for signoff/sakbb.toml (gain_high_input alone open).
-The rows of signoff/sakbb.toml take 385 s of it, most of that filter_trough, and the
-macro's rows 39 s. Its 79 figures of signoff/sakbb.toml equal those of `make datasheet`.
+One clean run of `.ci/run`, in a fresh clone of a00205c with ../shared beside
+it, an empty HOME and CI=true, took 3 min 1 s on this machine (8 cores), with SIGNOFF
+PASS for the macro and the three leaves and SIGNOFF OPEN for signoff/sakbb.toml
+(gain_high_input alone open). The rows of signoff/sakbb.toml take 79 s of it and the
+macro's rows 43 s. Its 94 values of signoff/sakbb.toml (build/signoff/sakbb/spec/values.csv)
+equal those of the same rows in `make datasheet`. `make sim` took 1 min 29 s in a fresh
+clone, with the GDS built first.
 
 ## Blocks
 

@@ -429,17 +429,21 @@ def _run_thd(arguments):
     return [_figure("thd_db", distortion, 4)]
 
 
-def _run_tones(arguments):
-    data = read_wrdata(resolve_path(arguments.file), 4, "time, vin, time, vout")
-    time, input_values, output_time, output_values = data.T
+def _read_two_traces(file, columns):
+    time, first, second_time, second = read_wrdata(resolve_path(file), 4, columns).T
     # Both time columns are one scale vector printed twice, so they match exactly.
-    differing = time != output_time
+    differing = time != second_time
     if differing.any():
         row = int(np.argmax(differing))
         raise ValueError(
             f"the two time columns disagree at data row {row + 1} "
-            f"({time[row]:.9g} s against {output_time[row]:.9g} s)"
+            f"({time[row]:.9g} s against {second_time[row]:.9g} s)"
         )
+    return time, first, second
+
+
+def _run_tones(arguments):
+    time, input_values, output_values = _read_two_traces(arguments.file, "time, vin, time, vout")
     passband = tone_gain_db(time, input_values, output_values, arguments.passband)
     stopband = tone_gain_db(time, input_values, output_values, arguments.stopband)
     return [
@@ -449,17 +453,9 @@ def _run_tones(arguments):
 
 
 def _run_sdr(arguments):
-    data = read_wrdata(
-        resolve_path(arguments.file), 4, "time, tone alone, time, tone with blocker"
+    time, alone, mixed = _read_two_traces(
+        arguments.file, "time, tone alone, time, tone with blocker"
     )
-    time, alone, mixed_time, mixed = data.T
-    differing = time != mixed_time
-    if differing.any():
-        row = int(np.argmax(differing))
-        raise ValueError(
-            f"the two time columns disagree at data row {row + 1} "
-            f"({time[row]:.9g} s against {mixed_time[row]:.9g} s)"
-        )
     low, high = arguments.band
     figures = []
     for name, values in (("sdr_tone_db", alone), ("sdr_blocker_db", mixed)):

@@ -5,7 +5,7 @@ import json
 
 import klayout.db as db
 
-from kit import GDS, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, MET4_LABEL, Canvas
+from kit import GDS, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, Canvas
 
 # The network and the bias generator sit left of the core, each GAP from its left edge,
 # where the core brings inp, out, vbn, vdd and the sinks' vss rail out to meet them.
@@ -13,6 +13,14 @@ GAP = 2000
 JOG_X = -GAP // 2
 VIA_X = -800
 TAB = 3000
+
+VIA4, MET5, MET5_LABEL = (71, 44), (72, 20), (72, 5)
+
+# The kit's met5 fill-block, FILLOBSM5 in Magic's sky130A.tech (cmm5.waffleDrop in KLayout's
+# sky130A.lyp). Its met1 to met4 fill-blocks are left out: Magic reads them as obstruction
+# types that fill the gaps between wires, and the sign-off's extraction then loses the
+# wires' coupling (inp 28.6 fF down to 9.0 fF).
+FILL_BLOCK_MET5 = (117, 4)
 
 
 class Leaf:
@@ -84,6 +92,18 @@ def bus_at(core, point):
     return max(boxes, key=lambda box: box.height())
 
 
+def landing(canvas, tab, edge):
+    """A met5 pad over a rail's met4 tab, where a chip's met5 grid lands, with via4 down to the tab."""
+    canvas.rect(MET5, tab.left, tab.bottom, tab.right, tab.top)
+
+    # Magic's abstract LEF takes as the pin only the plain met5 rectangle around the label,
+    # which stops at the vias, so the vias go at the tab's inner end, away from the edge.
+    y = tab.top - 1150 if edge == tab.bottom else tab.bottom + 350
+    x = tab.center().x - 2000
+    for column in range(3):
+        canvas.rect(VIA4, x + column * 1600, y, x + column * 1600 + 800, y + 800)
+
+
 def draw():
     canvas = Canvas("sakbb")
     core = Leaf(canvas, "sakbb_ota")
@@ -152,8 +172,14 @@ def draw():
                     key=lambda strap: strap.bottom)
     for net, strap, y in (("vss", straps[0], box.bottom), ("vdd", straps[-1], box.top)):
         x = strap.center().x
-        canvas.rect(MET4, x - TAB, min(y, strap.bottom), x + TAB, max(y, strap.top))
-        canvas.label(MET4_LABEL, net, x, y + (200 if net == "vss" else -200))
+        tab = db.Box(x - TAB, min(y, strap.bottom), x + TAB, max(y, strap.top))
+        canvas.rect(MET4, tab.left, tab.bottom, tab.right, tab.top)
+        canvas.label(MET5_LABEL, net, x, y + (200 if net == "vss" else -200))
+        landing(canvas, tab, y)
+
+    # met5 fill-block over the whole macro
+    area = canvas.top.bbox()
+    canvas.rect(FILL_BLOCK_MET5, area.left, area.bottom, area.right, area.top)
 
     canvas.write()
 

@@ -16,16 +16,32 @@ CROSSING_CORNERS := ss_1v62_m40_rclow,ff_1v98_85_rchigh,ss_1v62_85_rchigh,ff_1v6
 # A row's miss still prints figures and does not fail the target.
 FAILED := grep -Evq '^(\#|[^ ]+ [^:]*: \w+=)'
 
-.PHONY: gds layout-png sim test pytest signoff pending startup headroom crossings mismatch load blocker attempts wires rails datasheet clean
+.PHONY: gds views layout-png sim test pytest signoff pending startup headroom crossings mismatch load blocker attempts wires rails datasheet clean
 
 sim: gds
 	@for bench in $(FILTER_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt | grep "^$$bench" || exit 1; done
 
-test: pytest gds signoff pending
+test: gds views pytest signoff pending
 
 # Every GDS is built from its script and never committed, the leaves before the macro
 gds:
 	@for cell in $(LEAVES) $(MACRO); do $(PYTHON_KLAYOUT) layout/$$cell.py || exit 1; done
+
+# The macro's views for an integrator, from its GDS: the GDS itself, Magic's LEF abstract
+# and the extracted netlist. None is committed.
+VIEWS := build/views
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+views: gds
+	@rm -rf $(VIEWS) && mkdir -p $(VIEWS)/magic
+	@cp build/gds/$(MACRO).gds $(VIEWS)/
+	@$(MAGIC) layout/$(MACRO)_lef.tcl > $(VIEWS)/magic/lef.log 2>&1 || \
+	{ cat $(VIEWS)/magic/lef.log; echo "make views: magic failed (layout/$(MACRO)_lef.tcl)" >&2; exit 1; }
+	@signoff extract $(TOP_CONFIG) $(MACRO) --to $(VIEWS) --out $(VIEWS)/extract > $(VIEWS)/extract.log 2>&1 || \
+	{ cat $(VIEWS)/extract.log; echo "make views: signoff extract failed" >&2; exit 1; }
+	@for view in gds lef spice; do \
+	test -s $(VIEWS)/$(MACRO).$$view || { echo "make views: $(VIEWS)/$(MACRO).$$view is missing" >&2; exit 1; }; \
+	echo "$(VIEWS)/$(MACRO).$$view"; done
+	@echo "pins: $$(sed -n 's/^ *PIN //p' $(VIEWS)/$(MACRO).lef | tr '\n' ' ')"
 
 layout-png: gds
 	@for cell in $(LEAVES) $(MACRO); do $(PYTHON_KLAYOUT) layout/render.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done

@@ -1,12 +1,18 @@
 # The macro's LEF abstract from build/gds/sakbb.gds, run by make views from the project's root
 
 proc abstract {} {
-    gds read build/gds/sakbb.gds
+    set root [pwd]
+    set views [file join $root build views]
+
+    # Magic writes its .ext files into the working folder (extract path left them in the root)
+    file mkdir [file join $views magic]
+    cd [file join $views magic]
+
+    gds read [file join $root build gds sakbb.gds]
     load sakbb
     select top cell
 
     # Extracted first, so that the pins carry their antenna areas
-    extract path build/views/magic
     extract do local
     extract all
 
@@ -24,7 +30,7 @@ proc abstract {} {
         }
     }
 
-    lef write build/views/sakbb.lef -hide
+    lef write [file join $views sakbb.lef] -hide
 }
 
 if {[catch abstract message]} {

@@ -16,12 +16,12 @@ CROSSING_CORNERS := ss_1v62_m40_rclow,ff_1v98_85_rchigh,ss_1v62_85_rchigh,ff_1v6
 # A row's miss still prints figures and does not fail the target.
 FAILED := grep -Evq '^(\#|[^ ]+ [^:]*: \w+=)'
 
-.PHONY: gds views layout-png sim test pytest signoff pending startup headroom crossings mismatch load blocker attempts wires rails datasheet clean
+.PHONY: gds views antenna layout-png sim test pytest signoff pending startup headroom crossings mismatch load blocker attempts wires rails datasheet clean
 
 sim: gds
 	@for bench in $(FILTER_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt | grep "^$$bench" || exit 1; done
 
-test: gds views pytest signoff pending
+test: gds views pytest antenna signoff pending
 
 # Every GDS is built from its script and never committed, the leaves before the macro
 gds:
@@ -42,6 +42,13 @@ views: gds
 	test -s $(VIEWS)/$(MACRO).$$view || { echo "make views: $(VIEWS)/$(MACRO).$$view is missing" >&2; exit 1; }; \
 	echo "$(VIEWS)/$(MACRO).$$view"; done
 	@echo "pins: $$(sed -n 's/^ *PIN //p' $(VIEWS)/$(MACRO).lef | tr '\n' ' ')"
+
+# Magic's antenna check on the macro, standing in for a row that signoff can't take (signoff/pending)
+antenna: gds
+	@rm -rf build/antenna
+	@result=$$($(PYTHON) -m sakbb.antenna build/gds/$(MACRO).gds --work build/antenna) || exit 1; \
+	echo "antenna $(MACRO): $$result"; \
+	test "$$result" = "violations = 0" || { sed -n '/^Antenna violation/,+3p' build/antenna/antenna.log; exit 1; }
 
 layout-png: gds
 	@for cell in $(LEAVES) $(MACRO); do $(PYTHON_KLAYOUT) layout/render.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done

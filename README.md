@@ -45,12 +45,47 @@ left edge, where the core brings out the nets that join them.
   entries.
 - The follower's feedback (inn to out) is a short met2 jumper across the core's vdd bus.
 
-| Pin | Type | Function | Edge, metal |
+| Pin | Type | Function | Edge, metal | LEF |
+|---|---|---|---|---|
+| in | analog input | filter input, 0.95 V common mode, from the mixer's 1 kOhm | left, met2 | INPUT, SIGNAL |
+| out | analog output | filter output into the ADC's 2 pF | bottom, met3 | OUTPUT, SIGNAL, gate area 40 um2, diffusion area 104.4 um2 |
+| vdd | power | 1.62 to 1.98 V, a filtered analog supply | top, met5 pad over met4 | INOUT, POWER |
+| vss | ground | ground and the filter's signal reference | bottom, met5 pad over met4 | INOUT, GROUND |
+
+### Views
+
+`make views` writes the views that an integrator's flow reads into build/views, and none
+of them is committed. The LEF abstract is written by Magic from the GDS
+(layout/sakbb_lef.tcl), with only the four pins as ports, so the leaves' probe labels
+stay labels. It obstructs every layer over the macro but the pins. vdd and vss are 6 um
+met5 pads over their met4 tabs at the top and bottom edges, where a chip's met5 grid can
+land, and the rest of met5 is obstructed and carries the kit's met5 fill-block (117/4),
+so that neither the grid nor the fill passes over inp, mid and g. Magic writes the
+antenna areas on out, the one pin that reaches a gate or a diffusion (in ends on R1's
+poly). signoff/sakbb_top.toml gives the LEF to signoff's lef check, and
+tests/test_views.py checks with Icarus Verilog that the blackbox, the SPICE subcircuit and
+the LEF agree on the four ports and their directions, and that vdd and vss are USE POWER
+and GROUND.
+
+| View | File | Written by | Committed |
 |---|---|---|---|
-| in | analog input | filter input, 0.95 V common mode, from the mixer's 1 kOhm | left, met2 |
-| out | analog output | filter output into the ADC's 2 pF | bottom, met3 |
-| vdd | power | 1.62 to 1.98 V, a filtered analog supply | top, met4 |
-| vss | ground | ground and the filter's signal reference | bottom, met4 |
+| GDS | build/views/sakbb.gds | `make gds` (layout/sakbb.py), copied by `make views` | no |
+| LEF abstract | build/views/sakbb.lef | `make views` (Magic, layout/sakbb_lef.tcl) | no |
+| Extracted SPICE | build/views/sakbb.spice | `make views` (`signoff extract`) | no |
+| Blackbox Verilog | verilog/sakbb.v | by hand | yes |
+
+Note that the macro does not yet block the chip's fill on met1 to met4, on diffusion or
+on poly. The sign-off extracts the macro with Magic, which reads those fill-block layers
+as obstructions between the wires and then loses their coupling (inp fell from 28.55 to
+9.02 fF with them drawn). So the integrator must keep the chip's fill on those layers off
+the macro's box. It stays open in signoff/pending.
+
+Antennas are not checked by the sign-off. `make antenna`, run by `make test`, runs
+Magic's antenna check (sakbb/antenna.py) on build/gds/sakbb.gds and fails on any
+violation. It finds none on the macro, and tests/test_antenna.py shows that it catches a
+planted 600 um met1 track on a minimum gate (ratio 6867 against 400). The check stands
+in for a row of the macro's configuration, which signoff refuses for a command that reads
+no netlist (signoff/pending).
 
 | Cell | Script | Configuration | Area |
 |---|---|---|---|
@@ -359,7 +394,7 @@ so Mz conducts from the start of a supply ramp. doc/design_notes.rst has the det
 
 ## Using it
 
-sakbb needs ngspice, Magic (for the kit's device generators) and the SKY130 kit under
+sakbb needs ngspice, Magic (for the kit's device generators, the LEF and the antenna check), Icarus Verilog, and the SKY130 kit under
 $PDK_ROOT, Python 3 with numpy, scipy and pytest (and matplotlib for `make datasheet`), a
 Python with the klayout module ($PYTHON_EXE), and the sign-off tool `signoff`, which is
 installed on the machine and is not part of this repository. Only a last line of SIGNOFF
@@ -371,7 +406,9 @@ on signoff/pending.
 | `make gds` | draws the three leaves and then the macro into build/gds/ (the GDS is never committed) |
 | `make layout-png` | renders the layout of each leaf and of the macro into doc/ |
 | `make sim` | runs the whole filter's benches at tt and prints their figures |
-| `make test` | runs pytest, builds the GDS, runs `signoff run` on the five configurations in signoff/, and prints signoff/pending |
+| `make views` | writes the macro's GDS, LEF abstract and extracted netlist into build/views/ |
+| `make antenna` | Magic's antenna check on the macro's GDS, fails on any violation |
+| `make test` | builds the GDS and the views, runs pytest and the antenna check, runs `signoff run` on the five configurations in signoff/, and prints signoff/pending |
 | `make rails` | the core's branch currents at ff_hot (runs/currents.txt) and its rail table (doc/rails.rst) |
 | `make wires` | the drawn leaves, and the macro, with wire resistance beside the capacitance-only runs, writes runs/wires.txt |
 | `make startup` | filter_startup from 1, 10 and 100 us ramps, writes runs/startup.txt |

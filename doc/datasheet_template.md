@@ -31,12 +31,20 @@ the 1 kOhm source (the mixer) completes it.
 sakbb is one macro of 194.74 x 101.58 um (19,782 um2), drawn by layout/sakbb.py from its
 three leaves.
 
-| Pin | Type | Description | Edge, metal |
-|---|---|---|---|
-| in | analog input | signal at 0.95 V common mode, from a 1 kOhm source (the mixer) | left, met2 |
-| out | analog output | filtered signal into the ADC's 2 pF input | bottom, met3 |
-| vdd | power | 1.62 to 1.98 V, a filtered analog supply | top, met4 |
-| vss | ground | ground and the filter's signal reference | bottom, met4 |
+| Pin | Type | Description | Edge, metal | LEF |
+|---|---|---|---|---|
+| in | analog input | signal at 0.95 V common mode, from a 1 kOhm source (the mixer) | left, met2 | INPUT, SIGNAL |
+| out | analog output | filtered signal into the ADC's 2 pF input | bottom, met3 | OUTPUT, SIGNAL, antenna gate area 40 um2, diffusion area 104.4 um2 |
+| vdd | power | 1.62 to 1.98 V, a filtered analog supply | top, 6 um met5 pad over met4 | INOUT, POWER |
+| vss | ground | ground and the filter's signal reference | bottom, 6 um met5 pad over met4 | INOUT, GROUND |
+
+The macro comes as a GDS, a LEF abstract written by Magic, an extracted SPICE netlist
+(all three built by `make views`) and a blackbox Verilog module (verilog/sakbb.v, with
+vdd and vss under `USE_POWER_PINS`). The LEF obstructs every layer but the pins, and
+met5 carries the kit's fill-block over the whole macro. Note that the chip's fill on met1
+to met4, diffusion and poly must be kept off the macro's box by the integrator, because
+the macro does not yet carry those fill-blocks. Magic's antenna check finds no violation
+on the macro (`make antenna`).
 
 The supply current is about 0.47 mA at tt (0.85 mW). vdd must be a filtered analog
 supply, because the filter's rejection of it falls to about 0 dB near 100 MHz (see

@@ -4,6 +4,7 @@
 
 * R1 and R2 in four equal pieces each, as drawn
 * R1 is 1 kOhm short of R2, because the source impedance completes it
+* The dummy at each end of either array has both ends on vss, so LVS drops it and it is not listed
 xr1a in pole vss sky130_fd_pr__res_high_po w=0.35 l=9.225
 xr1b pole r1_1 vss sky130_fd_pr__res_high_po w=0.35 l=9.225
 xr1c r1_1 r1_2 vss sky130_fd_pr__res_high_po w=0.35 l=9.225

@@ -7,9 +7,11 @@ from kit import (LI, LICON, MCON, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MET3
 # Device cells from the kit's Magic generators: name, generator, parameters.
 # ccov 5 narrows each top plate's met4 to a strip, because Magic counts met4 over the
 # plate as extra capacitance (55 fF on one unit at full coverage, 6 fF at 5).
+# Each resistor's array has a dummy piece at either end, tied to vss, so that its four
+# active pieces all etch with a neighbour at the same spacing on both sides.
 GENERATED = {
-    "sk_r1": ("res_high_po_0p35", dict(l=9.225, nx=4)),
-    "sk_r2": ("res_high_po_0p35", dict(l=9.495, nx=4)),
+    "sk_r1": ("res_high_po_0p35", dict(l=9.225, nx=6)),
+    "sk_r2": ("res_high_po_0p35", dict(l=9.495, nx=6)),
     "sk_plate": ("cap_mim_m3_1", dict(w=25, l=25, ccov=5)),
 }
 
@@ -24,6 +26,7 @@ GAP = 2000
 TRACK = 500
 TRACK_PITCH = 1500
 TAP_WIDTH = 340
+DUMMY_STRAP = 600
 
 
 class Drawing(Canvas):
@@ -101,17 +104,16 @@ def draw():
     width = C1_UNITS * plate.box.width() + (C1_UNITS - 1) * GAP
     c1 = row(drawing, ["sk_plate"] * C1_UNITS, right - width, channel_high + TRACK_PITCH + plate.box.height())
 
-    # Serpentines. R1: in at piece 0's top, pole at the first bottom pair, mid at piece 3's top.
-    # R2: mid at piece 0's top, inp at piece 3's top.
+    # Serpentines over the active pieces 1 to 4. R1: in at piece 1's top, pole at the first
+    # bottom pair, mid at piece 4's top. R2: mid at piece 1's top, inp at piece 4's top.
     for resistor in (r1, r2):
         tops, bottoms = resistor.top_pads, resistor.bottom_pads
-        drawing.bar(bottoms[0], bottoms[1])
-        drawing.bar(tops[1], tops[2])
-        drawing.bar(bottoms[2], bottoms[3])
-    drawing.bar(r1.top_pads[3], r2.top_pads[0])
+        drawing.bar(bottoms[1], bottoms[2])
+        drawing.bar(tops[2], tops[3])
+        drawing.bar(bottoms[3], bottoms[4])
 
     # in on met2, up to the channel and left to the cell's edge
-    pad = r1.top_pads[0]
+    pad = r1.top_pads[1]
     x = centre_x(pad)
     drawing.stack(x, pad_y(pad), 2)
     drawing.rect(MET2, x - 160, pad_y(pad), x + 160, channel_low + TRACK // 2)
@@ -119,7 +121,7 @@ def draw():
     drawing.label(MET2_LABEL, "in", left + 300, channel_low)
 
     # inp on met3, up to the channel and right over C2's straps to the cell's edge
-    pad = r2.top_pads[3]
+    pad = r2.top_pads[4]
     x = centre_x(pad)
     drawing.stack(x, pad_y(pad), 3)
     drawing.rect(MET3, x - 200, pad_y(pad), x + 200, channel_low + TRACK // 2)
@@ -129,11 +131,17 @@ def draw():
         drawing.strap(unit, channel_low)
         drawing.via3(centre_x(unit.plate), channel_low)
 
-    # mid on met4, up between the arrays and along the channel to C1's straps
-    x = snap((r1.top_pads[3].right + r2.top_pads[0].left) / 2)
-    y = pad_y(r1.top_pads[3])
-    drawing.rect(MET1, x - 160, y - 300, x + 160, y + 300)
-    drawing.stack(x, y, 4)
+    # mid on met2 over the inner dummies' pads, then met4 up between the arrays and along
+    # the channel to C1's straps
+    first, last = r1.top_pads[4], r2.top_pads[1]
+    x = snap((r1.box.right + r2.box.left) / 2)
+    y = pad_y(first)
+    for pad in (first, last):
+        drawing.via1(centre_x(pad), y)
+    drawing.rect(MET2, centre_x(first), y - 160, centre_x(last), y + 160)
+    drawing.via2(x, y)
+    drawing.square(MET3, x, y, 500)
+    drawing.via3(x, y)
     drawing.rect(MET4, x - TRACK // 2, y, x + TRACK // 2, channel_high + TRACK // 2)
     ends = [x]
     for unit in c1:
@@ -149,7 +157,7 @@ def draw():
 
     # pole: met1 down from R1 below the bottom row, met4 across to the pole's straps
     y = min(unit.box.bottom for unit in bottom) - TRACK_PITCH
-    pad = r1.bottom_pads[0]
+    pad = r1.bottom_pads[1]
     x = centre_x(pad)
     drawing.rect(MET1, x - 160, y - 160, x + 160, pad.top)
     drawing.stack(x, y, 4)
@@ -166,6 +174,19 @@ def draw():
         drawing.via2(x, y)
         drawing.via1(x, y)
     drawing.label(MET1_LABEL, "vss", left + 300, y)
+
+    # Dummies: both heads of each on met1 to a strap just outside its array and down to the
+    # tap strip. The two inner dummies share one strap in the gap between the arrays.
+    shared = snap((r1.box.right + r2.box.left) / 2)
+    for resistor, index, strap_x in ((r1, 0, None), (r1, -1, shared), (r2, 0, shared), (r2, -1, None)):
+        heads = (resistor.top_pads[index], resistor.bottom_pads[index])
+        centre = centre_x(heads[0])
+        if strap_x is None:
+            strap_x = centre + (DUMMY_STRAP if index == -1 else -DUMMY_STRAP)
+        for head in heads:
+            drawing.rect(MET1, min(centre, strap_x) - 125, pad_y(head) - 125, max(centre, strap_x) + 125,
+                         pad_y(head) + 125)
+        drawing.rect(MET1, strap_x - 125, y, strap_x + 125, pad_y(heads[0]) + 125)
 
     drawing.write()
 

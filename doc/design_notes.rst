@@ -382,6 +382,60 @@ ff_hot with a 0.5 ns step, against the bench's 2 ns, gave the same move (85.67 t
 the loop by up to twice as much, move the start-up by +2.68 and +2.72 %, so it is not Mz's
 terminals either. We have not split it yet, and the miss stays open in signoff/pending.
 
+Dummies on R1 and R2, and the corner with wire resistance
+---------------------------------------------------------
+
+R1 and R2 each had four pieces and nothing beyond the outer two, so those etched unlike
+the inner ones, an offset of the corner that no extraction shows. Each array now has a
+dummy of its own length at either end. Both heads of a dummy go on met1 to a strap just
+outside the array and down to the tap strip, the two inner dummies share one strap in
+the gap, and mid crosses their pads on met2. LVS drops a dummy with both ends on vss, so
+the schematic does not list them. The network grew from 67.49 to 70.81 um wide
+(4,149 um2) and the macro from 194.74 to 198.06 um (20,119 um2), and layout/sakbb.py
+needed no change. The dummies lowered the corner by about 0.05 % (1.9317 MHz at tt on the
+leaves, a scratch ``signoff sim`` of filter_ac).
+
+The generator draws a piece about its centre, so its length lands on a 10 nm grid, not
+the 5 nm that the macro's section assumed. Pieces drawn at 9.225 and 9.495 um were
+extracted at 9.23 and 9.50 um, and 9.205 um extracts exactly like 9.21 um. One step is
+about 0.1 % of the corner, and the schematic now gives the lengths as drawn.
+
+``make wires`` had the corner 0.38 to 0.45 % low with wire resistance. ``make
+wires-split`` (runs/wires_split.txt) takes the rc netlist of filter_ac and simulates it
+with parts of the network's resistance removed. Shorting every resistor of the network
+gives the capacitance-only corner back within 0.01 %, so the op-amp's wiring has no part
+in it. Magic puts 16.4 Ohm on the li of each contact end of a piece, 262 Ohm over the
+16 ends, and the kit's model already holds them in its end resistance (rcon, 590 Ohm a
+piece). The rest is real wiring: about 13 Ohm on in (its met2 track), 11 Ohm on mid (one
+via1 at each pad and the met2 between them), 14 Ohm from R2 to C2 on inp, and the
+plates' returns. On the macro the move splits as follows:
+
+======================================  ========  ========  ========
+Share of the move (%)                   tt        ss_cold   ff_hot
+======================================  ========  ========  ========
+heads, held by the kit's model          -0.314    -0.294    -0.346
+the network's wiring                    -0.096    -0.089    -0.111
+======================================  ========  ========  ========
+
+The wiring's share is what silicon would show, so we centred the network on the rc
+corner with the heads at 1 mOhm. The pieces went from 9.225 and 9.495 um to 9.21 and
+9.48 um. The signed-off figures (capacitance only) now sit about 0.1 % above the ones
+that silicon would give, and their margins are unequal by the same amount:
+
+=============================================  ========  ========  ========  ============
+f3db (MHz)                                     tt        ss_cold   ff_hot    margins (%)
+=============================================  ========  ========  ========  ============
+macro, capacitance only                        1.9351    1.6118    2.3878    0.74, 0.51
+macro, wiring without the heads                1.9332    1.6104    2.3852    0.65, 0.62
+leaves, capacitance only                       1.9355    1.6121    2.3883    0.76, 0.49
+leaves, wiring without the heads               1.9336    1.6107    2.3856    0.67, 0.60
+=============================================  ========  ========  ========  ============
+
+The capacitance-only rows are from ``signoff sim`` of filter_ac on signoff/sakbb_top.toml
+and signoff/sakbb.toml, and the others from ``make wires-split``. The margins are those
+at ss_cold and at ff_hot. Magic's met4 excess over the MIM plates (see the network's
+section) is still in every row.
+
 The model held to its runs
 --------------------------
 

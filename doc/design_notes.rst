@@ -381,6 +381,7 @@ ff_hot with a 0.5 ns step, against the bench's 2 ns, gave the same move (85.67 t
 87.97 ns), so it is not the time step. The two other layouts of Mz in ``make attempts``, which move
 the loop by up to twice as much, move the start-up by +2.68 and +2.72 %, so it is not Mz's
 terminals either. We have not split it yet, and the miss stays open in signoff/pending.
+With the network's dummies (below) it reads +2.73 % (85.0 to 87.3 ns).
 
 Dummies on R1 and R2, and the corner with wire resistance
 ---------------------------------------------------------

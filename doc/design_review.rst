@@ -12,10 +12,12 @@ filter past its passband, with scratch runs that are not part of the project, an
 the review of the plan to draw every block. Cases 30 and 31 come from the same two
 reviews and are covered by the drawn macro. Cases 32 to 40 come from the review of the
 drawn core, the model and the filter past its passband, and are covered on the drawn
-leaves and the macro. The table keeps each failing case, its severity, the fix and the run
+leaves and the macro. Cases 41 to 43 come from the review of the drawn leaves and the
+plan for the macro's views, and are covered by the network's layout, ``make wires-split``
+and the views. The table keeps each failing case, its severity, the fix and the run
 that covers it. Runs named as benches are in CI (``signoff run``) at tt, ss_cold and
 ff_hot, with the op-amp core extracted from its layout. ``make crossings``, ``make
-mismatch``, ``make startup``, ``make headroom``, ``make load``, ``make blocker`` and
+mismatch``, ``make startup``, ``make headroom``, ``make load``, ``make blocker``, ``make wires-split`` and
 ``make attempts`` are recorded under ``runs/``, and ``make datasheet`` writes doc/datasheet.md. None of them is part of CI.
 
 .. list-table::
@@ -386,4 +388,37 @@ mismatch``, ``make startup``, ``make headroom``, ``make load``, ``make blocker``
      - minor
      - The datasheet says so and gives the schematic's figures beside the drawn ones.
      - ``make datasheet`` runs opamp_offset and filter_noise on the schematic too.
-
+   * - 41
+     - R1 and R2 were four 0.35 um pieces each with no dummy at either end of their
+       array, so the two outer pieces etch unlike the inner ones, an offset of the
+       corner that no extraction shows, against 0.56 to 0.62 % of margin.
+     - major
+     - One dummy piece of the same length at each end of each array, both heads tied
+       to vss, and the network centred again with them in place.
+     - layout/sakbb_sk.py draws six pieces an array. LVS of sakbb_sk and of the macro
+       passes with the dummies dropped, and the macro's f3db (locked) reads 1.9351,
+       1.6118 and 2.3878 MHz in ``signoff run signoff/sakbb_top.toml``.
+   * - 42
+     - With wire resistance extracted, f3db moved by -0.37 to -0.44 % at the three
+       corners (runs/wires.txt), for a reason not known.
+     - major
+     - Split the rc netlist of filter_ac and centre on the share that silicon would
+       show.
+     - ``make wires-split`` (runs/wires_split.txt) on the macro and the leaves: the
+       resistor heads, which the kit's model already holds, give -0.29 to -0.35 % and
+       the network's wiring -0.09 to -0.11 %. The network is centred on the corner
+       without the heads (1.9332, 1.6104 and 2.3852 MHz on the macro).
+   * - 43
+     - A Magic LEF obstructs no layer that the macro leaves empty, so a chip's met5 grid
+       and routes may cross C2 (inp), C1 (mid) and Cg (g). Without fill-block the kit's
+       fill generator fills over them. vdd and vss get no USE POWER or GROUND unless
+       their ports say so.
+     - major
+     - The LEF obstructs met5 over the macro but for pads above vdd and vss, fill-block
+       over the macro, and vdd and vss ports with use power and ground.
+     - ``make views`` writes the LEF with vdd and vss as met5 pads and every layer
+       obstructed elsewhere; signoff's lef check passes on it; tests/test_views.py
+       checks the ports and their USE. The met5 fill-block (117/4) is drawn. The
+       fill-blocks of met1 to met4, diffusion and poly are not, because the sign-off's
+       extraction reads them as obstructions and loses the wires' coupling. That part
+       stays open in signoff/pending.

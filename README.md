@@ -30,7 +30,7 @@ their own.
 
 ![sakbb layout](doc/sakbb_layout.png)
 
-The macro (above, rendered by `make layout-png`) is 194.74 x 101.58 um, 19,782 um2. The
+The macro (above, rendered by `make layout-png`) is 198.06 x 101.58 um, 20,119 um2. The
 core sakbb_ota takes the right, the network sakbb_sk the upper left and the bias
 generator sakbb_bias, turned round, the lower left. Each leaf stands 2 um off the core's
 left edge, where the core brings out the nets that join them.
@@ -89,9 +89,9 @@ no netlist (signoff/pending).
 
 | Cell | Script | Configuration | Area |
 |---|---|---|---|
-| sakbb | layout/sakbb.py | signoff/sakbb_top.toml | 19,782 um2 (194.74 x 101.58 um) |
+| sakbb | layout/sakbb.py | signoff/sakbb_top.toml | 20,119 um2 (198.06 x 101.58 um) |
 | sakbb_ota | layout/sakbb_ota.py | signoff/sakbb_ota.toml | 12,723 um2 (125.25 x 101.58 um) |
-| sakbb_sk | layout/sakbb_sk.py | signoff/sakbb_sk.toml | 3,955 um2 (67.49 x 58.59 um) |
+| sakbb_sk | layout/sakbb_sk.py | signoff/sakbb_sk.toml | 4,149 um2 (70.81 x 58.60 um) |
 | sakbb_bias | layout/sakbb_bias.py | signoff/sakbb_bias.toml | 538 um2 (22.87 x 23.52 um) |
 
 ## Results
@@ -124,14 +124,21 @@ specification's row. The others are the project's own rows on the macro.
 | overload_recovery_low (us), after 5 us at 0 V | filter_overload | <= 2.5 | 1.39 | 1.70 | 1.10 | met |
 | overload_recovery_high (us), after 5 us at vdd | filter_overload | <= 2.5 | 1.51 | 1.60 | 1.30 | met |
 
-The network is centred midway between the two configurations. On the macro the -3 dB
-corner is 0.59 % inside the window at ss_cold and 0.65 % at ff_hot, and on the leaves
-0.61 % and 0.63 %. One 5 nm step in the length of R1's and R2's pieces moves the corner
-by about 0.05 %, more than the imbalance. Magic's met4 over each MIM plate adds
-0.53 % to the extracted C1 and lowers the extracted corner by about 0.4 % against the
-kit's model, although every top plate is strapped by narrow met4, so a network centred
-on the kit's model alone would sit about 0.4 % higher (the design notes give the
-figures).
+The network is centred on the corner that the macro gives with its wire resistance, once
+the resistance that Magic puts on the li at each resistor head is taken out, because the
+kit's model already holds it in its end resistance (`make wires-split`,
+runs/wires_split.txt). There the macro's corner is 1.9332, 1.6104 and 2.3852 MHz, 0.65 %
+inside the window at ss_cold and 0.62 % at ff_hot. The signed-off figures above have
+capacitance only and sit about 0.1 % higher, 0.74 % and 0.51 % inside. One 10 nm step in
+the length of R1's and R2's pieces (the generator's grid) moves the corner by about
+0.1 %.
+
+Magic's met4 over each MIM plate adds 0.53 % to the extracted C1 and lowers the extracted
+corner by about 0.4 % against the kit's model, although every top plate is strapped by
+narrow met4. Every figure above still carries it. On the kit's models alone the corner
+would sit about 0.3 % above the signed-off one (near 1.941, 1.617 and 2.395 MHz, 1.0 %
+and 0.2 % inside the window). We have not centred on that estimate, because the excess is
+known from a scratch extraction of one unit and the network's (design notes, the network).
 
 ### The extracted leaves
 
@@ -229,9 +236,15 @@ network carries no DC current.
 capacitance-only run, at the three corners (runs/wires.txt):
 
 - On the macro (filter_power, filter_startup and filter_ac on the whole extraction) the
-  supply current moves by -0.79 to -0.91 % and the -3 dB corner by -0.38 to -0.44 %. The
-  start-up time moves by +1.17 and +0.80 % at tt and ss_cold, but by +2.67 % at ff_hot
-  (85.7 to 88.0 ns), over the 2 % that the project allows.
+  supply current moves by -0.79 to -0.91 % and the -3 dB corner by -0.38 to -0.45 %. The
+  start-up time moves by +1.19 and +0.81 % at tt and ss_cold, but by +2.73 % at ff_hot
+  (85.0 to 87.3 ns), over the 2 % that the project allows.
+- `make wires-split` (runs/wires_split.txt) splits the corner's move on both
+  configurations. About three quarters of it (-0.29 to -0.35 %) is the 16.4 Ohm that
+  Magic puts at each of the 16 resistor heads, which the kit's model already holds, and
+  the rest (-0.09 to -0.11 %) is the network's own wiring (the in and inp tracks and the
+  via1s at mid). Shorting every resistor of the network gives the capacitance-only
+  corner back within 0.01 %, so the op-amp's wiring has no part in it.
 - On the leaves (filter_power, opamp_ol, opamp_slew, filter_loop and filter_ac) the supply
   current, the falling slew and the corner move by 0.38 to 1.22 %. The UGF moves by +1.94
   to +3.02 % and the phase margin by -2.51 to -3.60 %. The wiring itself moves them by
@@ -239,7 +252,7 @@ capacitance-only run, at the three corners (runs/wires.txt):
   terminals, and the design notes give the split and the three layouts that were tried.
 
 Both misses stay in signoff/pending. The phase margin with wire resistance is 64.4
-degrees or more against the 55 degree row, and the start-up 88 ns against 10 us.
+degrees or more against the 55 degree row, and the start-up 87 ns against 10 us.
 
 ### Other runs
 
@@ -255,7 +268,7 @@ and are not part of CI.
   the passives against the transistors and the supply against the temperature. The
   op-amp's resting gain (61.6 dB or more), UGF (59 MHz or more) and the loop's phase
   margin (63.9 degrees or more) hold. The untrimmed -3 dB corner does not: it reads
-  2.672 MHz at ss, 1.62 V, -40 C with res and cap low, and 1.432 MHz at ff, 1.98 V,
+  2.676 MHz at ss, 1.62 V, -40 C with res and cap low, and 1.434 MHz at ff, 1.98 V,
   85 C with res and cap high. The gain with the input at 1.1 V reads 51.2 dB at ss,
   1.62 V, -40 C and 59.9 dB at ff, 1.62 V, 85 C.
 - `make mismatch` (runs/mismatch.txt): 30 fixed seeds of the offset at the three
@@ -340,7 +353,7 @@ clone, with the GDS built first.
 | sakbb_stage2 | circuits/sakbb_stage2.sp | vdd vss out1 vbn out | M6, sink, split MIM Miller branch with Mz, Mz's gate bias |
 | sakbb_ota | circuits/sakbb_ota.sp | vdd vss inp inn vbn out | stage 1 and stage 2, drawn by layout/sakbb_ota.py |
 | sakbb_opamp | circuits/sakbb_opamp.sp | vdd vss inp inn out | bias and core |
-| sakbb_sk | circuits/sakbb_sk.sp | in inp out vss | R1 and R2 (res_high_po, four pieces each), C1 (two units), C2, the pole's plate (cap_mim_m3_1), drawn by layout/sakbb_sk.py |
+| sakbb_sk | circuits/sakbb_sk.sp | in inp out vss | R1 and R2 (res_high_po, four pieces each between two dummies), C1 (two units), C2, the pole's plate (cap_mim_m3_1), drawn by layout/sakbb_sk.py |
 | sakbb | circuits/sakbb.sp | vdd vss in out | op-amp as a follower with the network, drawn by layout/sakbb.py as the macro |
 
 R1 is 1 kOhm shorter than R2, because the 1 kOhm source of the bench and the mixer
@@ -364,7 +377,10 @@ sinks' vss track run on to the left edge for the macro.
 ![sakbb_sk layout](doc/sakbb_sk_layout.png)
 
 The network (above) has the pole's plate, R1 and R2 (four equal pieces each) and C2 in
-its bottom row, and C1's two units, each the size of C2, above them. inp leaves on met3 at
+its bottom row. Each resistor's array ends in a dummy piece of its own length at either
+side, tied to vss, so that every active piece etches like the others, and the schematic
+does not list them because LVS drops a dummy with both ends on vss. C1's two units, each
+the size of C2, sit above them. inp leaves on met3 at
 the right edge, level with the core's inp entry in the macro. The top plates are on the
 pole's node, mid and inp, so the bottom plates' capacitance to the substrate lands on vss
 and on out, which the op-amp drives.
@@ -411,6 +427,7 @@ on signoff/pending.
 | `make test` | builds the GDS and the views, runs pytest and the antenna check, runs `signoff run` on the five configurations in signoff/, and prints signoff/pending |
 | `make rails` | the core's branch currents at ff_hot (runs/currents.txt) and its rail table (doc/rails.rst) |
 | `make wires` | the drawn leaves, and the macro, with wire resistance beside the capacitance-only runs, writes runs/wires.txt |
+| `make wires-split` | filter_ac with wire resistance, split between the resistor heads and the network's wiring, writes runs/wires_split.txt |
 | `make startup` | filter_startup from 1, 10 and 100 us ramps, writes runs/startup.txt |
 | `make headroom` | THD at ss_cold about 0.90, 0.95 and 1.00 V, and the open-loop gains, writes runs/headroom.txt |
 | `make crossings` | each block's shortest bench at the corners of sweeps/crossings.toml, writes runs/crossings.txt |

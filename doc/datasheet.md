@@ -28,15 +28,23 @@ the 1 kOhm source (the mixer) completes it.
 
 ## Pins
 
-sakbb is one macro of 194.74 x 101.58 um (19,782 um2), drawn by layout/sakbb.py from its
+sakbb is one macro of 198.06 x 101.58 um (20,119 um2), drawn by layout/sakbb.py from its
 three leaves.
 
-| Pin | Type | Description | Edge, metal |
-|---|---|---|---|
-| in | analog input | signal at 0.95 V common mode, from a 1 kOhm source (the mixer) | left, met2 |
-| out | analog output | filtered signal into the ADC's 2 pF input | bottom, met3 |
-| vdd | power | 1.62 to 1.98 V, a filtered analog supply | top, met4 |
-| vss | ground | ground and the filter's signal reference | bottom, met4 |
+| Pin | Type | Description | Edge, metal | LEF |
+|---|---|---|---|---|
+| in | analog input | signal at 0.95 V common mode, from a 1 kOhm source (the mixer) | left, met2 | INPUT, SIGNAL |
+| out | analog output | filtered signal into the ADC's 2 pF input | bottom, met3 | OUTPUT, SIGNAL, antenna gate area 40 um2, diffusion area 104.4 um2 |
+| vdd | power | 1.62 to 1.98 V, a filtered analog supply | top, 6 um met5 pad over met4 | INOUT, POWER |
+| vss | ground | ground and the filter's signal reference | bottom, 6 um met5 pad over met4 | INOUT, GROUND |
+
+The macro comes as a GDS, a LEF abstract written by Magic, an extracted SPICE netlist
+(all three built by `make views`) and a blackbox Verilog module (verilog/sakbb.v, with
+vdd and vss under `USE_POWER_PINS`). The LEF obstructs every layer but the pins, and
+met5 carries the kit's fill-block over the whole macro. Note that the chip's fill on met1
+to met4, diffusion and poly must be kept off the macro's box by the integrator, because
+the macro does not yet carry those fill-blocks. Magic's antenna check finds no violation
+on the macro (`make antenna`).
 
 The supply current is about 0.47 mA at tt (0.85 mW). vdd must be a filtered analog
 supply, because the filter's rejection of it falls to about 0 dB near 100 MHz (see
@@ -87,21 +95,21 @@ the characterisation below. Every row that is not met yet is listed in signoff/p
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run | Margin |
 |---|---|---|---|---|---|---|---|
-| f3db (MHz) | 1.6 to 2.4 | 1.932 | 1.609 | 2.385 | extracted macro | build/datasheet/macro | 0.0094 at ss_cold |
+| f3db (MHz) | 1.6 to 2.4 | 1.935 | 1.612 | 2.388 | extracted macro | build/datasheet/macro | 0.0118 at ss_cold |
 | ol_gain (dB) | >= 60 | 65.02 | 64.49 | 63.84 | extracted leaves | build/datasheet/leaves | 3.84 at ff_hot |
 | ugf (MHz) | >= 50 | 90.34 | 90.26 | 99.89 | extracted leaves | build/datasheet/leaves | 40.3 at ss_cold |
-| phase_margin (deg) | >= 55 | 70.56 | 74.34 | 66.07 | extracted leaves | build/datasheet/leaves | 11.1 at ff_hot |
-| thd (dB) | <= -50 | -78.72 | -58.06 | -78.2 | extracted macro | build/datasheet/macro | 8.06 at ss_cold |
+| phase_margin (deg) | >= 55 | 70.55 | 74.33 | 66.07 | extracted leaves | build/datasheet/leaves | 11.1 at ff_hot |
+| thd (dB) | <= -50 | -78.73 | -58.07 | -78.22 | extracted macro | build/datasheet/macro | 8.07 at ss_cold |
 | offset_sigma (mV), sigma of 30 samples | <= 4 | 1.391 | 1.357 | 1.454 | extracted leaves | build/datasheet/leaves | 2.55 at ff_hot |
 | power (mW), tt only | <= 1.6 | 0.8499 |  |  | extracted macro | build/datasheet/macro | 0.75 at tt |
 | slew (V/us), stretch | >= 30 | 49.67 | 38.18 | 65.2 | extracted leaves | build/datasheet/leaves | 8.18 at ss_cold |
-| noise (uVrms), stretch | <= 120 | 57.68 | 51.65 | 60.3 | extracted macro | build/datasheet/macro | 59.7 at ff_hot |
+| noise (uVrms), stretch | <= 120 | 57.63 | 51.61 | 60.24 | extracted macro | build/datasheet/macro | 59.8 at ff_hot |
 | function_passband_tt (dB), tt only | -0.5 to 0.5 | -0.0023 |  |  | extracted macro | build/datasheet/macro | 0.498 at tt |
-| function_rejection_tt (dB), tt only | >= 20 | 29.66 |  |  | extracted macro | build/datasheet/macro | 9.66 at tt |
+| function_rejection_tt (dB), tt only | >= 20 | 29.63 |  |  | extracted macro | build/datasheet/macro | 9.63 at tt |
 | function_passband (dB) | -0.5 to 0.5 | -0.0023 | -0.0066 | -0.0024 | extracted macro | build/datasheet/macro | 0.493 at ss_cold |
-| function_rejection (dB) | >= 20 | 29.66 | 33.56 | 25.48 | extracted macro | build/datasheet/macro | 5.48 at ff_hot |
-| startup (us) | <= 10 | 0.2739 | 0.509 | 0.08572 | extracted macro | build/datasheet/macro | 9.49 at ss_cold |
-| model_f3db (%) | <= 3 | 0.257 | 0.2347 | 0.2934 | model | build/datasheet/leaves | 2.71 at ff_hot |
+| function_rejection (dB) | >= 20 | 29.63 | 33.52 | 25.45 | extracted macro | build/datasheet/macro | 5.45 at ff_hot |
+| startup (us) | <= 10 | 0.2729 | 0.5077 | 0.08496 | extracted macro | build/datasheet/macro | 9.49 at ss_cold |
+| model_f3db (%) | <= 3 | 0.2637 | 0.2414 | 0.3004 | model | build/datasheet/leaves | 2.7 at ff_hot |
 
 The specification states offset and noise on the schematic. Here offset_sigma runs on
 the extracted leaves and noise on the extracted macro, like the other rows, and the
@@ -111,32 +119,32 @@ schematic's figures are given beside them:
 |---|---|---|---|---|---|---|
 | offset_sigma (mV), sigma of 30 samples | <= 4 | 1.42 | 1.4 | 1.46 | schematic | build/datasheet/schematic |
 | offset_sigma (mV), sigma of 30 samples | <= 4 | 1.391 | 1.357 | 1.454 | extracted leaves | build/datasheet/leaves |
-| noise (uVrms), stretch | <= 120 | 57.98 | 51.98 | 60.51 | schematic | build/datasheet/schematic |
-| noise (uVrms), stretch | <= 120 | 57.68 | 51.65 | 60.3 | extracted macro | build/datasheet/macro |
+| noise (uVrms), stretch | <= 120 | 57.95 | 51.96 | 60.47 | schematic | build/datasheet/schematic |
+| noise (uVrms), stretch | <= 120 | 57.63 | 51.61 | 60.24 | extracted macro | build/datasheet/macro |
 
 The project adds rows of its own:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run | Margin |
 |---|---|---|---|---|---|---|---|
-| stopband (dB) | <= -50 | -56.2 | -58.48 | -53.5 | extracted macro | build/datasheet/macro | 3.5 at ff_hot |
+| stopband (dB) | <= -50 | -56.16 | -58.44 | -53.46 | extracted macro | build/datasheet/macro | 3.46 at ff_hot |
 | gain_low_input (dB) | >= 60 | 65.48 | 66.1 | 64.12 | extracted leaves | build/datasheet/leaves | 4.12 at ff_hot |
 | gain_high_input (dB) | >= 60 | 64.15 | 53.52 | 63.39 | extracted leaves | build/datasheet/leaves | -6.48 at ss_cold |
-| overload_recovery_low (us) | <= 2.5 | 1.386 | 1.701 | 1.101 | extracted macro | build/datasheet/macro | 0.799 at ss_cold |
-| overload_recovery_high (us) | <= 2.5 | 1.508 | 1.6 | 1.302 | extracted macro | build/datasheet/macro | 0.9 at ss_cold |
-| trough_ringing (%) | <= 20 | 4.351 | 5.363 | 4.831 | extracted leaves | build/datasheet/leaves | 14.6 at ss_cold |
+| overload_recovery_low (us) | <= 2.5 | 1.384 | 1.7 | 1.1 | extracted macro | build/datasheet/macro | 0.8 at ss_cold |
+| overload_recovery_high (us) | <= 2.5 | 1.509 | 1.599 | 1.302 | extracted macro | build/datasheet/macro | 0.901 at ss_cold |
+| trough_ringing (%) | <= 20 | 4.359 | 5.369 | 4.837 | extracted leaves | build/datasheet/leaves | 14.6 at ss_cold |
 | mz_tracking (mV) | -30 to 30 | -2.249 | -9.697 | 6.821 | extracted leaves | build/datasheet/leaves | 20.3 at ss_cold |
 | cmrr (dB) | >= 60 | 69.54 | 70.54 | 68.91 | extracted leaves | build/datasheet/leaves | 8.91 at ff_hot |
 | psrr_pos (dB) | <= -45 | -57.59 | -55.61 | -57.61 | extracted leaves | build/datasheet/leaves | 10.6 at ss_cold |
 | psrr_neg (dB) | <= -45 | -59.23 | -57.34 | -59.72 | extracted leaves | build/datasheet/leaves | 12.3 at ss_cold |
-| filter_psrr_pos (dB) | <= -40 | -57.96 | -53.35 | -59.16 | extracted macro | build/datasheet/macro | 13.4 at ss_cold |
+| filter_psrr_pos (dB) | <= -40 | -57.97 | -53.37 | -59.17 | extracted macro | build/datasheet/macro | 13.4 at ss_cold |
 | zout_follower (Ohm) | <= 25 | 11.44 | 13.1 | 9.861 | extracted leaves | build/datasheet/leaves | 11.9 at ss_cold |
 | thd_follower (dB) | <= -60 | -84.85 | -70.09 | -83.79 | extracted leaves | build/datasheet/leaves | 10.1 at ss_cold |
-| step_overshoot (%) | <= 8 | 3.773 | 3.751 | 3.718 | extracted macro | build/datasheet/macro | 4.23 at tt |
-| step_settling (ns) | <= 1500 | 648 | 779.4 | 525.3 | extracted macro | build/datasheet/macro | 721 at ss_cold |
-| model_corner (MHz) | 1.6 to 2.4 | 1.928 | 1.606 | 2.378 | model | build/datasheet/leaves | 0.0059 at ss_cold |
+| step_overshoot (%) | <= 8 | 3.768 | 3.747 | 3.712 | extracted macro | build/datasheet/macro | 4.23 at tt |
+| step_settling (ns) | <= 1500 | 647.1 | 778.4 | 524.6 | extracted macro | build/datasheet/macro | 722 at ss_cold |
+| model_corner (MHz) | 1.6 to 2.4 | 1.93 | 1.608 | 2.381 | model | build/datasheet/leaves | 0.00819 at ss_cold |
 | model_open_loop_magnitude (dB) | <= 0.1 | 0.0375 | 0.04323 | 0.03476 | model | build/datasheet/leaves | 0.0568 at ss_cold |
 | model_open_loop_phase (deg) | <= 1.5 | 0.601 | 0.6904 | 0.5765 | model | build/datasheet/leaves | 0.81 at ss_cold |
-| model_noise (%) | <= 2 | 0.3156 | 0.335 | 0.2687 | model | build/datasheet/leaves | 1.66 at ss_cold |
+| model_noise (%) | <= 2 | 0.3176 | 0.3376 | 0.27 | model | build/datasheet/leaves | 1.66 at ss_cold |
 
 The feedback capacitor C1 is judged on the drawn network alone, from its port currents at
 10 kHz (bench network_ac, `signoff run signoff/sakbb_sk.toml`): 2.54, 2.86 and 2.25 pF at
@@ -165,39 +173,39 @@ negative figure is better. The op-amp's benches load it with 2 pF and drive it t
 | PSRR- of the follower, 200 kHz (dB) | -60.331 | -58.592 | -60.523 | opamp_psrr | extracted leaves |
 | PSRR- of the follower, 2 MHz (dB) | -72.734 | -66.295 | -75.674 | opamp_psrr | extracted leaves |
 | PSRR+ of the filter, 1 kHz (dB) | -57.587 | -55.61 | -57.611 | filter_psrr | extracted macro |
-| PSRR+ of the filter, 200 kHz (dB) | -57.962 | -53.354 | -59.163 | filter_psrr | extracted macro |
-| PSRR+ of the filter, 2 MHz (dB) | -25.423 | -24.051 | -27.205 | filter_psrr | extracted macro |
-| PSRR- of the filter, 1 kHz (dB) | -57.396 | -55.618 | -58.305 | filter_psrr | extracted macro |
-| PSRR- of the filter, 200 kHz (dB) | -15.995 | -14.432 | -17.826 | filter_psrr | extracted macro |
-| PSRR- of the filter, 2 MHz (dB) | 2.0758 | 2.2512 | 1.3005 | filter_psrr | extracted macro |
-| PSRR+ of the filter, 20 MHz (dB) | -11.358 | -10.427 | -12.547 | filter_psrr | extracted macro |
-| PSRR+ of the filter, 100 MHz (dB) | -0.074847 | -0.15818 | -0.31679 | filter_psrr | extracted macro |
-| PSRR+ of the filter, 200 MHz (dB) | 0.037058 | -0.084532 | 0.6926 | filter_psrr | extracted macro |
-| PSRR+ of the filter, worst to 200 MHz (dB) | 1.7942 | 2.1764 | 1.8 | filter_psrr | extracted macro |
-| PSRR- of the filter, worst to 200 MHz (dB) | 2.2775 | 2.2515 | 2.2685 | filter_psrr | extracted macro |
+| PSRR+ of the filter, 200 kHz (dB) | -57.972 | -53.365 | -59.172 | filter_psrr | extracted macro |
+| PSRR+ of the filter, 2 MHz (dB) | -25.425 | -24.05 | -27.211 | filter_psrr | extracted macro |
+| PSRR- of the filter, 1 kHz (dB) | -57.401 | -55.622 | -58.308 | filter_psrr | extracted macro |
+| PSRR- of the filter, 200 kHz (dB) | -16.008 | -14.445 | -17.838 | filter_psrr | extracted macro |
+| PSRR- of the filter, 2 MHz (dB) | 2.0716 | 2.2506 | 1.2924 | filter_psrr | extracted macro |
+| PSRR+ of the filter, 20 MHz (dB) | -11.357 | -10.427 | -12.546 | filter_psrr | extracted macro |
+| PSRR+ of the filter, 100 MHz (dB) | -0.074564 | -0.15781 | -0.31652 | filter_psrr | extracted macro |
+| PSRR+ of the filter, 200 MHz (dB) | 0.034098 | -0.087911 | 0.69011 | filter_psrr | extracted macro |
+| PSRR+ of the filter, worst to 200 MHz (dB) | 1.7932 | 2.1753 | 1.7991 | filter_psrr | extracted macro |
+| PSRR- of the filter, worst to 200 MHz (dB) | 2.2769 | 2.2509 | 2.2677 | filter_psrr | extracted macro |
 | Output resistance, open loop (Ohm) | 8733.6 | 9660.3 | 7285.7 | opamp_zout | extracted leaves |
 | Output impedance of the follower, 200 kHz (Ohm) | 5.6176 | 6.6403 | 5.1769 | opamp_zout | extracted leaves |
 | Output impedance of the follower, 2 MHz (Ohm) | 11.442 | 13.1 | 9.8615 | opamp_zout | extracted leaves |
 | Unity-gain frequency, 2 pF (MHz) | 90.338 | 90.26 | 99.892 | opamp_ol | extracted leaves |
 | GBW of the fitted model, gm1/(2 pi Cc) (MHz) | 84.1247 | 71.012 | 102.326 | model | model |
 | Phase margin, open loop with 2 pF (deg) | 68.945 | 73.012 | 63.986 | opamp_ol | extracted leaves |
-| Phase margin, follower loop with the network (deg) | 70.557 | 74.336 | 66.071 | filter_loop | extracted leaves |
-| Gain margin, follower loop with the network (dB) | 14.437 | 13.484 | 14.754 | filter_loop | extracted leaves |
+| Phase margin, follower loop with the network (deg) | 70.553 | 74.332 | 66.067 | filter_loop | extracted leaves |
+| Gain margin, follower loop with the network (dB) | 14.439 | 13.485 | 14.755 | filter_loop | extracted leaves |
 | Slew rate, rising (V/us) | 74.118 | 49.53 | 102.35 | opamp_slew | extracted leaves |
 | Slew rate, falling (V/us) | 49.669 | 38.183 | 65.197 | opamp_slew | extracted leaves |
 | Follower THD by .four, 0.3 Vpp 200 kHz (dB) | -84.851 | -70.09 | -83.786 | opamp_four | extracted leaves |
 | Follower HD2 by .four (dB) | -85.129 | -70.935 | -84.1 | opamp_four | extracted leaves |
 | Follower HD3 by .four (dB) | -97.336 | -79.235 | -95.754 | opamp_four | extracted leaves |
-| Filter THD by FFT, 0.3 Vpp 200 kHz (dB) | -78.717 | -58.057 | -78.205 | filter_thd | extracted macro |
-| Step overshoot, 100 mV (%) | 3.7729 | 3.7514 | 3.718 | filter_step | extracted macro |
-| Settling to 1 mV (ns) | 546.6 | 656.79 | 442.19 | filter_step | extracted macro |
-| Settling to 0.1 mV (ns) | 647.98 | 779.4 | 525.27 | filter_step | extracted macro |
+| Filter THD by FFT, 0.3 Vpp 200 kHz (dB) | -78.73 | -58.073 | -78.218 | filter_thd | extracted macro |
+| Step overshoot, 100 mV (%) | 3.7679 | 3.7474 | 3.712 | filter_step | extracted macro |
+| Settling to 1 mV (ns) | 545.74 | 655.74 | 441.51 | filter_step | extracted macro |
+| Settling to 0.1 mV (ns) | 647.13 | 778.35 | 524.63 | filter_step | extracted macro |
 | Supply current, idle (uA) | 472.17 | 361.82 | 606.26 | filter_power | extracted macro |
-| Output noise, 10 kHz to 2 MHz (uVrms) | 57.684 | 51.649 | 60.298 | filter_noise | extracted macro |
-| Output noise of the model, 10 kHz to 2 MHz (uVrms) | 57.5059 | 51.4795 | 60.1391 | model | model |
-| Model -3 dB error against the transistors (%) | 0.256972 | 0.234704 | 0.293388 | model | model |
-| Model SNDR in channel, 10 MHz blocker (dB) | 65.0624 | 57.4782 | 64.6726 | model | model |
-| Model SNDR in channel, 4 MHz blocker (dB) | 65.0524 | 56.8856 | 64.6449 | model | model |
+| Output noise, 10 kHz to 2 MHz (uVrms) | 57.633 | 51.609 | 60.238 | filter_noise | extracted macro |
+| Output noise of the model, 10 kHz to 2 MHz (uVrms) | 57.453 | 51.4387 | 60.0784 | model | model |
+| Model -3 dB error against the transistors (%) | 0.263664 | 0.241364 | 0.300368 | model | model |
+| Model SNDR in channel, 10 MHz blocker (dB) | 65.0706 | 57.4925 | 64.6815 | model | model |
+| Model SNDR in channel, 4 MHz blocker (dB) | 65.0606 | 56.8963 | 64.6538 | model | model |
 
 Rb, which holds node a of the Miller branch at vdd, forms a pole-zero doublet with Ca
 and Cb near 100 kHz. The open-loop gain rises about 4 dB above its DC value there before
@@ -256,10 +264,10 @@ within 0.1 mV of its final value.
 
 | Recovery | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|
-| Overshoot after 5 us at 0 V, upward (mV) | 181.1 | 219.68 | 148.12 | filter_overload | extracted macro |
-| Settling to 0.1 mV after 5 us at 0 V (us) | 1.3859 | 1.701 | 1.1013 | filter_overload | extracted macro |
-| Overshoot after 5 us at vdd, downward (mV) | 177.16 | 51.269 | 208.2 | filter_overload | extracted macro |
-| Settling to 0.1 mV after 5 us at vdd (us) | 1.5082 | 1.5996 | 1.302 | filter_overload | extracted macro |
+| Overshoot after 5 us at 0 V, upward (mV) | 181.02 | 219.61 | 148.04 | filter_overload | extracted macro |
+| Settling to 0.1 mV after 5 us at 0 V (us) | 1.3844 | 1.7002 | 1.1 | filter_overload | extracted macro |
+| Overshoot after 5 us at vdd, downward (mV) | 177.26 | 51.534 | 208.48 | filter_overload | extracted macro |
+| Settling to 0.1 mV after 5 us at vdd (us) | 1.5093 | 1.5992 | 1.3018 | filter_overload | extracted macro |
 
 After the hold at 0 V the output overshoots once and settles. After the hold at vdd it
 rings near 130 MHz for a few tenths of a microsecond at tt and ff_hot, before it
@@ -272,7 +280,7 @@ ringing has died out well inside the settling times above.
 
 The model's open loop is held to the op-amp's runs from 10 kHz to 50 MHz and its noise to
 filter_noise by the project rows above. Finite open-loop gain and bandwidth move the
-corner by +0.80, +0.76, +0.83 % in the model and +1.06, +1.00, +1.13 % on the transistors against the model's ideal op-amp at tt, ss_cold, ff_hot (bench model, build/datasheet/leaves/sim.log).
+corner by +0.80, +0.76, +0.84 % in the model and +1.07, +1.01, +1.14 % on the transistors against the model's ideal op-amp at tt, ss_cold, ff_hot (bench model, build/datasheet/leaves/sim.log).
 
 With a 4 MHz blocker as large as the tone, the transistors' in-channel distortion is
 measured once at each corner on the extracted macro (`make blocker`, runs/blocker.txt),
@@ -282,9 +290,9 @@ distortion sets the SNDR, the blocker costs about 0.7 dB on the transistors.
 
 | Corner | SDR, tone alone (dB) | SDR, with the 4 MHz blocker (dB) | Model SNDR, 4 MHz blocker (dB) |
 |---|---|---|---|
-| tt | 78.712 | 78.596 | 65.0524 |
-| ss_cold | 58.065 | 57.352 | 56.8856 |
-| ff_hot | 78.2 | 77.69 | 64.6449 |
+| tt | 78.712 | 78.596 | 65.0606 |
+| ss_cold | 58.065 | 57.352 | 56.8963 |
+| ff_hot | 78.2 | 77.69 | 64.6538 |
 
 ### All bench figures
 
@@ -294,24 +302,24 @@ figure that the bench prints twice, such as the rising and falling slew rates.
 
 | Bench | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| filter_ac | f3db_mhz | 1.9323 | 1.6094 | 2.3845 | extracted macro |
-| filter_stopband | stopband_db | -56.197 | -58.485 | -53.503 | extracted macro |
+| filter_ac | f3db_mhz | 1.9351 | 1.6118 | 2.3878 | extracted macro |
+| filter_stopband | stopband_db | -56.157 | -58.444 | -53.46 | extracted macro |
 | filter_stopband | stopband_mhz | 40 | 40 | 40 | extracted macro |
 | filter_function | passband_db | -0.0023 | -0.0066 | -0.0024 | extracted macro |
-| filter_function | rejection_db | 29.663 | 33.556 | 25.477 | extracted macro |
-| filter_thd | thd_db | -78.717 | -58.057 | -78.205 | extracted macro |
+| filter_function | rejection_db | 29.629 | 33.52 | 25.445 | extracted macro |
+| filter_thd | thd_db | -78.73 | -58.073 | -78.218 | extracted macro |
 | filter_power | idd_ua | 472.17 | 361.82 | 606.26 | extracted macro |
 | filter_power | power_mw | 0.84991 | 0.58616 | 1.2004 | extracted macro |
 | filter_startup | final | 0.95016 | 0.94998 | 0.95044 | extracted macro |
-| filter_startup | last_exit | 1.2739e-06 | 1.509e-06 | 1.0857e-06 | extracted macro |
-| filter_startup | settle_us | 0.27386 | 0.50898 | 0.085721 | extracted macro |
-| filter_noise | vn_uvrms | 57.684 | 51.649 | 60.298 | extracted macro |
-| filter_loop | crossover | 8.4215e+07 | 8.3964e+07 | 9.274e+07 | extracted leaves |
-| filter_loop | crossover_phase | -109.44 | -105.66 | -113.93 | extracted leaves |
-| filter_loop | crossover_mhz | 84.215 | 83.964 | 92.74 | extracted leaves |
-| filter_loop | pm_deg | 70.557 | 74.336 | 66.071 | extracted leaves |
-| filter_loop | gm_db | 14.437 | 13.484 | 14.754 | extracted leaves |
-| filter_loop | gm_mhz | 281.09 | 260.03 | 307.11 | extracted leaves |
+| filter_startup | last_exit | 1.2729e-06 | 1.5077e-06 | 1.085e-06 | extracted macro |
+| filter_startup | settle_us | 0.27286 | 0.50768 | 0.084959 | extracted macro |
+| filter_noise | vn_uvrms | 57.633 | 51.609 | 60.238 | extracted macro |
+| filter_loop | crossover | 8.4209e+07 | 8.3957e+07 | 9.2734e+07 | extracted leaves |
+| filter_loop | crossover_phase | -109.45 | -105.67 | -113.93 | extracted leaves |
+| filter_loop | crossover_mhz | 84.209 | 83.957 | 92.734 | extracted leaves |
+| filter_loop | pm_deg | 70.553 | 74.332 | 66.067 | extracted leaves |
+| filter_loop | gm_db | 14.439 | 13.485 | 14.755 | extracted leaves |
+| filter_loop | gm_mhz | 281.07 | 260.01 | 307.08 | extracted leaves |
 | opamp_ol | gain_db | 65.024 | 64.49 | 63.839 | extracted leaves |
 | opamp_ol | ugf | 9.0338e+07 | 9.026e+07 | 9.9892e+07 | extracted leaves |
 | opamp_ol | phase_ugf | -111.06 | -106.99 | -116.01 | extracted leaves |
@@ -331,19 +339,19 @@ figure that the bench prints twice, such as the rising and falling slew rates.
 | opamp_slew | sr_vus | 49.669 to 74.118 | 38.183 to 49.53 | 65.197 to 102.35 | extracted leaves |
 | filter_overload | low_final | 0.95016 | 0.94998 | 0.95044 | extracted macro |
 | filter_overload | high_final | 0.95016 | 0.94998 | 0.95044 | extracted macro |
-| filter_overload | low_peak | 1.1313 | 1.1697 | 1.0986 | extracted macro |
-| filter_overload | high_trough | 0.77299 | 0.89871 | 0.74223 | extracted macro |
-| filter_overload | overload_low_overshoot_mv | 181.1 | 219.68 | 148.12 | extracted macro |
-| filter_overload | overload_high_overshoot_mv | 177.16 | 51.269 | 208.2 | extracted macro |
-| filter_overload | overload_low_settle_us | 1.3859 | 1.701 | 1.1013 | extracted macro |
-| filter_overload | overload_high_settle_us | 1.5082 | 1.5996 | 1.302 | extracted macro |
+| filter_overload | low_peak | 1.1312 | 1.1696 | 1.0985 | extracted macro |
+| filter_overload | high_trough | 0.7729 | 0.89845 | 0.74196 | extracted macro |
+| filter_overload | overload_low_overshoot_mv | 181.02 | 219.61 | 148.04 | extracted macro |
+| filter_overload | overload_high_overshoot_mv | 177.26 | 51.534 | 208.48 | extracted macro |
+| filter_overload | overload_low_settle_us | 1.3844 | 1.7002 | 1.1 | extracted macro |
+| filter_overload | overload_high_settle_us | 1.5093 | 1.5992 | 1.3018 | extracted macro |
 | filter_trough | vsgz_rest | 0.91799 | 1.0595 | 0.79637 | extracted leaves |
 | filter_trough | vsgz_trough | 0.91364 | 1.0527 | 0.79386 | extracted leaves |
-| filter_trough | vsgz_drop_mv | 4.3545 | 6.792 | 2.5126 | extracted leaves |
-| filter_trough | kick_peak | -0.005833 | -0.0063024 | -0.0053019 | extracted leaves |
-| filter_trough | tail_max | -0.00015331 | -0.00018779 | -0.00011973 | extracted leaves |
-| filter_trough | tail_min | -0.00040709 | -0.00052582 | -0.00037585 | extracted leaves |
-| filter_trough | trough_ring_pct | 4.3508 | 5.3635 | 4.8306 | extracted leaves |
+| filter_trough | vsgz_drop_mv | 4.3517 | 6.787 | 2.511 | extracted leaves |
+| filter_trough | kick_peak | -0.0058322 | -0.0063015 | -0.0053013 | extracted leaves |
+| filter_trough | tail_max | -0.00015299 | -0.00018747 | -0.0001195 | extracted leaves |
+| filter_trough | tail_min | -0.00040721 | -0.00052577 | -0.00037593 | extracted leaves |
+| filter_trough | trough_ring_pct | 4.3588 | 5.3686 | 4.8372 | extracted leaves |
 | opamp_dc | mz_vsg_error_mv | -2.2486 | -9.6966 | 6.8214 | extracted leaves |
 | opamp_dc | mz_vds_mv | 2.3015e-09 | 2.089e-09 | 2.2953e-09 | extracted leaves |
 | opamp_dc | vsg6_mv | 935.58 | 1085.3 | 803.28 | extracted leaves |
@@ -359,20 +367,20 @@ figure that the bench prints twice, such as the rising and falling slew rates.
 | opamp_psrr | psrr_pos_2m_db | -32.101 | -30.659 | -33.783 | extracted leaves |
 | opamp_psrr | psrr_neg_2m_db | -72.734 | -66.295 | -75.674 | extracted leaves |
 | filter_psrr | filter_psrr_pos_db | -57.587 | -55.61 | -57.611 | extracted macro |
-| filter_psrr | filter_psrr_neg_db | -57.396 | -55.618 | -58.305 | extracted macro |
-| filter_psrr | filter_psrr_pos_200k_db | -57.962 | -53.354 | -59.163 | extracted macro |
-| filter_psrr | filter_psrr_neg_200k_db | -15.995 | -14.432 | -17.826 | extracted macro |
-| filter_psrr | filter_psrr_pos_2m_db | -25.423 | -24.051 | -27.205 | extracted macro |
-| filter_psrr | filter_psrr_neg_2m_db | 2.0758 | 2.2512 | 1.3005 | extracted macro |
-| filter_psrr | filter_psrr_pos_20m_db | -11.358 | -10.427 | -12.547 | extracted macro |
-| filter_psrr | filter_psrr_neg_20m_db | -0.51345 | -0.74216 | -0.37613 | extracted macro |
-| filter_psrr | filter_psrr_pos_100m_db | -0.074847 | -0.15818 | -0.31679 | extracted macro |
-| filter_psrr | filter_psrr_neg_100m_db | -2.118 | -2.2449 | -1.5305 | extracted macro |
-| filter_psrr | filter_psrr_pos_200m_db | 0.037058 | -0.084532 | 0.6926 | extracted macro |
-| filter_psrr | filter_psrr_neg_200m_db | -8.387 | -7.8403 | -7.1489 | extracted macro |
-| filter_psrr | filter_psrr_pos_worst_db | 1.7942 | 2.1764 | 1.8 | extracted macro |
+| filter_psrr | filter_psrr_neg_db | -57.401 | -55.622 | -58.308 | extracted macro |
+| filter_psrr | filter_psrr_pos_200k_db | -57.972 | -53.365 | -59.172 | extracted macro |
+| filter_psrr | filter_psrr_neg_200k_db | -16.008 | -14.445 | -17.838 | extracted macro |
+| filter_psrr | filter_psrr_pos_2m_db | -25.425 | -24.05 | -27.211 | extracted macro |
+| filter_psrr | filter_psrr_neg_2m_db | 2.0716 | 2.2506 | 1.2924 | extracted macro |
+| filter_psrr | filter_psrr_pos_20m_db | -11.357 | -10.427 | -12.546 | extracted macro |
+| filter_psrr | filter_psrr_neg_20m_db | -0.51367 | -0.74248 | -0.37614 | extracted macro |
+| filter_psrr | filter_psrr_pos_100m_db | -0.074564 | -0.15781 | -0.31652 | extracted macro |
+| filter_psrr | filter_psrr_neg_100m_db | -2.1199 | -2.2469 | -1.5321 | extracted macro |
+| filter_psrr | filter_psrr_pos_200m_db | 0.034098 | -0.087911 | 0.69011 | extracted macro |
+| filter_psrr | filter_psrr_neg_200m_db | -8.3988 | -7.8517 | -7.1594 | extracted macro |
+| filter_psrr | filter_psrr_pos_worst_db | 1.7932 | 2.1753 | 1.7991 | extracted macro |
 | filter_psrr | filter_psrr_pos_worst_mhz | 151.71 | 151.71 | 158.86 | extracted macro |
-| filter_psrr | filter_psrr_neg_worst_db | 2.2775 | 2.2515 | 2.2685 | extracted macro |
+| filter_psrr | filter_psrr_neg_worst_db | 2.2769 | 2.2509 | 2.2677 | extracted macro |
 | filter_psrr | filter_psrr_neg_worst_mhz | 2.4028 | 1.9985 | 2.9562 | extracted macro |
 | opamp_zout | rout_ohm | 8733.6 | 9660.3 | 7285.7 | extracted leaves |
 | opamp_zout | zout_200k_ohm | 5.6176 | 6.6403 | 5.1769 | extracted leaves |
@@ -383,20 +391,20 @@ figure that the bench prints twice, such as the rising and falling slew rates.
 | filter_step | initial | 0.90017 | 0.89999 | 0.90045 | extracted macro |
 | filter_step | final | 1.0001 | 0.99996 | 1.0004 | extracted macro |
 | filter_step | peak | 1.0039 | 1.0037 | 1.0041 | extracted macro |
-| filter_step | step_overshoot_pct | 3.7729 | 3.7514 | 3.718 | extracted macro |
-| filter_step | exit_1pct | 4.0547e-05 | 4.0657e-05 | 4.0442e-05 | extracted macro |
-| filter_step | exit_01pct | 4.0648e-05 | 4.0779e-05 | 4.0525e-05 | extracted macro |
-| filter_step | settle_1pct_ns | 546.6 | 656.79 | 442.19 | extracted macro |
-| filter_step | settle_01pct_ns | 647.98 | 779.4 | 525.27 | extracted macro |
-| model | f3db_mhz | 1.93267 | 1.60967 | 2.38497 | model |
-| model | model_f3db_mhz | 1.9277 | 1.6059 | 2.37797 | model |
-| model | f3db_error_pct | 0.256972 | 0.234704 | 0.293388 | model |
-| model | r1_kohm | 40.5889 | 43.5124 | 36.956 | model |
-| model | r2_kohm | 41.6612 | 44.66 | 37.9336 | model |
-| model | r1_pole_kohm | 10.1472 | 10.8782 | 9.23895 | model |
-| model | c_pole_pf | 1.27656 | 1.43284 | 1.12879 | model |
-| model | c1_pf | 2.54292 | 2.85522 | 2.24763 | model |
-| model | c2_pf | 1.27714 | 1.43344 | 1.12936 | model |
+| filter_step | step_overshoot_pct | 3.7679 | 3.7474 | 3.712 | extracted macro |
+| filter_step | exit_1pct | 4.0546e-05 | 4.0656e-05 | 4.0442e-05 | extracted macro |
+| filter_step | exit_01pct | 4.0647e-05 | 4.0778e-05 | 4.0525e-05 | extracted macro |
+| filter_step | settle_1pct_ns | 545.74 | 655.74 | 441.51 | extracted macro |
+| filter_step | settle_01pct_ns | 647.13 | 778.35 | 524.63 | extracted macro |
+| model | f3db_mhz | 1.93545 | 1.61208 | 2.38828 | model |
+| model | model_f3db_mhz | 1.93035 | 1.60819 | 2.38111 | model |
+| model | f3db_error_pct | 0.263664 | 0.241364 | 0.300368 | model |
+| model | r1_kohm | 40.508 | 43.4255 | 36.8826 | model |
+| model | r2_kohm | 41.5815 | 44.5747 | 37.861 | model |
+| model | r1_pole_kohm | 10.1273 | 10.8568 | 9.22077 | model |
+| model | c_pole_pf | 1.27668 | 1.43295 | 1.12892 | model |
+| model | c1_pf | 2.54288 | 2.85519 | 2.2476 | model |
+| model | c2_pf | 1.27735 | 1.43365 | 1.12957 | model |
 | model | gm1_ms | 1.01296 | 0.960191 | 1.08911 | model |
 | model | r_out1_kohm | 47.5487 | 43.1375 | 43.0733 | model |
 | model | c_out1_pf | 0.896186 | 0.923205 | 0.879239 | model |
@@ -415,20 +423,20 @@ figure that the bench prints twice, such as the rising and falling slew rates.
 | model | open_loop_misfit_db | 0.0374967 | 0.0545126 | 0.0347626 | model |
 | model | open_loop_magnitude_error_db | 0.0374967 | 0.0432253 | 0.0347626 | model |
 | model | open_loop_phase_error_deg | 0.600963 | 0.690352 | 0.576525 | model |
-| model | f3db_shift_model_pct | 0.79884 | 0.759321 | 0.833366 | model |
-| model | f3db_shift_transistor_pct | 1.05853 | 0.996364 | 1.13007 | model |
+| model | f3db_shift_model_pct | 0.802082 | 0.762362 | 0.836813 | model |
+| model | f3db_shift_transistor_pct | 1.06856 | 1.00615 | 1.14061 | model |
 | model | gain_error_pct | 0.0560404 | 0.0595964 | 0.0642262 | model |
 | model | offset_mv | 0.15768 | -0.0179041 | 0.436966 | model |
 | model | noise_1m_nv | 8.67708 | 7.45522 | 9.50249 | model |
-| model | vn_uvrms | 57.5059 | 51.4795 | 60.1391 | model |
-| model | filter_vn_uvrms | 57.688 | 51.6525 | 60.3012 | model |
-| model | noise_error_pct | 0.315598 | 0.335003 | 0.268715 | model |
-| model | hd2_db | -78.9105 | -59.9821 | -78.3646 | model |
-| model | hd3_db | -92.55 | -63.3722 | -93.0229 | model |
-| model | hd4_db | -106.341 | -70.5599 | -103.844 | model |
-| model | hd5_db | -113.749 | -79.6644 | -114.019 | model |
-| model | sndr_db | 65.0624 | 57.4782 | 64.6726 | model |
-| model | sndr_4m_db | 65.0524 | 56.8856 | 64.6449 | model |
+| model | vn_uvrms | 57.453 | 51.4387 | 60.0784 | model |
+| model | filter_vn_uvrms | 57.6361 | 51.613 | 60.2411 | model |
+| model | noise_error_pct | 0.317597 | 0.337643 | 0.270043 | model |
+| model | hd2_db | -78.9236 | -59.9973 | -78.3777 | model |
+| model | hd3_db | -92.5625 | -63.3883 | -93.0323 | model |
+| model | hd4_db | -106.346 | -70.5749 | -103.854 | model |
+| model | hd5_db | -113.763 | -79.6775 | -114.031 | model |
+| model | sndr_db | 65.0706 | 57.4925 | 64.6815 | model |
+| model | sndr_4m_db | 65.0606 | 56.8963 | 64.6538 | model |
 
 ## Plots
 

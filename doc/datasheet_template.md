@@ -28,7 +28,7 @@ the 1 kOhm source (the mixer) completes it.
 
 ## Pins
 
-sakbb is one macro of 194.74 x 101.58 um (19,782 um2), drawn by layout/sakbb.py from its
+sakbb is one macro of 198.06 x 101.58 um (20,119 um2), drawn by layout/sakbb.py from its
 three leaves.
 
 | Pin | Type | Description | Edge, metal | LEF |

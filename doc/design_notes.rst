@@ -464,14 +464,14 @@ Three changes brought the fit inside them:
 
 The model bench now reads 0.035 to 0.043 dB and 0.58 to 0.69 degrees at the three
 corners, and its noise lies within 0.34 % of filter_noise (``make datasheet``). It also
-carries HD2 to HD5 from filter_thd, which took the SNDR at ss_cold from 57.76 to 57.48 dB
+carries HD2 to HD5 from filter_thd, which took the SNDR at ss_cold from 57.76 to 57.49 dB
 with the 10 MHz blocker. With the 4 MHz blocker the transistors' own in-channel
 distortion at ss_cold falls from 58.07 dB for the tone alone to 57.35 dB (``make
 blocker``), so the blocker is not free there.
 
 The corner's move from finite gain was given in the datasheet as under 0.3 %. The bench
 now prints it against the same model with an ideal op-amp and the same input loading:
-+0.76 to +0.83 % in the model and +1.00 to +1.13 % on the transistors.
++0.76 to +0.84 % in the model and +1.01 to +1.14 % on the transistors.
 
 Overload recovery
 -----------------

@@ -368,13 +368,13 @@ mismatch``, ``make startup``, ``make headroom``, ``make load``, ``make blocker``
        without the blocker is recorded and stated beside the model's SNDR.
      - The model bench prints hd2_db to hd5_db. ``make blocker`` (runs/blocker.txt) on
        the macro: 58.07 dB for the tone alone and 57.35 dB with the blocker at ss_cold,
-       against the model's 56.89 dB with noise.
+       against the model's 56.90 dB with noise.
    * - 38
      - The datasheet said that finite gain moves the corner by less than 0.3 %.
      - minor
      - The sentence is corrected from the runs.
      - The model bench prints the move against an ideal op-amp with the same loading:
-       +0.76 to +0.83 % in the model and +1.00 to +1.13 % on the transistors.
+       +0.76 to +0.84 % in the model and +1.01 to +1.14 % on the transistors.
    * - 39
      - The model's tests missed a doubled or sign-flipped gain error and a doubled c_in
        or c_mid.

@@ -116,12 +116,12 @@ specification's row. The others are the project's own rows on the macro.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| f3db (MHz) | filter_ac | 1.6 to 2.4 | 1.9323 | 1.6094 | 2.3845 | met |
+| f3db (MHz) | filter_ac | 1.6 to 2.4 | 1.9351 | 1.6118 | 2.3878 | met |
 | startup (us) | filter_startup | <= 10 | 0.27 | 0.51 | 0.09 | met |
 | thd (dB) | filter_thd | <= -50 | -78.7 | -58.1 | -78.2 | met |
-| step_overshoot (%), 100 mV step | filter_step | <= 8 | 3.77 | 3.75 | 3.72 | met |
-| stopband (dB), 40 MHz to 1 GHz | filter_stopband | <= -50 | -56.2 | -58.5 | -53.5 | met |
-| overload_recovery_low (us), after 5 us at 0 V | filter_overload | <= 2.5 | 1.39 | 1.70 | 1.10 | met |
+| step_overshoot (%), 100 mV step | filter_step | <= 8 | 3.77 | 3.75 | 3.71 | met |
+| stopband (dB), 40 MHz to 1 GHz | filter_stopband | <= -50 | -56.2 | -58.4 | -53.5 | met |
+| overload_recovery_low (us), after 5 us at 0 V | filter_overload | <= 2.5 | 1.38 | 1.70 | 1.10 | met |
 | overload_recovery_high (us), after 5 us at vdd | filter_overload | <= 2.5 | 1.51 | 1.60 | 1.30 | met |
 
 The network is centred on the corner that the macro gives with its wire resistance, once
@@ -148,7 +148,7 @@ signoff/sakbb.toml` simulates the same netlists.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| f3db (MHz) | filter_ac | 1.6 to 2.4 | 1.9327 | 1.6097 | 2.3850 | met |
+| f3db (MHz) | filter_ac | 1.6 to 2.4 | 1.9355 | 1.6121 | 2.3883 | met |
 | ol_gain (dB) | opamp_ol | >= 60 | 65.0 | 64.5 | 63.8 | met |
 | ugf (MHz) | opamp_ol | >= 50 | 90.3 | 90.3 | 99.9 | met |
 | phase_margin (deg) | filter_loop | >= 55 | 70.6 | 74.3 | 66.1 | met |
@@ -157,17 +157,17 @@ signoff/sakbb.toml` simulates the same netlists.
 | power (mW), tt only | filter_power | <= 1.6 | 0.850 | | | met |
 | startup (us) | filter_startup | <= 10 | 0.27 | 0.51 | 0.09 | met |
 | slew (V/us), stretch | opamp_slew | >= 30 | 49.7 | 38.2 | 65.2 | met |
-| noise (uVrms), stretch | filter_noise | <= 120 | 57.7 | 51.7 | 60.3 | met |
+| noise (uVrms), stretch | filter_noise | <= 120 | 57.6 | 51.6 | 60.2 | met |
 | function_passband_tt (dB) | filter_function | -0.5 to 0.5 | -0.002 | | | met |
-| function_rejection_tt (dB) | filter_function | >= 20 | 29.7 | | | met |
+| function_rejection_tt (dB) | filter_function | >= 20 | 29.6 | | | met |
 | function_passband (dB) | filter_function | -0.5 to 0.5 | -0.002 | -0.007 | -0.002 | met |
-| function_rejection (dB) | filter_function | >= 20 | 29.7 | 33.6 | 25.5 | met |
-| model_f3db (%), the model against the leaves | model | <= 3 | 0.26 | 0.23 | 0.29 | met |
+| function_rejection (dB) | filter_function | >= 20 | 29.6 | 33.5 | 25.4 | met |
+| model_f3db (%), the model against the leaves | model | <= 3 | 0.26 | 0.24 | 0.30 | met |
 
 The specification states offset and noise on the schematic, and these rows run on the
 extracted leaves like the others. On the schematic (`make datasheet`,
 build/datasheet/schematic/sim.log) offset_sigma reads 1.42, 1.40 and 1.46 mV and noise
-57.98, 51.98 and 60.51 uVrms at tt, ss_cold and ff_hot. The offset row is judged at tt, where CI runs its 30
+57.95, 51.96 and 60.47 uVrms at tt, ss_cold and ff_hot. The offset row is judged at tt, where CI runs its 30
 fixed seeds, and the ss_cold and ff_hot sigmas are from the same `make datasheet` run. The
 slew figure is the slower edge (falling). The rising edge gives 74.1, 49.5 and
 102.4 V/us.
@@ -191,10 +191,10 @@ signoff/sakbb.toml, on the extracted leaves (`make datasheet`, build/datasheet/l
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| stopband (dB), 40 MHz to 1 GHz | filter_stopband | <= -50 | -56.2 | -58.5 | -53.5 | met |
+| stopband (dB), 40 MHz to 1 GHz | filter_stopband | <= -50 | -56.2 | -58.4 | -53.5 | met |
 | overload_recovery_low (us), after 5 us at 0 V | filter_overload | <= 2.5 | 1.38 | 1.70 | 1.10 | met |
 | overload_recovery_high (us), after 5 us at vdd | filter_overload | <= 2.5 | 1.51 | 1.60 | 1.30 | met |
-| trough_ringing (%) | filter_trough | <= 20 | 4.35 | 5.36 | 4.83 | met |
+| trough_ringing (%) | filter_trough | <= 20 | 4.36 | 5.37 | 4.84 | met |
 | mz_tracking (mV), VSGz - VSG6 | opamp_dc | -30 to 30 | -2.2 | -9.7 | 6.8 | met |
 | gain_low_input (dB), input at 0.8 V | opamp_ol | >= 60 | 65.5 | 66.1 | 64.1 | met |
 | gain_high_input (dB), input at 1.1 V | opamp_ol | >= 60 | 64.1 | 53.5 | 63.4 | missed, pending |
@@ -208,7 +208,7 @@ signoff/sakbb.toml, on the extracted leaves (`make datasheet`, build/datasheet/l
 | filter_psrr_pos (dB), vdd to filter output, 200 kHz | filter_psrr | <= -40 | -58.0 | -53.4 | -59.2 | met |
 | zout_follower (Ohm), 2 MHz | opamp_zout | <= 25 | 11.4 | 13.1 | 9.9 | met |
 | thd_follower (dB), by .four | opamp_four | <= -60 | -84.9 | -70.1 | -83.8 | met |
-| step_overshoot (%), 100 mV step | filter_step | <= 8 | 3.77 | 3.75 | 3.72 | met |
+| step_overshoot (%), 100 mV step | filter_step | <= 8 | 3.77 | 3.75 | 3.71 | met |
 | step_settling (ns), to 0.1 mV | filter_step | <= 1500 | 648 | 779 | 525 | met |
 
 The stopband's worst gain is at 40 MHz at every corner, and the datasheet plots the
@@ -305,15 +305,15 @@ filter_thd measures them at that corner.
 
 | Figure (model bench, `make datasheet`) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -3 dB, model (MHz) | 1.9277 | 1.6059 | 2.3780 |
-| -3 dB, extracted leaves (MHz) | 1.9327 | 1.6097 | 2.3850 |
-| f3db_error_pct (%) | 0.26 | 0.23 | 0.29 |
+| -3 dB, model (MHz) | 1.9304 | 1.6082 | 2.3811 |
+| -3 dB, extracted leaves (MHz) | 1.9355 | 1.6121 | 2.3883 |
+| f3db_error_pct (%) | 0.26 | 0.24 | 0.30 |
 | Ca and Cb, fitted (pF) | 5.758, 2.873 | 6.453, 3.229 | 5.099, 2.537 |
-| Corner's move from finite gain, model (%) | +0.80 | +0.76 | +0.83 |
-| Corner's move from finite gain, transistors (%) | +1.06 | +1.00 | +1.13 |
-| Output noise of the model, 10 kHz to 2 MHz (uVrms) | 57.5 | 51.5 | 60.1 |
+| Corner's move from finite gain, model (%) | +0.80 | +0.76 | +0.84 |
+| Corner's move from finite gain, transistors (%) | +1.07 | +1.01 | +1.14 |
+| Output noise of the model, 10 kHz to 2 MHz (uVrms) | 57.5 | 51.4 | 60.1 |
 | sndr_db, 10 MHz blocker (dB) | 65.1 | 57.5 | 64.7 |
-| sndr_4m_db, 4 MHz blocker (dB) | 65.1 | 56.9 | 64.6 |
+| sndr_4m_db, 4 MHz blocker (dB) | 65.1 | 56.9 | 64.7 |
 
 The corner's move from finite gain is taken against the same model with an ideal
 op-amp and the same input loading. The SNDR is set by the noise at tt and ff_hot and by
@@ -336,13 +336,14 @@ filtered analog supply, because PSRR+ reaches 0 dB near 100 MHz, and that vss is
 filter's signal reference (C2 and the pole's plate return to it), so it must be the same
 ground as the mixer's and the ADC's reference.
 
-One clean run of `.ci/run`, in a fresh clone of a00205c with ../shared beside
-it, an empty HOME and CI=true, took 3 min 1 s on this machine (8 cores), with SIGNOFF
-PASS for the macro and the three leaves and SIGNOFF OPEN for signoff/sakbb.toml
-(gain_high_input alone open). The rows of signoff/sakbb.toml take 79 s of it and the
-macro's rows 43 s. Its 94 values of signoff/sakbb.toml (build/signoff/sakbb/spec/values.csv)
+One clean run of `.ci/run`, in a fresh clone of c080c78 with ../shared beside it, an
+empty HOME and CI=true, took 3 min 31 s on this machine (8 cores), with SIGNOFF PASS for
+the macro (its lef check included) and the three leaves, no antenna violation, and
+SIGNOFF OPEN for signoff/sakbb.toml (gain_high_input alone open). The rows of
+signoff/sakbb.toml take 74 s of it and the macro's rows 41 s. Its 94 values of
+signoff/sakbb.toml and 21 of signoff/sakbb_top.toml (build/signoff/*/spec/values.csv)
 equal those of the same rows in `make datasheet`. `make sim` took 1 min 29 s in a fresh
-clone, with the GDS built first.
+clone of a00205c, with the GDS built first.
 
 ## Blocks
 

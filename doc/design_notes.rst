@@ -503,3 +503,26 @@ Both filter_loop and filter_trough still carried the 20 fF wire load on out that
 macro removed from circuits/sakbb.sp. It is gone from both. The phase margin at tt moved
 from 70.40 to 70.56 degrees.
 
+
+Views and antennas
+------------------
+
+Magic's abstract LEF (``lef write -hide``) obstructs the whole area of every layer that
+the cell uses and leaves holes only round the pins. With vdd and vss on met4 tabs a chip's
+met5 grid had nowhere to land, so each tab now carries a 6 um met5 pad with three via4.
+Magic takes as the pin only the plain met5 rectangle round the label, which stopped at
+the vias, so the vias sit at the tab's inner end and the pin reaches the edge.
+
+The kit's fill-block layers of met1 to met4 (62/24, 105/52, 107/24 and 112/4) were drawn
+over the macro first. Magic reads them as obstruction layers in the gaps between wires,
+and the sign-off's extraction then lost the wires' coupling: inp fell from 28.55 to
+9.02 fF, mid from 18.3 to 6.3 fF and g from 62.2 to 12.7 fF, while LVS still passed. With
+the diffusion and poly fill-blocks (22/24 and 33/24) no transistor was extracted at all.
+Only the met5 fill-block (117/4) is drawn, and it moved nothing but vdd and vss, by
+0.24 fF each. The rest stays open in signoff/pending.
+
+In batch, Magic 8.3 keeps antenna violations as feedback areas and prints none, so
+sakbb/antenna.py runs ``antennacheck debug`` first and counts the report lines. A row for
+it in signoff/sakbb_top.toml was refused, because signoff runs a command bench at every
+corner and takes no figure from a command that reads no netlist. ``make antenna`` runs
+in ``make test`` instead.

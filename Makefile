@@ -170,11 +170,14 @@ WIRE_BENCHES := filter_power opamp_ol opamp_slew filter_loop filter_ac
 WIRE_FIGURES := filter_power.idd_ua,opamp_ol.ugf_mhz,opamp_slew.sr_fall_vus,filter_loop.pm_deg,filter_ac.f3db_mhz
 MACRO_WIRE_BENCHES := filter_power filter_startup filter_ac
 MACRO_WIRE_FIGURES := filter_power.idd_ua,filter_startup.settle_us,filter_ac.f3db_mhz
+# A configuration's copy with wire resistance extracted too
+WITH_RC := sed 's/^parasitics = "c"$$/parasitics = "rc"/'
+
 # The rc configurations are the signed-off ones with every cell's parasitics set to rc, written anew each run.
 wires: gds
 	@mkdir -p build/wires
-	@sed 's/^parasitics = "c"$$/parasitics = "rc"/' $(CONFIG) > build/wires/wires.toml
-	@sed 's/^parasitics = "c"$$/parasitics = "rc"/' $(TOP_CONFIG) > build/wires/macro_wires.toml
+	@$(WITH_RC) $(CONFIG) > build/wires/wires.toml
+	@$(WITH_RC) $(TOP_CONFIG) > build/wires/macro_wires.toml
 	@test $$(grep -c '^parasitics = "rc"$$' build/wires/wires.toml) -eq $(words $(LEAVES)) || \
 	{ echo "make wires: $(CONFIG) does not give each of $(LEAVES) parasitics = \"c\"" >&2; exit 1; }
 	@test $$(grep -c '^parasitics = "rc"$$' build/wires/macro_wires.toml) -eq 1 || \
@@ -201,7 +204,7 @@ wires-split: gds
 	@rm -rf build/wires_split && mkdir -p build/wires_split
 	@for run in $(SPLIT_RUNS); do \
 	name=$${run%%:*}; rest=$${run#*:}; config=$${rest%%:*}; \
-	sed 's/^parasitics = "c"$$/parasitics = "rc"/' $$config > build/wires_split/$$name.toml; \
+	$(WITH_RC) $$config > build/wires_split/$$name.toml; \
 	grep -q '^parasitics = "rc"$$' build/wires_split/$$name.toml || \
 	{ echo "make wires-split: $$config has no parasitics = \"c\"" >&2; exit 1; }; \
 	for kind in c rc; do \

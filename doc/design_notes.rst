@@ -415,7 +415,7 @@ plates' returns. On the macro the move splits as follows:
 Share of the move (%)                   tt        ss_cold   ff_hot
 ======================================  ========  ========  ========
 heads, held by the kit's model          -0.314    -0.294    -0.346
-the network's wiring                    -0.096    -0.089    -0.111
+the network's wiring                    -0.097    -0.090    -0.111
 ======================================  ========  ========  ========
 
 The wiring's share is what silicon would show, so we centred the network on the rc

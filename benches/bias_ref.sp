@@ -7,7 +7,11 @@
 
 * 100 ns supply edge from 0 V
 vdd vdd 0 pwl(0 0 100n {vdd})
-xdut vdd 0 vbn sakbb_bias
+* ena held high by the register file's driver, through its 1 kOhm output
+vena ena_drv 0 pwl(0 0 100n {vdd})
+rena ena_drv ena 1k
+
+xdut vdd 0 vbn ena en enb sakbb_bias
 
 * the gates that vbn drives in the core: tail, sink and the Mz bias sink
 vdrain drain 0 0.9

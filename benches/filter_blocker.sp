@@ -4,6 +4,10 @@
 
 * supply settled from the operating point
 vdd vdd 0 dc {vdd}
+* ena held high by the register file's driver, through its 1 kOhm output
+vena ena_drv 0 dc {vdd}
+rena ena_drv ena 1k
+
 
 * One tone source feeds two filters, the second through the blocker in series.
 vtone tone 0 sin(0.95 0.15 200k)
@@ -11,12 +15,12 @@ vblocker mixed tone sin(0 0.15 4meg)
 
 * tone alone
 rsrc_alone tone in_alone 1k
-xalone vdd 0 in_alone out_alone sakbb
+xalone vdd 0 in_alone out_alone ena sakbb
 cload_alone out_alone 0 2p
 
 * tone and blocker
 rsrc_mixed mixed in_mixed 1k
-xmixed vdd 0 in_mixed out_mixed sakbb
+xmixed vdd 0 in_mixed out_mixed ena sakbb
 cload_mixed out_mixed 0 2p
 
 .save v(out_alone) v(out_mixed)

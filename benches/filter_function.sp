@@ -4,12 +4,16 @@
 
 * supply ramp
 vdd vdd 0 pwl(0 0 1u {vdd})
+* ena held high by the register file's driver, through its 1 kOhm output
+vena ena_drv 0 pwl(0 0 1u {vdd})
+rena ena_drv ena 1k
+
 
 * tone and blocker in series, 0.3 Vpp each about the common mode
 vtone src blocker sin(0.95 0.15 200k)
 vblocker blocker 0 sin(0 0.15 10meg)
 rsrc src in 1k
-xdut vdd 0 in out sakbb
+xdut vdd 0 in out ena sakbb
 cload out 0 2p
 
 .save v(src) v(out)

@@ -7,8 +7,8 @@
 * which opens the negative path through inn and the positive path through C1, mid, R2 and inp alike.
 * Breaking at inn would leave the positive path closed. The probe can't go into circuits/, so this
 * copy holds the same instances as sakbb with that one node split.
-.subckt sakbb_split vdd vss in out drive
-x1 vdd vss inp out drive sakbb_opamp
+.subckt sakbb_split vdd vss in out drive ena
+x1 vdd vss inp out drive ena sakbb_opamp
 x2 in inp out vss sakbb_sk
 .ends sakbb_split
 
@@ -16,9 +16,13 @@ x2 in inp out vss sakbb_sk
 .param load=2p
 
 vdd vdd 0 {vdd}
+* ena held high by the register file's driver, through its 1 kOhm output
+vena ena_drv 0 {vdd}
+rena ena_drv ena 1k
+
 vin src 0 dc 0.95
 rsrc src in 1k
-xdut vdd 0 in out drive sakbb_split
+xdut vdd 0 in out drive ena sakbb_split
 cload out 0 {load}
 
 * voltage and current injection at the break

@@ -19,11 +19,15 @@
 
 * supply settled from the operating point, input at 0 V for 5 us, then at vdd for 5 us
 vdd vdd 0 dc {vdd}
+* ena held high by the register file's driver, through its 1 kOhm output
+vena ena_drv 0 dc {vdd}
+rena ena_drv ena 1k
+
 vin src 0 pwl(0 {cm}
 + {low_start} {cm} {low_start+edge} 0 {low_end} 0 {low_end+edge} {cm}
 + {high_start} {cm} {high_start+edge} {vdd} {high_end} {vdd} {high_end+edge} {cm})
 rsrc src in 1k
-xdut vdd 0 in out sakbb
+xdut vdd 0 in out ena sakbb
 cload out 0 2p
 
 * The 0.1 mV band is a ten-thousandth of the output, so reltol is a hundredfold tighter than the default.

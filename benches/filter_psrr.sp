@@ -5,10 +5,14 @@
 * The filter's vss pin, which is also the return of C2 and of the wire loads, has its own
 * source against node 0, so that the input and the load stay referred to node 0.
 vdd vdd 0 dc {vdd} ac 0
+* ena held high by the register file's driver, through its 1 kOhm output
+vena ena_drv 0 dc {vdd}
+rena ena_drv ena 1k
+
 vss vss 0 dc 0 ac 0
 vin src 0 dc 0.95
 rsrc src in 1k
-xdut vdd vss in out sakbb
+xdut vdd vss in out ena sakbb
 cload out 0 2p
 
 .control

@@ -10,9 +10,13 @@
 
 * supply ramp, input held at the common mode
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
+* ena held high by the register file's driver, through its 1 kOhm output
+vena ena_drv 0 pwl(0 0 {ramp} {vdd})
+rena ena_drv ena 1k
+
 vin src 0 dc 0.95
 rsrc src in 1k
-xdut vdd 0 in out sakbb
+xdut vdd 0 in out ena sakbb
 cload out 0 2p
 
 .control

@@ -13,9 +13,13 @@
 
 * supply ramp, then a 100 mV input step once the filter has settled
 vdd vdd 0 pwl(0 0 1u {vdd})
+* ena held high by the register file's driver, through its 1 kOhm output
+vena ena_drv 0 pwl(0 0 1u {vdd})
+rena ena_drv ena 1k
+
 vin src 0 pwl(0 0.9 {edge} 0.9 {edge+1n} 1.0)
 rsrc src in 1k
-xdut vdd 0 in out sakbb
+xdut vdd 0 in out ena sakbb
 cload out 0 2p
 
 .control

@@ -3,9 +3,13 @@
 .include $ROOT/circuits/sakbb.sp
 
 vdd vdd 0 {vdd}
+* ena held high by the register file's driver, through its 1 kOhm output
+vena ena_drv 0 {vdd}
+rena ena_drv ena 1k
+
 vin src 0 dc 0.95 ac 1
 rsrc src in 1k
-xdut vdd 0 in out sakbb
+xdut vdd 0 in out ena sakbb
 cload out 0 2p
 
 .control

@@ -7,9 +7,13 @@
 
 * supply ramp
 vdd vdd 0 pwl(0 0 1u {vdd})
+* ena held high by the register file's driver, through its 1 kOhm output
+vena ena_drv 0 pwl(0 0 1u {vdd})
+rena ena_drv ena 1k
+
 vin src 0 sin({cm} 0.15 200k)
 rsrc src in 1k
-xdut vdd 0 in out sakbb
+xdut vdd 0 in out ena sakbb
 cload out 0 2p
 
 .save v(out)

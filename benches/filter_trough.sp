@@ -6,11 +6,15 @@
 .param kick=20u
 
 vdd vdd 0 {vdd}
+* ena held high by the register file's driver, through its 1 kOhm output
+vena ena_drv 0 {vdd}
+rena ena_drv ena 1k
+
 vin src 0 dc 0.95 sin(0.95 0.15 200k 0 0 0)
 rsrc src in 1k
 * sakbb from its blocks, so that the probes on node a and Mz's gate reach the extracted core
-xbias vdd 0 vbn sakbb_bias
-xota vdd 0 inp out vbn out sakbb_ota
+xbias vdd 0 vbn ena en enb sakbb_bias
+xota vdd 0 inp out vbn out en enb sakbb_ota
 xsk in inp out 0 sakbb_sk
 cload out 0 2p
 

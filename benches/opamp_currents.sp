@@ -4,10 +4,14 @@
 .include $ROOT/circuits/sakbb_ota.sp
 
 vdd vdd 0 {vdd}
+* ena held high by the register file's driver, through its 1 kOhm output
+vena ena_drv 0 {vdd}
+rena ena_drv ena 1k
+
 vin src 0 dc 0.95
 rsrc src inp 1k
-xbias vdd 0 vbn sakbb_bias
-xota vdd 0 inp out vbn out sakbb_ota
+xbias vdd 0 vbn ena en enb sakbb_bias
+xota vdd 0 inp out vbn out en enb sakbb_ota
 cload out 0 2p
 
 .control

@@ -3,9 +3,13 @@
 
 * supply ramp
 vdd vdd 0 pwl(0 0 1u {vdd})
+* ena held high by the register file's driver, through its 1 kOhm output
+vena ena_drv 0 pwl(0 0 1u {vdd})
+rena ena_drv ena 1k
+
 vin src 0 sin(0.95 0.15 200k)
 rsrc src inp 1k
-xdut vdd 0 inp out out sakbb_opamp
+xdut vdd 0 inp out out ena sakbb_opamp
 cload out 0 2p
 
 .save v(out)

@@ -3,9 +3,13 @@
 .include $ROOT/circuits/sakbb_opamp.sp
 
 vdd vdd 0 {vdd}
+* ena held high by the register file's driver, through its 1 kOhm output
+vena ena_drv 0 {vdd}
+rena ena_drv ena 1k
+
 vin src 0 dc 0.95 ac 1
 rsrc src inp 1k
-xdut vdd 0 inp inn out sakbb_opamp
+xdut vdd 0 inp inn out ena sakbb_opamp
 cload out 0 2p
 
 * DC feedback only

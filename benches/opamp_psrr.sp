@@ -4,10 +4,14 @@
 * The op-amp's vss pin has its own source against node 0, which keeps the input and
 * the load referred to node 0 while that pin moves.
 vdd vdd 0 dc {vdd} ac 0
+* ena held high by the register file's driver, through its 1 kOhm output
+vena ena_drv 0 dc {vdd}
+rena ena_drv ena 1k
+
 vss vss 0 dc 0 ac 0
 vin src 0 dc 0.95
 rsrc src inp 1k
-xdut vdd vss inp out out sakbb_opamp
+xdut vdd vss inp out out ena sakbb_opamp
 cload out 0 2p
 
 .control

@@ -2,9 +2,13 @@
 .include $ROOT/circuits/sakbb_opamp.sp
 
 vdd vdd 0 {vdd}
+* ena held high by the register file's driver, through its 1 kOhm output
+vena ena_drv 0 {vdd}
+rena ena_drv ena 1k
+
 vin src 0 pulse(0.6 1.3 1u 1n 1n 2u 10u)
 rsrc src inp 1k
-xdut vdd 0 inp out out sakbb_opamp
+xdut vdd 0 inp out out ena sakbb_opamp
 cload out 0 2p
 
 .control

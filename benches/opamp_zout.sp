@@ -2,11 +2,15 @@
 .include $ROOT/circuits/sakbb_opamp.sp
 
 vdd vdd 0 {vdd}
+* ena held high by the register file's driver, through its 1 kOhm output
+vena ena_drv 0 {vdd}
+rena ena_drv ena 1k
+
 vin src 0 dc 0.95
 
 * open loop, DC feedback only as in opamp_ol
 rsrc src inp 1k
-xdut vdd 0 inp inn out sakbb_opamp
+xdut vdd 0 inp inn out ena sakbb_opamp
 cload out 0 2p
 rdc out inn 1g
 cdc inn 0 1
@@ -14,7 +18,7 @@ iout 0 out dc 0 ac 1
 
 * follower
 rfollower src follower_in 1k
-xfollower vdd 0 follower_in follower_out follower_out sakbb_opamp
+xfollower vdd 0 follower_in follower_out follower_out ena sakbb_opamp
 cfollower follower_out 0 2p
 ifollower 0 follower_out dc 0 ac 1
 

@@ -2,8 +2,12 @@
 .include $ROOT/circuits/sakbb_opamp.sp
 
 vdd vdd 0 {vdd}
+* ena held high by the register file's driver, through its 1 kOhm output
+vena ena_drv 0 {vdd}
+rena ena_drv ena 1k
+
 vin inp 0 dc 0.95 ac 1
-xdut vdd 0 inp out out sakbb_opamp
+xdut vdd 0 inp out out ena sakbb_opamp
 cload out 0 2p
 
 .control

@@ -1,10 +1,14 @@
 * model opamp: node voltages and input noise of sakbb_ota, open loop with 2 pF
 * M7's Cgd moves vbn, so the bias node is part of the fit.
 vdd vdd 0 {vdd}
+* ena held high by the register file's driver, through its 1 kOhm output
+vena ena_drv 0 {vdd}
+rena ena_drv ena 1k
+
 vin src 0 dc 0.95 ac 1
 rsrc src inp 1k noisy=0
-xbias vdd 0 vbn sakbb_bias
-xota vdd 0 inp inn vbn out sakbb_ota
+xbias vdd 0 vbn ena en enb sakbb_bias
+xota vdd 0 inp inn vbn out en enb sakbb_ota
 cload out 0 2p
 
 * DC feedback only, open above 1e-10 Hz

@@ -17,14 +17,14 @@ xmw2 w1 vdd w2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.4
 xmw3 w2 vdd w3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmw4 w3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Schmitt trigger, output enb: the stacks set the thresholds, near 56 and 38 % of vdd at tt,
-* and the feedback pair (mp3, mn3), at L of 0.5 um, the hysteresis
+* Schmitt trigger, output enb: the stacks set the thresholds (53 and 41 % of vdd at tt), and the
+* long feedback pair (mp3, mn3) keeps the falling one over 30 % of vdd at ss_cold
 xmp1 sp ena vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.26 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp2 enb ena sp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.26 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp3 sp enb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp3 sp enb vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn1 sn ena vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.26 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn2 enb ena sn vss sky130_fd_pr__nfet_01v8 w=1 l=0.26 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn3 sn enb vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn3 sn enb vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * inverter to en, sized to drive the gates of the core's switches across the macro
 xmp4 en enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.26 ad=0.29 as=0.29 pd=2.58 ps=2.58

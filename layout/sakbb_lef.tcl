@@ -16,10 +16,10 @@ proc abstract {} {
     extract do local
     extract all
 
-    # Only the four pin labels become ports. The leaves' probe labels (x2_a, x1_tail) sit in
+    # Only the five pin labels become ports. The leaves' probe labels (x2_a, x1_tail) sit in
     # the subcells, and Magic writes a LEF pin only for a port of the top cell.
     property LEFclass BLOCK
-    foreach {name class use} {vdd inout power vss inout ground in input signal out output signal} {
+    foreach {name class use} {vdd inout power vss inout ground in input signal out output signal ena input signal} {
         select top cell
         findlabel $name
         port make

@@ -105,21 +105,27 @@ def test_views_agree(tmp_path, lef_text):
     assert views(tmp_path, VERILOG.read_text(), lef_text) == []
 
 
-def test_views_hold_the_four_pins(tmp_path, lef_text):
-    assert spice_ports(SPICE) == ["vdd", "vss", "in", "out"]
+def test_views_hold_the_five_pins(tmp_path, lef_text):
+    assert spice_ports(SPICE) == ["vdd", "vss", "in", "out", "ena"]
     assert verilog_ports(VERILOG, tmp_path) == [
-        ("vdd", "INOUT"), ("vss", "INOUT"), ("in", "INPUT"), ("out", "OUTPUT")]
+        ("vdd", "INOUT"), ("vss", "INOUT"), ("in", "INPUT"), ("out", "OUTPUT"), ("ena", "INPUT")]
     assert lef_pins(LEF) == {
         "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND"),
-        "in": ("INPUT", "SIGNAL"), "out": ("OUTPUT", "SIGNAL")}
+        "in": ("INPUT", "SIGNAL"), "out": ("OUTPUT", "SIGNAL"), "ena": ("INPUT", "SIGNAL")}
 
 
 def test_power_pins_only_under_use_power_pins(tmp_path):
-    assert verilog_ports(VERILOG, tmp_path, power=False) == [("in", "INPUT"), ("out", "OUTPUT")]
+    assert verilog_ports(VERILOG, tmp_path, power=False) == [("in", "INPUT"), ("out", "OUTPUT"), ("ena", "INPUT")]
 
 
 def test_lef_states_antenna_areas_on_out(lef_text):
     pin = lef_text[lef_text.index("PIN out"):lef_text.index("END out")]
+    assert "ANTENNAGATEAREA" in pin
+    assert "ANTENNADIFFAREA" in pin
+
+
+def test_lef_states_the_diode_on_ena(lef_text):
+    pin = lef_text[lef_text.index("PIN ena"):lef_text.index("END ena")]
     assert "ANTENNAGATEAREA" in pin
     assert "ANTENNADIFFAREA" in pin
 
@@ -160,7 +166,7 @@ def test_wrong_direction_fails(tmp_path, lef_text):
 
 
 def test_misspelt_spice_port_fails(tmp_path, lef_text):
-    spice = SPICE.read_text().replace(".subckt sakbb vdd vss in out", ".subckt sakbb vdd gnd in out")
+    spice = SPICE.read_text().replace(".subckt sakbb vdd vss in out ena", ".subckt sakbb vdd gnd in out ena")
     found = views(tmp_path, VERILOG.read_text(), lef_text, spice)
     assert any("SPICE" in line for line in found)
 

@@ -6,6 +6,7 @@ module sakbb (
     inout vss,
 `endif
     input in,
-    output out
+    output out,
+    input ena
 );
 endmodule

@@ -617,6 +617,21 @@ OVERLOAD = (
     ("Settling to 0.1 mV after 5 us at vdd", "filter_overload", "overload_high_settle_us", "", "us"),
 )
 
+POWER_DOWN = (
+    ("Supply current, ena low", "filter_standby", "standby_low_ua", "", "uA"),
+    ("Supply current, ena let go", "filter_standby", "standby_float_ua", "", "uA"),
+    ("Wake, out within 10 mV", "filter_wake", "wake_out_us", "", "us"),
+    ("Wake, g within 30 mV", "filter_wake", "wake_g_us", "", "us"),
+    ("Wake, both", "filter_wake", "wake_us", "", "us"),
+    ("Excursion of out during wake", "filter_wake", "excursion_mv", "", "mV"),
+    ("ena rising threshold", "ena_receiver", "vth_rise_v", "", "V"),
+    ("ena falling threshold", "ena_receiver", "vth_fall_v", "", "V"),
+    ("ena hysteresis", "ena_receiver", "hysteresis_mv", "", "mV"),
+    ("ena pull-down current, ena at vdd", "ena_receiver", "iena_ua", "", "uA"),
+    ("ena input capacitance, ena low", "ena_receiver", "cin_low_ff", "", "fF"),
+    ("ena input capacitance, ena high", "ena_receiver", "cin_high_ff", "", "fF"),
+)
+
 # The bipolar original, from Investigation of operational amplifier parameters, a
 # PSPICE example: its sections "Simulation results for presented OA (in open loop
 # without load)" and "... (in follower configuration with 5k load)", at +-5 V.
@@ -948,6 +963,7 @@ def build(folder):
         "project_table": spec_table(leaves, macro, project=True),
         "parameters": figure_table(PARAMETERS, leaves, macro),
         "overload": figure_table(OVERLOAD, leaves, macro, first="Recovery"),
+        "power_down": figure_table(POWER_DOWN, leaves, macro, first="Power-down"),
         "schematic": schematic_table(folder, leaves, macro),
         "finite_gain": finite_gain_text(leaves),
         "load": load_table(corners),

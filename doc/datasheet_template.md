@@ -164,6 +164,28 @@ vdd through Cb, so Mz's VSG drops, its channel carries a drop of its own and Rz 
 until Rb brings node a back (the design notes give a run with the nodes probed). The
 ringing has died out well inside the settling times above.
 
+### Power-down
+
+ena is a 1.8 V CMOS input (high runs the filter) with a Schmitt receiver and a weak
+pull-down, so a floating ena reads low. With ena low the reference's branch, the tail
+and every sink are off, out1 sits at vdd, Mz's gate g at vss, and out is joined to inp
+by a small transmission gate, so that out rests at the input's common mode. In
+filter_standby one filter has ena driven low and the other has its ena driver let go
+after 5 us with 1 pF on the pin. Each reads its supply current from the last 10 us of a
+60 us transient. In filter_wake ena rises through a 1 us edge from 10 kOhm, and the
+filter is awake once out stays within 10 mV and g within 30 mV of their rest, counted
+from the start of the edge. The thresholds, the pull-down current and the pin's
+capacitance come from ena_receiver on the drawn bias generator, without the macro's
+route from the pin.
+
+{{power_down}}
+
+At wake the tail and the sink come up together on vbn, while out1 must fall from vdd
+before M6 conducts. The sink pulls out down meanwhile, so out dips for a few tens of
+nanoseconds before the loop takes it back (the excursion above). Then Mz's gate is held
+at vss until node a has recovered, taken to x past Rg and left on Rg again, each step
+timed by a ramp of the bias current.
+
 ### System model
 
 The model's open loop is held to the op-amp's runs from 10 kHz to 50 MHz and its noise to

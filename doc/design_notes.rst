@@ -526,3 +526,94 @@ sakbb/antenna.py runs ``antennacheck debug`` first and counts the report lines. 
 it in signoff/sakbb_top.toml was refused, because signoff runs a command bench at every
 corner and takes no figure from a command that reads no netlist. ``make antenna`` runs
 in ``make test`` instead.
+
+
+Power-down and wake
+-------------------
+
+ena meets a Schmitt receiver in the bias generator, which sends en and enb on to the core.
+With ena low a pfet opens the reference's branch, vbn goes to vss, out1 to vdd, Mz's gate g
+to vss, the switch between x and Rg opens and a small transmission gate joins out to inp.
+The figures below are from ``signoff sim signoff/sakbb.toml filter_wake`` (and
+filter_standby, ena_receiver) with ``--schematic``.
+
+The first cut had the antenna diode's terminals the wrong way round. The kit's
+sky130_fd_pr__diode_pw2nd_05v5 takes the p-well (anode) first, as the standard cells
+write it, so the diode was forward-biased and clamped ena at 0.84 V from its 10 kOhm
+driver. Nothing woke up.
+
+With the diode fixed, the wake followed the plan's fast path: Rg bypassed from the moment
+en rose, so g reached x within about 50 ns. The output then rang for about 1 us and was
+awake only 1.85 us after the start of the edge at tt, with 444 mV of excursion. The cause
+is node a. out1 falls from vdd to about vdd - VSG6 at wake and takes a down with it
+through Ca, to about 1.0 V at tt. With g already at x, Mz was off and the Miller branch
+open until Rb (0.36 us) had brought a back.
+
+Holding a at vdd with a strong pfet while the bypass was closed made it worse. Ca then
+loads out1 as a plain 5 pF capacitor, and the tail's 132 uA must take out1 down by 0.93 V
+before M6 conducts, while M7's 290 uA pulls out down. out fell to 10 mV (942 mV of
+excursion). Any scheme in which all of Ca's charge goes through the tail has this
+problem, because M7 carries 2.2 times the tail's current.
+
+The wake now runs in three steps. In step A g stays at vss, so Mz conducts as a falls,
+and a weak clamp (W 0.42 um, L 1 um) beside Rb refills Ca. In step B g is taken to x
+through both switches past Rg. In step C Rg is back in place. The first try timed the
+steps from one ramp and two skewed inverters, which needed the step A inverter to switch
+high on the ramp. At ss_cold the pfet's threshold pulled that inverter's trip point down
+to 0.66 V, so step A ran 1.4 us and the wake took 2.13 us. Two ramps, discharged by
+copies of the sink current at a ratio of 1.5 into equal MOS capacitors and read by equal
+inverters, keep the steps in order at every corner. The wake reads 1.23 us at tt with
+696 mV of excursion. The dip of out in the first tens of nanoseconds remains. It is
+stated in the datasheet, which gives no limit for it.
+
+The receiver's first sizes set the rising threshold at 65 to 70 % of vdd and the falling
+one down to 25 % at ss_cold. Wider stacks and a longer feedback pair (L 1.5 um on the
+pfet, 1 um on the nfet) bring them to 50 to 60 % and 32 to 44 %, against the usual
+1.8 V CMOS levels of 65 and 30 %.
+
+Standby current is under 1 nA at every corner (filter_standby). ``make leakage``
+(runs/leakage.txt) lists the channel current of each device that holds off the supply at
+ff_hot, from the schematic's operating point with ena low. Every such device has L of
+0.26 um or more.
+
+.. list-table:: Channel current of the off devices with ena low at ff_hot (runs/leakage.txt)
+   :header-rows: 1
+
+   * - Device
+     - W / L (um)
+     - Channel current (pA)
+   * - Reference switch (bias)
+     - 40 / 0.26
+     - 7.1
+   * - Schmitt nfet stack, feedback pfet, en inverter pfet (bias)
+     - 1 / 0.26, 0.42 / 1.5, 1 / 0.26
+     - under 1.5
+   * - Load M3, M4
+     - 360 / 0.3
+     - 298, 0.03
+   * - Tail M5
+     - 180 / 2
+     - 533
+   * - Output M6
+     - 360 / 0.26
+     - 43
+   * - Sink M7
+     - 360 / 2
+     - 1091
+   * - Gate diode M9 and its sink M8
+     - 30 / 0.26, 30 / 2
+     - 113, 103
+   * - x switch, nfet and pfet
+     - 1 / 0.26
+     - 2.7, under 0.01
+   * - Ramp sinks
+     - 1.5 / 2, 1 / 2
+     - 4.1, 2.3
+   * - Step inverters (two pfets, two nfets)
+     - 1 / 0.26, 0.42 / 0.26
+     - 1.4, 18
+
+M7's current flows from out, which the transmission gate holds at the input's common
+mode, so it comes from the input's source and not from vdd. M5's comes through the load
+and the pair. The supply current at the same operating point is 0.88 nA
+(standby_op_na).

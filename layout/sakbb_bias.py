@@ -18,10 +18,11 @@ GENERATED = {
     "reference": ("res_high_po_0p69", dict(l=9.0, nx=PIECES)),
     "switch": ("pfet_01v8", dict(w=10, l=0.26, nf=4, topc=0, botc=1)),        # mr, w 40 in four fingers
     "stack_p": ("pfet_01v8", dict(w=2, l=0.26, nf=1, topc=0, botc=1)),        # mp1, mp2
-    "feedback_p": ("pfet_01v8", dict(w=0.42, l=0.5, nf=1, topc=0, botc=1)),   # mp3
+    "feedback_p": ("pfet_01v8", dict(w=0.42, l=1.5, nf=1, topc=0, botc=1)),   # mp3
     "inverter_p": ("pfet_01v8", dict(w=1, l=0.26, nf=1, topc=0, botc=1)),     # mp4
     "stack_n": ("nfet_01v8", dict(w=1, l=0.26, nf=1, topc=1, botc=0)),        # mn1, mn2
-    "feedback_n": ("nfet_01v8", dict(w=0.42, l=0.5, nf=1, topc=1, botc=0)),   # mn3, md
+    "feedback_n": ("nfet_01v8", dict(w=0.42, l=1, nf=1, topc=1, botc=0)),     # mn3
+    "pull_down": ("nfet_01v8", dict(w=0.42, l=0.5, nf=1, topc=1, botc=0)),    # md
     "inverter_n": ("nfet_01v8", dict(w=0.42, l=0.26, nf=1, topc=1, botc=0)),  # mn4
     "weak_top": ("nfet_01v8", dict(w=0.42, l=8, nf=1, topc=1, botc=0)),       # mw1, mw3
     "weak_bottom": ("nfet_01v8", dict(w=0.42, l=8, nf=1, topc=0, botc=1)),    # mw2, mw4
@@ -129,7 +130,7 @@ def draw():
 
     # receiver nfets right of the diode row, gate contacts up
     n_row = row(canvas, right_dummy.box.right + 860, [
-        ("feedback_n", ["vbn", "vss"], "enb"),      # md
+        ("pull_down", ["vbn", "vss"], "enb"),       # md
         ("inverter_n", ["vss", "en"], "enb"),       # mn4
         ("feedback_n", ["vdd", "sn"], "enb"),       # mn3
         ("stack_n", ["enb", "sn"], "ena"),          # mn2
@@ -340,7 +341,7 @@ def draw():
     # en and enb from the pfet row's tracks to the nfet row's on met3.
     # enb's met3 passes over the nfets' enb gate line and drops onto it there.
     jumpers = {"en": max(x for x, _ in spans["p", "en"]) + 500,
-               "enb": min(x for x, _ in spans["p", "enb"]) - 600}
+               "enb": min(min(x for x, _ in spans["p", "enb"]) - 600, n_lines["enb"].right - 200)}
     for net, x in jumpers.items():
         tap("p", net, x, p_track[net])
         tap("n", net, x, n_track[net])

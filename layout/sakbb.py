@@ -162,6 +162,12 @@ def draw():
     hline(canvas, MET2, box.left, in_pin.x + 200, in_pin.y, 320)
     canvas.label(MET2_LABEL, "in", box.left + 200, in_pin.y)
 
+    # ena straight out to the left edge under the network, where the bias generator's
+    # receiver and antenna diode meet it first
+    ena_pin = bias.labels("ena")[0]
+    hline(canvas, MET2, box.left, ena_pin.x + 200, ena_pin.y, 320)
+    canvas.label(MET2_LABEL, "ena", box.left + 200, ena_pin.y)
+
     bus = bus_at(core, out_bus)
     canvas.rect(MET3, bus.left, box.bottom, bus.right, bus.bottom + 1000)
     canvas.label(MET3_LABEL, "out", bus.center().x, box.bottom + 200)

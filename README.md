@@ -349,13 +349,13 @@ clone of a00205c, with the GDS built first.
 
 | Cell | File | Ports | Contents |
 |---|---|---|---|
-| sakbb_bias | circuits/sakbb_bias.sp | vdd vss vbn | res_high_po in eleven pieces into a diode-connected nfet_01v8, drawn by layout/sakbb_bias.py |
+| sakbb_bias | circuits/sakbb_bias.sp | vdd vss vbn ena en enb | res_high_po in eleven pieces, behind a pfet switch, into a diode-connected nfet_01v8, and the ena receiver (antenna diode, weak pull-down, Schmitt trigger) that drives en and enb, drawn by layout/sakbb_bias.py |
 | sakbb_stage1 | circuits/sakbb_stage1.sp | vdd vss inp inn vbn out1 | nfet_01v8_lvt pair, nfet_01v8 tail, pfet_01v8 mirror with res_high_po degeneration |
-| sakbb_stage2 | circuits/sakbb_stage2.sp | vdd vss out1 vbn out | M6, sink, split MIM Miller branch with Mz, Mz's gate bias |
-| sakbb_ota | circuits/sakbb_ota.sp | vdd vss inp inn vbn out | stage 1 and stage 2, drawn by layout/sakbb_ota.py |
-| sakbb_opamp | circuits/sakbb_opamp.sp | vdd vss inp inn out | bias and core |
+| sakbb_stage2 | circuits/sakbb_stage2.sp | vdd vss out1 vbn out en enb | M6, sink, split MIM Miller branch with Mz, Mz's gate bias, and the power-down and wake switches with their two timing ramps |
+| sakbb_ota | circuits/sakbb_ota.sp | vdd vss inp inn vbn out en enb | stage 1 and stage 2, and the gate that joins out to inp with ena low, drawn by layout/sakbb_ota.py |
+| sakbb_opamp | circuits/sakbb_opamp.sp | vdd vss inp inn out ena | bias and core |
 | sakbb_sk | circuits/sakbb_sk.sp | in inp out vss | R1 and R2 (res_high_po, four pieces each between two dummies), C1 (two units), C2, the pole's plate (cap_mim_m3_1), drawn by layout/sakbb_sk.py |
-| sakbb | circuits/sakbb.sp | vdd vss in out | op-amp as a follower with the network, drawn by layout/sakbb.py as the macro |
+| sakbb | circuits/sakbb.sp | vdd vss in out ena | op-amp as a follower with the network, drawn by layout/sakbb.py as the macro |
 
 R1 is 1 kOhm shorter than R2, because the 1 kOhm source of the bench and the mixer
 completes it. C1 is two units of C2's plate, so that C1/C2 holds at 2 as drawn.
@@ -435,6 +435,7 @@ on signoff/pending.
 | `make mismatch` | 30 fixed seeds of offset, loop and Rz·gm6, writes runs/mismatch.txt |
 | `make load` | filter_loop with 0.5 to 10 pF on out at the three corners, writes runs/load.txt |
 | `make blocker` | in-channel distortion of the macro with and without a 4 MHz blocker, writes runs/blocker.txt |
+| `make leakage` | the channel current of each device that holds off the supply with ena low, from the schematic, writes runs/leakage.txt |
 | `make attempts` | the recorded attempts at the rows that stay out of reach, writes runs/attempts/ |
 | `make datasheet` | every bench at tt, ss_cold and ff_hot on the macro and the leaves, offset and noise on the schematic, then writes doc/datasheet.md and its plots |
 
@@ -446,9 +447,12 @@ project: mz_bias_sink_tenth (M8 at a tenth of its W/L, in the schematic and the 
 script, fails phase_margin), network_c2_as_c1 (C2 drawn as two units like C1, in the
 schematic and the layout script, which moves the model's corner near 0.92 MHz and fails
 model_corner), miller_plates_swapped (Ca drawn with its plates the other way round,
-fails lvs of sakbb_ota) and macro_feedback_on_inp (the macro's feedback jumper dropped
-onto the core's inp bus instead of inn, fails lvs of sakbb). sakbb has no logic, so it has no logic fault, logic testbench
-or OpenROAD flow. sweeps/ holds the configurations of the crossing, mismatch and rail
+fails lvs of sakbb_ota), macro_feedback_on_inp (the macro's feedback jumper dropped
+onto the core's inp bus instead of inn, fails lvs of sakbb) and x_switch_left_out (the
+switch between x and Rg left out, in the schematic and the layout script, fails standby
+on the macro). sakbb has no synthesised logic, so it has no logic testbench or OpenROAD
+flow. The ena receiver and the wake's timing are transistor circuits, run by
+filter_standby, filter_wake and ena_receiver. sweeps/ holds the configurations of the crossing, mismatch and rail
 runs, of the blocker run and the patches of the recorded attempts.
 
 ## Documents

@@ -365,7 +365,7 @@ more than the imbalance.
 
 The bias generator's diode sets every mirror at about 1.6 % for each mV between its
 source and the sinks'. The rail table above solves the sinks' track with the diode's
-28.8 uA entering at the tie: every source on the track is within 0.404 mV of it at
+28.8 uA entering at the tie: every source on the track is within 0.413 mV of it at
 ff_hot. Inside the bias generator the diode's sources lie 0.16 mV at most above its pin
 (see the bias generator's section), and the 2.3 um of 0.32 um met2 from the pin to the
 core adds about 0.03 mV, figured by hand from the drawn width. Both sets of sources sit above the tie, so they are within

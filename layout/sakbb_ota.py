@@ -6,8 +6,8 @@ import json
 
 import klayout.db as db
 
-from kit import (GDS, MCON, MET1, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, RING_WIDTH, VIA1, VIA2, VIA3, Canvas,
-                 Placed, centre_x, snap)
+from kit import (GDS, LI, LICON, MCON, MET1, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, NSDM, NWELL, RING_WIDTH, TAP,
+                 VIA1, VIA2, VIA3, Canvas, Placed, boxes, centre_x, snap)
 from rails import rail_table
 
 CAPM = (89, 44)
@@ -20,6 +20,8 @@ CAPM = (89, 44)
 # M6's gate is contacted at both ends of its fingers.
 # ccov +5 leaves each MIM's top-plate contact as a narrow strip on the plate's left edge,
 # because Magic counts met4 over the plate as extra capacitance.
+# The power-down and wake devices are at the schematic's sizes. The standby gate and the pullup
+# have their gate contacts below, where en and enb come up.
 GENERATED = {
     "pair_top": ("nfet_01v8_lvt", dict(w=10, l=1, nf=2, topc=1, botc=0)),
     "pair_bottom": ("nfet_01v8_lvt", dict(w=10, l=1, nf=2, topc=0, botc=1)),
@@ -36,6 +38,18 @@ GENERATED = {
     "miller_a": ("cap_mim_m3_1", dict(w=26.65, l=26.65, ccov="+5")),
     "miller_b": ("cap_mim_m3_1", dict(w=18.7, l=18.7, ccov="+5")),
     "gate_hold": ("cap_mim_m3_1", dict(w=27, l=27, ccov="+5")),
+    "standby_n": ("nfet_01v8", dict(w=0.42, l=0.15, nf=1, topc=0, botc=1)),
+    "standby_p": ("pfet_01v8", dict(w=0.42, l=0.15, nf=1, topc=0, botc=1)),
+    "pullup": ("pfet_01v8", dict(w=0.42, l=0.26, nf=1, topc=0, botc=1)),
+    "charge": ("pfet_01v8", dict(w=0.42, l=0.26, nf=1, topc=1, botc=0)),
+    "switch_n": ("nfet_01v8", dict(w=1, l=0.26, nf=1, topc=1, botc=0)),
+    "switch_p": ("pfet_01v8", dict(w=1, l=0.26, nf=1, topc=1, botc=0)),
+    "inverter_n": ("nfet_01v8", dict(w=0.42, l=0.26, nf=1, topc=1, botc=0)),
+    "gate_pulldown": ("nfet_01v8", dict(w=0.42, l=0.5, nf=1, topc=1, botc=0)),
+    "clamp": ("pfet_01v8", dict(w=0.42, l=1, nf=1, topc=1, botc=0)),
+    "ramp_sink_a": ("nfet_01v8", dict(w=1.5, l=2, nf=1, topc=1, botc=0)),
+    "ramp_sink_b": ("nfet_01v8", dict(w=1, l=2, nf=1, topc=1, botc=0)),
+    "ramp_cap": ("nfet_01v8", dict(w=6, l=10, nf=1, topc=1, botc=0)),
 }
 
 # Units a side of M3 and M4 (w 360 in the schematic)
@@ -65,6 +79,192 @@ LINE_WIDTH = 800
 LINE_PITCH = 1300
 STRAP_WIDTH = 3000
 SHIELD_SPACE = 1000
+
+# Wake and power-down devices of stage 2 below Rg and Rb: nfets left, pfets right, each row in its
+# own tap ring. Each device: cell, nets of its strips left to right, gate net.
+WAKE_ROWS = [
+    (False, "vss", [
+        ("ramp_cap", ("vss", "vss"), "x2_dlya"),
+        ("ramp_sink_a", ("x2_dlya", "vss"), "vbn"),
+        ("inverter_n", ("vss", "x2_holdb"), "x2_dlya"),
+        ("inverter_n", ("vss", "x2_hold"), "x2_holdb"),
+        ("ramp_cap", ("vss", "vss"), "x2_dlyb"),
+        ("ramp_sink_b", ("x2_dlyb", "vss"), "vbn"),
+        ("inverter_n", ("vss", "x2_bypb"), "x2_dlyb"),
+        ("inverter_n", ("vss", "x2_byp"), "x2_bypb"),
+        ("gate_pulldown", ("vss", "x2_g"), "x2_hold"),
+        ("switch_n", ("x2_x", "x2_xs"), "x2_holdb"),
+        ("switch_n", ("x2_xs", "x2_g"), "x2_byp"),
+    ]),
+    (True, "vdd", [
+        ("charge", ("vdd", "x2_dlya"), "en"),
+        ("switch_p", ("vdd", "x2_holdb"), "x2_dlya"),
+        ("switch_p", ("vdd", "x2_hold"), "x2_holdb"),
+        ("charge", ("vdd", "x2_dlyb"), "en"),
+        ("switch_p", ("vdd", "x2_bypb"), "x2_dlyb"),
+        ("switch_p", ("vdd", "x2_byp"), "x2_bypb"),
+        ("switch_p", ("x2_x", "x2_xs"), "x2_hold"),
+        ("switch_p", ("x2_xs", "x2_g"), "x2_bypb"),
+        ("clamp", ("vdd", "x2_a"), "x2_bypb"),
+    ]),
+]
+WAKE_LABELS = ("x2_xs", "x2_hold", "x2_holdb", "x2_byp", "x2_bypb", "x2_dlya", "x2_dlyb")
+WAKE_GAP = 600
+WAKE_PITCH = 600
+WAKE_RING_GAP = 1500
+WAKE_TOP = -3800
+DROP_Y = -3000
+
+# en and enb enter between the resistor tracks and the sinks, below the network, and rise on
+# met1 under the vdd bus, which shields them from the buses beside it
+EN_X, ENB_X = 16300, 17000
+EN_Y, ENB_Y = 4500, 6500
+
+
+class WakeBlock:
+    """Small devices in tap rings side by side, with sources and drains wired down to met2 tracks
+    below them and gates up to tracks above; a net on both sides is joined on met3."""
+
+    def __init__(self, drawing, rows, right):
+        self.drawing = drawing
+        self.parts, self.rings = [], []
+        x = 0
+        for well, rail, devices in rows:
+            x += RING_WIDTH + RING_MARGIN
+            left = x
+            for cell, strips, gate in devices:
+                device = drawing.device(cell)
+                self.parts.append(dict(device=device, strips=strips, gate=gate, rail=rail,
+                                       x=x - device.box.left, y=-device.diff.bottom))
+                x += device.box.width() + WAKE_GAP
+            self.rings.append(dict(well=well, rail=rail, left=left, right=x - WAKE_GAP))
+            x += RING_MARGIN + RING_WIDTH + WAKE_RING_GAP
+        shift = right - (x - WAKE_RING_GAP)
+        for part in self.parts:
+            part["x"] += shift
+        for ring in self.rings:
+            ring["left"] += shift
+            ring["right"] += shift
+
+        # taps in the cell's x and in y from the diffusion's bottom
+        self.below, self.above, self.floor = {}, {}, {}
+        for part in self.parts:
+            move = db.Vector(part["x"], part["y"])
+            device = part["device"]
+            part["strip_boxes"] = [strip.moved(move) for strip in device.strips]
+            part["bar"] = device.top_bars[0].moved(move)
+            part["top"] = device.box.moved(move).top
+            for strip, net in zip(part["strip_boxes"], part["strips"]):
+                if net != part["rail"]:
+                    self.below.setdefault(net, []).append(centre_x(strip))
+            gate = part["gate"]
+            self.above.setdefault(gate, []).append(centre_x(part["bar"]))
+            self.floor[gate] = max(self.floor.get(gate, 0), part["bar"].top + 400)
+
+    def risers(self):
+        """A met3 column for each net on both sides, in the gaps between devices."""
+        boxes = sorted((db.Box(p["x"] + p["device"].box.left, 0, p["x"] + p["device"].box.right, 1)
+                        for p in self.parts), key=lambda box: box.left)
+        gaps = [snap((a.right + b.left) / 2) for a, b in zip(boxes, boxes[1:])]
+        taken = [x for _, x in self.drops]
+        columns = {}
+        for net in sorted(set(self.below) & set(self.above)):
+            middle = sum(self.below[net] + self.above[net]) / len(self.below[net] + self.above[net])
+            free = [x for x in gaps if all(abs(x - t) >= 800 for t in taken)]
+            columns[net] = min(free, key=lambda x: abs(x - middle))
+            taken.append(columns[net])
+        return columns
+
+    @staticmethod
+    def pack(spans, slot, floor):
+        """Tracks onto the fewest levels, tracks that don't overlap sharing a level."""
+        levels, ys = {}, {}
+        for net in sorted(spans, key=lambda net: spans[net][1] - spans[net][0], reverse=True):
+            low, high = spans[net]
+            k = 0
+            while slot(k) < floor.get(net, slot(k)) or not all(
+                    high + WAKE_PITCH < other_low or low > other_high + WAKE_PITCH
+                    for other_low, other_high in levels.get(k, [])):
+                k += 1
+            levels.setdefault(k, []).append((low, high))
+            ys[net] = slot(k)
+        return ys
+
+    def draw(self, drops, entries, top=WAKE_TOP):
+        """drops: (net, x) of met3 columns down from DROP_Y; entries: net -> (x, kind) at a track's
+        left end, kind "via1" for a met1 line from above or "bus" for a left bus."""
+        drawing = self.drawing
+        self.drops = drops
+        columns = self.risers()
+
+        below, above = {}, {}
+        for net, xs in self.below.items():
+            xs = xs + [x for name, x in drops if name == net] + ([columns[net]] if net in columns else [])
+            below[net] = (min(xs), max(xs))
+        for net, xs in self.above.items():
+            xs = xs + ([columns[net]] if net in columns else []) + ([entries[net][0]] if net in entries else [])
+            above[net] = (min(xs), max(xs))
+        below_y = self.pack(below, lambda k: -700 - k * WAKE_PITCH, {})
+        start = min(self.floor.values())
+        above_y = self.pack(above, lambda k: start + k * WAKE_PITCH, self.floor)
+
+        # rings share their height; the block hangs from top
+        low = min(below_y.values()) - 160 - RING_MARGIN
+        high = max(max(above_y.values()) + 160, max(p["top"] for p in self.parts)) + RING_MARGIN
+        base = top - RING_WIDTH - high
+        outers = []
+        for ring in self.rings:
+            inner = db.Box(ring["left"] - RING_MARGIN, base + low, ring["right"] + RING_MARGIN, base + high)
+            outers.append(drawing.tap_ring(inner, ring["well"]))
+            drawing.rings.append(outers[-1])
+        self.outers = outers
+
+        # devices, strips down and gate columns up
+        for part in self.parts:
+            device = part["device"]
+            Placed(drawing.top, device, part["x"], base + part["y"])
+            ring = outers[[r["rail"] for r in self.rings].index(part["rail"])]
+            for strip, net in zip(part["strip_boxes"], part["strips"]):
+                x = centre_x(strip)
+                if net == part["rail"]:
+                    drawing.rect(MET1, strip.left, ring.bottom + 100, strip.right, base + strip.bottom + 10)
+                    continue
+                y = base + below_y[net]
+                drawing.rect(MET1, strip.left, y, strip.right, base + strip.bottom + 10)
+                drawing.via1(x, y)
+            bar = part["bar"]
+            x = centre_x(bar)
+            y = base + above_y[part["gate"]]
+            drawing.rect(MET1, x - 145, base + bar.top - 10, x + 145, y)
+            drawing.via1(x, y)
+
+        # tracks, met3 joins and drops
+        self.y = {}
+        for band, ys, spans in (("below", below_y, below), ("above", above_y, above)):
+            for net, y in ys.items():
+                left, right = spans[net]
+                drawing.rect(MET2, left - 185, base + y - 160, right + 185, base + y + 160)
+                self.y[net, band] = base + y
+        for net, x in columns.items():
+            y0, y1 = self.y[net, "below"], self.y[net, "above"]
+            drawing.via2(x, y0)
+            drawing.via2(x, y1)
+            drawing.rect(MET3, x - 200, y0, x + 200, y1)
+        for net, x in drops:
+            y = self.y[net, "below"]
+            drawing.via2(x, y)
+            drawing.rect(MET3, x - 200, y, x + 200, DROP_Y)
+            drawing.via2(x, DROP_Y)
+        for net, (x, kind) in entries.items():
+            if kind == "via1":
+                drawing.via1(x, self.y[net, "above"])
+
+        for net in WAKE_LABELS:
+            band = "below" if (net, "below") in self.y else "above"
+            spans = below if band == "below" else above
+            drawing.label(MET2_LABEL, net, spans[net][0], self.y[net, band])
+        return outers
+
 
 class Drawing(Canvas):
     def __init__(self):
@@ -294,8 +494,13 @@ def draw(rails_rst=None):
         drawing.rect(MET1, tops[index].left, tops[index].top - 600, tops[index + 1].right, tops[index].top)
     for index in range(1, len(bottoms) - 1, 2):
         drawing.rect(MET1, bottoms[index].left, bottoms[index].bottom, bottoms[index + 1].right, bottoms[index].bottom + 600)
-    pad_via(bottoms[0], "x2_x", 500)
     pad_via(bottoms[-1], "x2_g", -500)
+
+    # x stops between Rb and Rg and drops to the wake block
+    x_column = snap((hold.box.right + rg.box.left) / 2)
+    x_y = snap((bottoms[0].bottom + bottoms[0].top) / 2) + 500
+    drawing.via1(x_column, x_y)
+    drawing.track("x2_x", x_y, 320, x_column - 160, x_column + 160, "resistors")
 
     # M6, Mz between the two fingers of M9, then M3 and M4 interdigitated with end dummies
     level = max(pair_top, hold.box.top, rg.box.top)
@@ -354,6 +559,23 @@ def draw(rails_rst=None):
                                   mcons=mcons_on(block, bottom_pad), strip=None, device=name))
     rows_right = max([block.box.right, rg.box.right] + [r.right for r in drawing.rings])
 
+    # wake block below Rb and Rg, with Rg's ends, x and a brought down to it on met3
+    def drop(x, top):
+        drawing.rect(MET1, x - 125, DROP_Y - 160, x + 125, top)
+        drawing.via1(x, DROP_Y)
+        drawing.rect(MET2, x - 160, DROP_Y - 160, x + 600, DROP_Y + 160)
+        return x + 600
+
+    a_pad = hold.bottom_pads[1]
+    drops = [("x2_a", drop(centre_x(a_pad), a_pad.bottom + 10)),
+             ("x2_x", drop(x_column, x_y)),
+             ("x2_xs", drop(centre_x(bottoms[0]), bottoms[0].bottom + 10)),
+             ("x2_g", drop(centre_x(bottoms[-1]), bottoms[-1].bottom + 10))]
+    wake = WakeBlock(drawing, WAKE_ROWS, rows_right)
+    wake.draw(drops, {"en": (EN_X, "via1"), "vbn": (bus_x["vbn"], "bus")})
+    drawing.track("vbn", wake.y["vbn", "above"], 320, None, bus_x["vbn"] + 160, "wake")
+    drawing.rect(MET1, EN_X - 150, wake.y["en", "above"], EN_X + 150, EN_Y)
+
     # Miller plates and Cg over the rows, in three bands, straps to the buses on met4.
     # Top plates on out1, b and g, so the bottom plates' substrate capacitance lands on
     # a (held by Rb), out (driven by M6) and vss, never on the first stage's output.
@@ -376,9 +598,16 @@ def draw(rails_rst=None):
     pair_vss = max((t for t in drawing.tracks if t["net"] == "vss" and t["row"] == "pair"), key=lambda t: t["y"])
     shield_y = entries["inp"]["y"] + entries["inp"]["width"] // 2 + SHIELD_SPACE + 300
     shield = drawing.track("vss", shield_y, 600, None, bus_right("vss"), "shield")
+
+    # out to inp in standby and the pullup of out1, above the shield where inp enters
+    out1_y = min(t["y"] for t in drawing.tracks if t["net"] == "out1" and t["row"] == "loads")
+    x_low = min(t["y"] for t in drawing.tracks if t["net"] == "x2_x" and t["row"] == "loads")
+    standby_gate(drawing, rows_left - RING_MARGIN - RING_WIDTH, bus_x["out"], bus_x["vdd"], entries["inp"]["y"],
+                 shield_y + 300, out1_y, x_low - 160)
+
     sinks_low = entries["vss"]["y"] - entries["vss"]["width"] // 2
     entries["vbn"] = drawing.track("vbn", sinks_low - 1160, 320, None, bus_right("vbn"), "entry")
-    lowest_track = min(t["y"] - t["width"] // 2 for t in drawing.tracks)
+    lowest_track = min(t["y"] - t["width"] // 2 for t in drawing.tracks if t["row"] != "wake")
     entries["vdd"] = drawing.track("vdd", lowest_track - 1300, 600, None, bus_right("vdd"), "entry")
 
     # right buses for the rails, so that every rail track is fed from both ends
@@ -388,7 +617,8 @@ def draw(rails_rst=None):
         right_x[net] = x + width // 2
         x += width + BUS_SPACE
 
-    lowest = min([t["y"] - t["width"] for t in drawing.tracks] + [y for _, y, _ in drawing.lines]) - 1500
+    lowest = min([t["y"] - t["width"] for t in drawing.tracks] + [y for _, y, _ in drawing.lines]
+                 + [r.bottom for r in drawing.rings]) - 1500
     highest = max([t["y"] + t["width"] for t in drawing.tracks] + [y for _, y, _ in drawing.lines]
                   + [r.top for r in drawing.rings] + [b.top for b in drawing.cap_boxes]) + 1500
     straps = {"vss": lowest - STRAP_WIDTH // 2, "vdd": highest + STRAP_WIDTH // 2}
@@ -426,6 +656,23 @@ def draw(rails_rst=None):
         drawing.rect(MET2, 0, entry["y"] - entry["width"] // 2, entry["left"], entry["y"] + entry["width"] // 2)
         edges.setdefault(entry["net"], []).append(entry["y"])
 
+    # en and enb on met2 to their met1 lines under the vdd bus
+    for net, x, y in (("en", EN_X, EN_Y), ("enb", ENB_X, ENB_Y)):
+        drawing.rect(MET2, 0, y - 160, x + 160, y + 160)
+        drawing.via1(x, y)
+        drawing.label(MET2_LABEL, net, 400, y)
+        edges[net] = [y]
+
+    # wake block rails to the right buses, its own current being small and brief
+    n_ring, p_ring = wake.outers
+    ties = {"vss": n_ring.bottom + RING_WIDTH // 2, "vdd": p_ring.top - RING_WIDTH // 2}
+    for net, ring in (("vss", n_ring), ("vdd", p_ring)):
+        y = ties[net]
+        for x in range(ring.left + 1000, ring.right - 500, 3000):
+            drawing.via1(x, y)
+        drawing.rect(MET2, ring.left + 840, y - 160, right_x[net], y + 160)
+        drawing.via2(right_x[net], y)
+
     # buses, rail straps and labels
     spans = {}
     for entry in drawing.tracks:
@@ -452,7 +699,7 @@ def draw(rails_rst=None):
     edges["out"] = [out_y]
     rail_span = {}
     for net, width in RIGHT_BUSES:
-        ys = [t["y"] for t in drawing.tracks if t["net"] == net] + [straps[net]]
+        ys = [t["y"] for t in drawing.tracks if t["net"] == net] + [straps[net], ties[net]]
         rail_span[net] = (min(ys) - STRAP_WIDTH, max(ys) + STRAP_WIDTH)
         drawing.rect(MET3, right_x[net] - width // 2, rail_span[net][0], right_x[net] + width // 2, rail_span[net][1])
     strap_cuts = {}
@@ -487,6 +734,81 @@ def draw(rails_rst=None):
         table = rail_table(drawing, bus_x, bus_width, right_x, port_y, straps, strap_cuts, STRAP_WIDTH)
         with open(rails_rst, "w") as handle:
             handle.write(table)
+
+
+def standby_gate(drawing, rings_left, out_x, vdd_x, inp_y, floor, out1_y, ceiling):
+    """The gate from out to inp and the pullup of out1, above the inp shield and left of the rows.
+
+    inp gets only the gate's two strips, a met1 bridge and a short met2 line down to its track.
+    The nfet's body is the substrate, tapped by the pair's ring beside it.
+    """
+    bottom = floor + 1100
+
+    def put(name, right=None, left=None):
+        device = drawing.device(name)
+        x = left - device.box.left if left is not None else right - device.box.right
+        return drawing.place(name, x, bottom - device.diff.bottom)
+
+    gate_n = put("standby_n", right=rings_left - 880)
+    gate_p = put("standby_p", right=gate_n.box.left - 300)
+    pullup = put("pullup", right=gate_p.box.left - 400)
+
+    # n tap of the well, strapped to the pullup's source and up to the vdd bus
+    tap = db.Box(pullup.box.left - 850, bottom, pullup.box.left - 350, bottom + 500)
+    drawing.rect(TAP, tap.left, tap.bottom, tap.right, tap.top)
+    grown = tap.enlarged(125, 125)
+    drawing.rect(NSDM, grown.left, grown.bottom, grown.right, grown.top)
+    tap_x, tap_y = centre_x(tap), snap(tap.center().y)
+    drawing.square(LICON, tap_x, tap_y, 170)
+    drawing.rect(LI, tap_x - 85, tap.bottom + 80, tap_x + 85, tap.top - 80)
+    drawing.square(MCON, tap_x, tap_y, 170)
+    well = tap.enlarged(180, 180)
+    for placed in (pullup, gate_p):
+        for box in boxes(drawing.layout, placed.device.cell, NWELL):
+            well += box.moved(placed.shift)
+    drawing.rect(NWELL, well.left, well.bottom, well.right, well.top)
+    join_y = bottom + 800
+    source = pullup.strips[0]
+    drawing.rect(MET1, tap_x - 160, tap_y - 160, tap_x + 160, join_y + 115)
+    drawing.rect(MET1, source.left, source.bottom, source.right, join_y + 115)
+    drawing.rect(MET1, tap_x - 160, join_y - 115, source.right, join_y + 115)
+    drawing.via1(tap_x, tap_y)
+    drawing.rect(MET2, vdd_x, tap_y - 160, tap_x, tap_y + 160)
+    drawing.via2(vdd_x, tap_y)
+
+    # out1 straight up to M6's lower gate track
+    drain = pullup.strips[1]
+    drawing.rect(MET1, drain.left, drain.bottom, drain.right, out1_y)
+    drawing.via1(centre_x(drain), out1_y)
+
+    # out on the outer strips, to the out bus
+    out_y = ceiling - 460
+    for strip in (gate_p.strips[0], gate_n.strips[1]):
+        drawing.rect(MET1, strip.left, strip.bottom, strip.right, out_y)
+        drawing.via1(centre_x(strip), out_y)
+    drawing.rect(MET2, out_x, out_y - 160, centre_x(gate_n.strips[1]), out_y + 160)
+    drawing.via2(out_x, out_y)
+
+    # inp on the inner strips, bridged and taken down to its track
+    inner = (gate_p.strips[1], gate_n.strips[0])
+    bridge_y = bottom + 770
+    for strip in inner:
+        drawing.rect(MET1, strip.left, strip.bottom, strip.right, bridge_y + 115)
+    drawing.rect(MET1, inner[0].left, bridge_y - 115, inner[1].right, bridge_y + 115)
+    inp_x = snap((inner[0].right + inner[1].left) / 2)
+    drawing.via1(inp_x, bridge_y)
+    drawing.rect(MET2, inp_x - 160, inp_y, inp_x + 160, bridge_y)
+
+    # en on both pfet gates, enb on the nfet's
+    bars = pullup.bottom_bars + gate_p.bottom_bars
+    low, high = min(b.bottom for b in bars), max(b.top for b in bars)
+    drawing.rect(MET1, EN_X - 150, EN_Y, EN_X + 150, high)
+    drawing.rect(MET1, EN_X - 150, low, max(b.right for b in bars), high)
+    enb_y = low - 350
+    bar = gate_n.bottom_bars[0]
+    drawing.rect(MET1, ENB_X - 150, ENB_Y, ENB_X + 150, enb_y + 115)
+    drawing.rect(MET1, ENB_X - 150, enb_y - 115, centre_x(bar) + 145, enb_y + 115)
+    drawing.rect(MET1, centre_x(bar) - 145, enb_y - 115, centre_x(bar) + 145, bar.top)
 
 
 def capacitor_band(drawing, left, bottom, groups):

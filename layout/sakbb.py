@@ -12,6 +12,7 @@ from kit import GDS, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, Canvas
 GAP = 2000
 JOG_X = -GAP // 2
 VIA_X = -800
+EN_X, ENB_X = -1550, -750
 TAB = 3000
 
 VIA4, MET5, MET5_LABEL = (71, 44), (72, 20), (72, 5)
@@ -146,6 +147,15 @@ def draw():
     hline(canvas, MET2, pin.x, 200, sinks_y, 320)
     for net in ("vbn", "vdd"):
         jog(canvas, bias.labels(net)[-1], edge[net][0])
+
+    # en and enb down the gap on met3, across vbn's jog, to the core's entries below it
+    for net, x in (("en", EN_X), ("enb", ENB_X)):
+        start, end_y = bias.labels(net)[-1], edge[net][0]
+        hline(canvas, MET2, start.x, x + 185, start.y, 320)
+        canvas.via2(x, start.y)
+        canvas.rect(MET3, x - 200, min(start.y, end_y) - 200, x + 200, max(start.y, end_y) + 200)
+        canvas.via2(x, end_y)
+        hline(canvas, MET2, x - 185, 200, end_y, 320)
 
     # inn to out, the follower's feedback, across the vdd bus on met2
     inn_bus = core.labels("inn")[0]

@@ -5,15 +5,16 @@
 * R1 and R2 in four equal pieces each, as drawn
 * R1 is 1 kOhm short of R2, because the source impedance completes it
 * Lengths on the generator's 10 nm grid, centred on the corner with the network's wiring resistance
+* and the standby gate on inp
 * The dummy at each end of either array has both ends on vss, so LVS drops it and it is not listed
-xr1a in pole vss sky130_fd_pr__res_high_po w=0.35 l=9.21
-xr1b pole r1_1 vss sky130_fd_pr__res_high_po w=0.35 l=9.21
-xr1c r1_1 r1_2 vss sky130_fd_pr__res_high_po w=0.35 l=9.21
-xr1d r1_2 mid vss sky130_fd_pr__res_high_po w=0.35 l=9.21
-xr2a mid r2_1 vss sky130_fd_pr__res_high_po w=0.35 l=9.48
-xr2b r2_1 r2_2 vss sky130_fd_pr__res_high_po w=0.35 l=9.48
-xr2c r2_2 r2_3 vss sky130_fd_pr__res_high_po w=0.35 l=9.48
-xr2d r2_3 inp vss sky130_fd_pr__res_high_po w=0.35 l=9.48
+xr1a in pole vss sky130_fd_pr__res_high_po w=0.35 l=9.20
+xr1b pole r1_1 vss sky130_fd_pr__res_high_po w=0.35 l=9.20
+xr1c r1_1 r1_2 vss sky130_fd_pr__res_high_po w=0.35 l=9.20
+xr1d r1_2 mid vss sky130_fd_pr__res_high_po w=0.35 l=9.20
+xr2a mid r2_1 vss sky130_fd_pr__res_high_po w=0.35 l=9.47
+xr2b r2_1 r2_2 vss sky130_fd_pr__res_high_po w=0.35 l=9.47
+xr2c r2_2 r2_3 vss sky130_fd_pr__res_high_po w=0.35 l=9.47
+xr2d r2_3 inp vss sky130_fd_pr__res_high_po w=0.35 l=9.47
 
 * C1 as two units of C2's plate, so that C1/C2 holds at 2 as drawn
 * Top plates on mid, so the bottom plates' substrate capacitance lands on out, which the op-amp drives

@@ -10,8 +10,8 @@ from kit import (LI, LICON, MCON, MET1, MET1_LABEL, MET2, MET2_LABEL, MET3, MET3
 # Each resistor's array has a dummy piece at either end, tied to vss, so that its four
 # active pieces all etch with a neighbour at the same spacing on both sides.
 GENERATED = {
-    "sk_r1": ("res_high_po_0p35", dict(l=9.21, nx=6)),
-    "sk_r2": ("res_high_po_0p35", dict(l=9.48, nx=6)),
+    "sk_r1": ("res_high_po_0p35", dict(l=9.20, nx=6)),
+    "sk_r2": ("res_high_po_0p35", dict(l=9.47, nx=6)),
     "sk_plate": ("cap_mim_m3_1", dict(w=25, l=25, ccov=5)),
 }
 

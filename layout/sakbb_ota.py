@@ -39,6 +39,7 @@ GENERATED = {
     "miller_b": ("cap_mim_m3_1", dict(w=18.7, l=18.7, ccov="+5")),
     "gate_hold": ("cap_mim_m3_1", dict(w=27, l=27, ccov="+5")),
     "standby_n": ("nfet_01v8", dict(w=0.42, l=0.15, nf=1, topc=0, botc=1)),
+    "antenna": ("diode_pw2nd_05v5", dict()),
     "standby_p": ("pfet_01v8", dict(w=0.42, l=0.15, nf=1, topc=0, botc=1)),
     "pullup": ("pfet_01v8", dict(w=0.42, l=0.26, nf=1, topc=0, botc=1)),
     "charge": ("pfet_01v8", dict(w=0.42, l=0.26, nf=1, topc=1, botc=0)),
@@ -119,6 +120,7 @@ DROP_Y = -3000
 # met1 under the vdd bus, which shields them from the buses beside it
 EN_X, ENB_X = 16300, 17000
 EN_Y, ENB_Y = 4500, 6500
+ENB_DIODE_X, ENB_DIODE_Y = 18700, 7500
 
 
 class WakeBlock:
@@ -662,6 +664,12 @@ def draw(rails_rst=None):
         drawing.via1(x, y)
         drawing.label(MET2_LABEL, net, 400, y)
         edges[net] = [y]
+
+    # enb reaches only the standby gate's nfet, so its long met1 line gets a diode of its own
+    diode = drawing.device("antenna")
+    centre = diode.diff.center()
+    drawing.place("antenna", ENB_DIODE_X - centre.x, ENB_DIODE_Y - centre.y)
+    drawing.rect(MET1, ENB_X - 150, ENB_DIODE_Y - 150, ENB_DIODE_X, ENB_DIODE_Y + 150)
 
     # wake block rails to the right buses, its own current being small and brief
     n_ring, p_ring = wake.outers

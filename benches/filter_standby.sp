@@ -10,12 +10,12 @@
 .csparam tfrom={tstop-10u}
 .csparam tstop={tstop}
 
-vlow vdd_low 0 pwl(0 0 1u {vdd})
+vlow vdd_low 0 dc {vdd} pwl(0 0 1u {vdd})
 vfloat vdd_float 0 pwl(0 0 1u {vdd})
 vin src 0 dc 0.95
 
 * ena low through the register file's driver, 1 kOhm out
-vena_low ena_low_drv 0 0
+vena_low ena_low_drv 0 dc 0 ac 1
 rena_low ena_low_drv ena_low 1k
 rsrc_low src in_low 1k
 xlow vdd_low 0 in_low out_low ena_low sakbb
@@ -32,7 +32,7 @@ xfloat vdd_float 0 in_float out_float ena_float sakbb
 cload_float out_float 0 2p
 
 .control
-save i(vlow) i(vfloat) v(ena_float) v(out_low) v(out_float)
+save i(vlow) i(vfloat) i(vena_low) v(ena_float) v(out_low) v(out_float)
 tran 20n $&tstop 0 50n
 
 * settled standby current over the last 10 us, in uA
@@ -44,5 +44,10 @@ meas tran ena_float_v avg v(ena_float) from=$&tfrom to=$&tstop
 meas tran out_low_v avg v(out_low) from=$&tfrom to=$&tstop
 let standby_ua = max(standby_low_ua, standby_float_ua)
 print standby_ua
+
+* ena's pin capacitance in standby, from Im(Y)/w at 1 MHz about the supplies' DC values
+ac lin 1 1meg 1meg
+let cin_ena_ff = imag(-i(vena_low)) / (2*pi*1e6) * 1e15
+print cin_ena_ff
 .endc
 .end

@@ -628,8 +628,9 @@ POWER_DOWN = (
     ("ena falling threshold", "ena_receiver", "vth_fall_v", "", "V"),
     ("ena hysteresis", "ena_receiver", "hysteresis_mv", "", "mV"),
     ("ena pull-down current, ena at vdd", "ena_receiver", "iena_ua", "", "uA"),
-    ("ena input capacitance, ena low", "ena_receiver", "cin_low_ff", "", "fF"),
-    ("ena input capacitance, ena high", "ena_receiver", "cin_high_ff", "", "fF"),
+    ("ena input capacitance of the bias generator, ena low", "ena_receiver", "cin_low_ff", "", "fF"),
+    ("ena input capacitance of the bias generator, ena high", "ena_receiver", "cin_high_ff", "", "fF"),
+    ("ena pin capacitance of the macro, ena low", "filter_standby", "cin_ena_ff", "", "fF"),
 )
 
 # The bipolar original, from Investigation of operational amplifier parameters, a

@@ -174,9 +174,9 @@ filter_standby one filter has ena driven low and the other has its ena driver le
 after 5 us with 1 pF on the pin. Each reads its supply current from the last 10 us of a
 60 us transient. In filter_wake ena rises through a 1 us edge from 10 kOhm, and the
 filter is awake once out stays within 10 mV and g within 30 mV of their rest, counted
-from the start of the edge. The thresholds, the pull-down current and the pin's
-capacitance come from ena_receiver on the drawn bias generator, without the macro's
-route from the pin.
+from the start of the edge. The thresholds, the pull-down current and the input
+capacitance come from ena_receiver on the drawn bias generator alone, and filter_standby
+reads the pin's capacitance on the macro, its route included, at 1 MHz.
 
 {{power_down}}
 

@@ -15,7 +15,7 @@ follows 1/gm6 over process and temperature.
               |         |         |     |            |
              vss       out       vss    +------------+
 
-  sakbb (drawn macro): pins in, out, vdd and vss
+  sakbb (drawn macro): pins in, out, ena, vdd and vss
   sakbb_sk (drawn):    R1, R2, C1, C2 and the stopband pole Cp
   sakbb_opamp:         sakbb_bias (drawn, vbn) -> sakbb_ota (drawn):
                        stage 1: nfet_01v8_lvt pair, degenerated pfet_01v8 mirror
@@ -30,7 +30,7 @@ their own.
 
 ![sakbb layout](doc/sakbb_layout.png)
 
-The macro (above, rendered by `make layout-png`) is 198.06 x 101.58 um, 20,119 um2. The
+The macro (above, rendered by `make layout-png`) is 198.06 x 117.25 um, 23,224 um2. The
 core sakbb_ota takes the right, the network sakbb_sk the upper left and the bias
 generator sakbb_bias, turned round, the lower left. Each leaf stands 2 um off the core's
 left edge, where the core brings out the nets that join them.
@@ -44,11 +44,15 @@ left edge, where the core brings out the nets that join them.
   where the diode's source meets them. vbn and vdd jog across the gap to the core's
   entries.
 - The follower's feedback (inn to out) is a short met2 jumper across the core's vdd bus.
+- ena runs straight on met2 from the left edge, under the network, to the bias
+  generator, whose receiver and antenna diode it meets first. en and enb go down the gap
+  on met3, across vbn's jog, to the core's entries below it.
 
 | Pin | Type | Function | Edge, metal | LEF |
 |---|---|---|---|---|
 | in | analog input | filter input, 0.95 V common mode, from the mixer's 1 kOhm | left, met2 | INPUT, SIGNAL |
-| out | analog output | filter output into the ADC's 2 pF | bottom, met3 | OUTPUT, SIGNAL, gate area 40 um2, diffusion area 104.4 um2 |
+| out | analog output | filter output into the ADC's 2 pF | bottom, met3 | OUTPUT, SIGNAL, gate area 40 um2, diffusion area 104.6 um2 |
+| ena | 1.8 V CMOS input | high runs the filter, low or open powers it down (thresholds below) | left, met2 | INPUT, SIGNAL, gate area 1.76 um2, diffusion area 0.32 um2 |
 | vdd | power | 1.62 to 1.98 V, a filtered analog supply | top, met5 pad over met4 | INOUT, POWER |
 | vss | ground | ground and the filter's signal reference | bottom, met5 pad over met4 | INOUT, GROUND |
 
@@ -56,15 +60,15 @@ left edge, where the core brings out the nets that join them.
 
 `make views` writes the views that an integrator's flow reads into build/views, and none
 of them is committed. The LEF abstract is written by Magic from the GDS
-(layout/sakbb_lef.tcl), with only the four pins as ports, so the leaves' probe labels
+(layout/sakbb_lef.tcl), with only the five pins as ports, so the leaves' probe labels
 stay labels. It obstructs every layer over the macro but the pins. vdd and vss are 6 um
 met5 pads over their met4 tabs at the top and bottom edges, where a chip's met5 grid can
 land, and the rest of met5 is obstructed and carries the kit's met5 fill-block (117/4),
 so that neither the grid nor the fill passes over inp, mid and g. Magic writes the
-antenna areas on out, the one pin that reaches a gate or a diffusion (in ends on R1's
-poly). signoff/sakbb_top.toml gives the LEF to signoff's lef check, and
+antenna areas on out and ena, the two pins that reach a gate or a diffusion (in ends on
+R1's poly). ena's diffusion area is the kit's antenna diode at the receiver. signoff/sakbb_top.toml gives the LEF to signoff's lef check, and
 tests/test_views.py checks with Icarus Verilog that the blackbox, the SPICE subcircuit and
-the LEF agree on the four ports and their directions, and that vdd and vss are USE POWER
+the LEF agree on the five ports and their directions, and that vdd and vss are USE POWER
 and GROUND.
 
 | View | File | Written by | Committed |
@@ -89,10 +93,10 @@ no netlist (signoff/pending).
 
 | Cell | Script | Configuration | Area |
 |---|---|---|---|
-| sakbb | layout/sakbb.py | signoff/sakbb_top.toml | 20,119 um2 (198.06 x 101.58 um) |
-| sakbb_ota | layout/sakbb_ota.py | signoff/sakbb_ota.toml | 12,723 um2 (125.25 x 101.58 um) |
+| sakbb | layout/sakbb.py | signoff/sakbb_top.toml | 23,224 um2 (198.06 x 117.25 um) |
+| sakbb_ota | layout/sakbb_ota.py | signoff/sakbb_ota.toml | 14,686 um2 (125.25 x 117.25 um) |
 | sakbb_sk | layout/sakbb_sk.py | signoff/sakbb_sk.toml | 4,149 um2 (70.81 x 58.60 um) |
-| sakbb_bias | layout/sakbb_bias.py | signoff/sakbb_bias.toml | 538 um2 (22.87 x 23.52 um) |
+| sakbb_bias | layout/sakbb_bias.py | signoff/sakbb_bias.toml | 1,018 um2 (43.30 x 23.52 um) |
 
 ## Results
 

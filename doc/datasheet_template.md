@@ -28,13 +28,14 @@ the 1 kOhm source (the mixer) completes it.
 
 ## Pins
 
-sakbb is one macro of 198.06 x 101.58 um (20,119 um2), drawn by layout/sakbb.py from its
+sakbb is one macro of 198.06 x 117.25 um (23,224 um2), drawn by layout/sakbb.py from its
 three leaves.
 
 | Pin | Type | Description | Edge, metal | LEF |
 |---|---|---|---|---|
 | in | analog input | signal at 0.95 V common mode, from a 1 kOhm source (the mixer) | left, met2 | INPUT, SIGNAL |
-| out | analog output | filtered signal into the ADC's 2 pF input | bottom, met3 | OUTPUT, SIGNAL, antenna gate area 40 um2, diffusion area 104.4 um2 |
+| out | analog output | filtered signal into the ADC's 2 pF input | bottom, met3 | OUTPUT, SIGNAL, antenna gate area 40 um2, diffusion area 104.6 um2 |
+| ena | 1.8 V CMOS input | high runs the filter, low or left open powers it down (Power-down below) | left, met2 | INPUT, SIGNAL, antenna gate area 1.76 um2, diffusion area 0.32 um2 |
 | vdd | power | 1.62 to 1.98 V, a filtered analog supply | top, 6 um met5 pad over met4 | INOUT, POWER |
 | vss | ground | ground and the filter's signal reference | bottom, 6 um met5 pad over met4 | INOUT, GROUND |
 

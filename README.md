@@ -377,7 +377,11 @@ mirror, Rb and Rg right of the pair. Every net has a met3 bus on the left, label
 its flat name, and vdd and vss have a second bus on the right, joined by met4 straps, so
 that every rail track is fed from both ends. The MIM top plates are on the nodes that the
 schematics put first: out1 for Ca, b for Cb and g for Cg. inp, out, vbn, vdd and the
-sinks' vss track run on to the left edge for the macro.
+sinks' vss track run on to the left edge for the macro, and so do en and enb, which
+enb's antenna diode meets just inside the edge. The power-down and wake devices sit in
+one nfet and one pfet ring below Rb and Rg (the wake block, with the two timing ramps'
+MOS capacitors), and the standby gate from out to inp with out1's pull-up sits above the
+shield where inp enters.
 
 ![sakbb_sk layout](doc/sakbb_sk_layout.png)
 
@@ -393,9 +397,12 @@ and on out, which the op-amp drives.
 ![sakbb_bias layout](doc/sakbb_bias_layout.png)
 
 The bias generator (above) has the reference in eleven straight pieces over the diode,
-which has a dummy at each end. Its pins are on the left edge, with vss where the diode's
-source rail meets the ring. The macro turns it round so that this edge faces the core
-and the vss pin lands on the sinks' rail.
+which has a dummy at each end. The ena receiver's nfets share the diode's p-tap ring, to
+its right, with the four long pull-down devices folded below them and the antenna diode
+at the ena end. The reference's switch and the receiver's pfets sit in an n-well ring to
+the right of the reference. ena leaves on the right edge. The other pins are on the left
+edge, with vss where the diode's source rail meets the ring. The macro turns the cell
+round so that this edge faces the core and the vss pin lands on the sinks' rail.
 
 ### The tracking nulling device
 

@@ -120,22 +120,37 @@ specification's row. The others are the project's own rows on the macro.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| f3db (MHz) | filter_ac | 1.6 to 2.4 | 1.9351 | 1.6118 | 2.3878 | met |
-| startup (us) | filter_startup | <= 10 | 0.27 | 0.51 | 0.09 | met |
-| thd (dB) | filter_thd | <= -50 | -78.7 | -58.1 | -78.2 | met |
-| step_overshoot (%), 100 mV step | filter_step | <= 8 | 3.77 | 3.75 | 3.71 | met |
-| stopband (dB), 40 MHz to 1 GHz | filter_stopband | <= -50 | -56.2 | -58.4 | -53.5 | met |
-| overload_recovery_low (us), after 5 us at 0 V | filter_overload | <= 2.5 | 1.38 | 1.70 | 1.10 | met |
+| f3db (MHz) | filter_ac | 1.6 to 2.4 | 1.9352 | 1.6120 | 2.3877 | met |
+| startup (us) | filter_startup | <= 10 | 0.03 | 0.60 | -0.13 | met |
+| thd (dB) | filter_thd | <= -50 | -78.7 | -58.0 | -78.2 | met |
+| step_overshoot (%), 100 mV step | filter_step | <= 8 | 3.76 | 3.74 | 3.70 | met |
+| stopband (dB), 40 MHz to 1 GHz | filter_stopband | <= -50 | -56.1 | -58.4 | -53.4 | met |
+| overload_recovery_low (us), after 5 us at 0 V | filter_overload | <= 2.5 | 1.39 | 1.70 | 1.10 | met |
 | overload_recovery_high (us), after 5 us at vdd | filter_overload | <= 2.5 | 1.51 | 1.60 | 1.30 | met |
+| standby (nA), ena low or let go | filter_standby | <= 1000 | 0.32 | 0.24 | 1.02 | met |
+| wake (us), from a 1 us ena edge | filter_wake | <= 2 | 1.27 | 1.56 | 1.12 | met |
 
 The network is centred on the corner that the macro gives with its wire resistance, once
 the resistance that Magic puts on the li at each resistor head is taken out, because the
 kit's model already holds it in its end resistance (`make wires-split`,
-runs/wires_split.txt). There the macro's corner is 1.9332, 1.6104 and 2.3852 MHz, 0.65 %
+runs/wires_split.txt). There the macro's corner is 1.9333, 1.6105 and 2.3850 MHz, 0.66 %
 inside the window at ss_cold and 0.62 % at ff_hot. The signed-off figures above have
-capacitance only and sit about 0.1 % higher, 0.74 % and 0.51 % inside. One 10 nm step in
+capacitance only and sit about 0.1 % higher, 0.75 % and 0.51 % inside. The standby gate
+from out to inp adds about 1.6 fF to inp, and the network was centred again with it in
+place (R1's and R2's pieces 10 nm shorter). One 10 nm step in
 the length of R1's and R2's pieces (the generator's grid) moves the corner by about
 0.1 %.
+
+standby is the larger of two supply currents, with ena driven low and with ena's driver
+let go after the filter has run, so that only the receiver's pull-down takes the pin
+low. wake counts from the start of a 1 us ena edge from 10 kOhm until out stays within
+10 mV and Mz's gate within 30 mV of where they rest. On the way out dips by 617 to 826 mV
+for a few tens of nanoseconds, because the sink comes up with the tail while out1 still
+sits at vdd (the datasheet's Power-down section, from `make datasheet`,
+build/datasheet/macro/sim.log). ena's thresholds are 0.96 to 1.00 V rising and 0.51 to
+0.86 V falling over the three corners, and the pin takes 63 fF with ena low and 1.4 to
+2.1 uA into its pull-down with ena high (ena_receiver on the drawn bias generator and
+filter_standby on the macro, same run).
 
 Magic's met4 over each MIM plate adds 0.53 % to the extracted C1 and lowers the extracted
 corner by about 0.4 % against the kit's model, although every top plate is strapped by
@@ -152,15 +167,15 @@ signoff/sakbb.toml` simulates the same netlists.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| f3db (MHz) | filter_ac | 1.6 to 2.4 | 1.9355 | 1.6121 | 2.3883 | met |
+| f3db (MHz) | filter_ac | 1.6 to 2.4 | 1.9356 | 1.6122 | 2.3881 | met |
 | ol_gain (dB) | opamp_ol | >= 60 | 65.0 | 64.5 | 63.8 | met |
-| ugf (MHz) | opamp_ol | >= 50 | 90.3 | 90.3 | 99.9 | met |
-| phase_margin (deg) | filter_loop | >= 55 | 70.6 | 74.3 | 66.1 | met |
-| thd (dB) | filter_thd | <= -50 | -78.7 | -58.1 | -78.2 | met |
-| offset_sigma (mV, 30 seeds) | opamp_offset | <= 4 | 1.39 | 1.36 | 1.45 | met |
-| power (mW), tt only | filter_power | <= 1.6 | 0.850 | | | met |
-| startup (us) | filter_startup | <= 10 | 0.27 | 0.51 | 0.09 | met |
-| slew (V/us), stretch | opamp_slew | >= 30 | 49.7 | 38.2 | 65.2 | met |
+| ugf (MHz) | opamp_ol | >= 50 | 88.0 | 90.1 | 99.7 | met |
+| phase_margin (deg) | filter_loop | >= 55 | 69.9 | 74.0 | 65.8 | met |
+| thd (dB) | filter_thd | <= -50 | -78.7 | -58.0 | -78.2 | met |
+| offset_sigma (mV, 30 seeds) | opamp_offset | <= 4 | 1.70 | 1.57 | 1.87 | met |
+| power (mW), tt only | filter_power | <= 1.6 | 0.848 | | | met |
+| startup (us) | filter_startup | <= 10 | 0.03 | 0.60 | -0.13 | met |
+| slew (V/us), stretch | opamp_slew | >= 30 | 49.4 | 38.0 | 64.9 | met |
 | noise (uVrms), stretch | filter_noise | <= 120 | 57.6 | 51.6 | 60.2 | met |
 | function_passband_tt (dB) | filter_function | -0.5 to 0.5 | -0.002 | | | met |
 | function_rejection_tt (dB) | filter_function | >= 20 | 29.6 | | | met |
@@ -170,21 +185,21 @@ signoff/sakbb.toml` simulates the same netlists.
 
 The specification states offset and noise on the schematic, and these rows run on the
 extracted leaves like the others. On the schematic (`make datasheet`,
-build/datasheet/schematic/sim.log) offset_sigma reads 1.42, 1.40 and 1.46 mV and noise
-57.95, 51.96 and 60.47 uVrms at tt, ss_cold and ff_hot. The offset row is judged at tt, where CI runs its 30
+build/datasheet/schematic/sim.log) offset_sigma reads 1.29, 1.22 and 1.38 mV and noise
+57.92, 51.94 and 60.44 uVrms at tt, ss_cold and ff_hot. The offset row is judged at tt, where CI runs its 30
 fixed seeds, and the ss_cold and ff_hot sigmas are from the same `make datasheet` run. The
-slew figure is the slower edge (falling). The rising edge gives 74.1, 49.5 and
-102.4 V/us.
+slew figure is the slower edge (falling). The rising edge gives 73.9, 49.4 and
+102.1 V/us.
 
 Each leaf is signed off on its own, with `signoff run` on its configuration: drc, lvs,
 pex and its rows at the three corners.
 
 | Leaf | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| sakbb_ota | ol_gain (dB) | opamp_ol | >= 60 | 65.0 | 64.5 | 63.9 |
+| sakbb_ota | ol_gain (dB) | opamp_ol | >= 60 | 65.0 | 64.5 | 63.8 |
 | sakbb_sk | feedback_cap (pF), C1 | network_ac | <= 3 | 2.54 | 2.86 | 2.25 |
-| sakbb_bias | bias_ref (uA), project row | bias_ref | 12 to 40 | 21.8 | 16.2 | 28.8 |
-| sakbb_bias | bias_vbn (V), project row | bias_ref | 0.45 to 0.95 | 0.656 | 0.695 | 0.629 |
+| sakbb_bias | bias_ref (uA), project row | bias_ref | 12 to 40 | 21.8 | 16.1 | 28.8 |
+| sakbb_bias | bias_vbn (V), project row | bias_ref | 0.45 to 0.95 | 0.655 | 0.695 | 0.628 |
 
 The leaves' figures are from the clean CI run below (`signoff run` on each leaf's
 configuration). feedback_cap reads C1 from the current into in and inp, held at AC
@@ -195,25 +210,30 @@ signoff/sakbb.toml, on the extracted leaves (`make datasheet`, build/datasheet/l
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| stopband (dB), 40 MHz to 1 GHz | filter_stopband | <= -50 | -56.2 | -58.4 | -53.5 | met |
-| overload_recovery_low (us), after 5 us at 0 V | filter_overload | <= 2.5 | 1.38 | 1.70 | 1.10 | met |
+| stopband (dB), 40 MHz to 1 GHz | filter_stopband | <= -50 | -56.0 | -58.4 | -53.4 | met |
+| overload_recovery_low (us), after 5 us at 0 V | filter_overload | <= 2.5 | 1.39 | 1.70 | 1.10 | met |
 | overload_recovery_high (us), after 5 us at vdd | filter_overload | <= 2.5 | 1.51 | 1.60 | 1.30 | met |
 | trough_ringing (%) | filter_trough | <= 20 | 4.36 | 5.37 | 4.84 | met |
 | mz_tracking (mV), VSGz - VSG6 | opamp_dc | -30 to 30 | -2.2 | -9.7 | 6.8 | met |
 | gain_low_input (dB), input at 0.8 V | opamp_ol | >= 60 | 65.5 | 66.1 | 64.1 | met |
 | gain_high_input (dB), input at 1.1 V | opamp_ol | >= 60 | 64.1 | 53.5 | 63.4 | missed, pending |
-| model_corner (MHz), the model's -3 dB | model | 1.6 to 2.4 | 1.928 | 1.606 | 2.378 | met |
+| model_corner (MHz), the model's -3 dB | model | 1.6 to 2.4 | 1.930 | 1.608 | 2.381 | met |
 | model_open_loop_magnitude (dB), A(jf) 10 kHz to 50 MHz | model | <= 0.1 | 0.038 | 0.043 | 0.035 | met |
-| model_open_loop_phase (deg), A(jf) 10 kHz to 50 MHz | model | <= 1.5 | 0.60 | 0.69 | 0.58 | met |
+| model_open_loop_phase (deg), A(jf) 10 kHz to 50 MHz | model | <= 1.5 | 0.47 | 0.69 | 0.58 | met |
 | model_noise (%), against filter_noise | model | <= 2 | 0.32 | 0.34 | 0.27 | met |
-| cmrr (dB), 1 kHz | opamp_cmrr | >= 60 | 69.5 | 70.5 | 68.9 | met |
+| cmrr (dB), 1 kHz | opamp_cmrr | >= 60 | 69.6 | 70.7 | 68.9 | met |
 | psrr_pos (dB), vdd to follower output, 1 kHz | opamp_psrr | <= -45 | -57.6 | -55.6 | -57.6 | met |
 | psrr_neg (dB), vss to follower output, 1 kHz | opamp_psrr | <= -45 | -59.2 | -57.3 | -59.7 | met |
-| filter_psrr_pos (dB), vdd to filter output, 200 kHz | filter_psrr | <= -40 | -58.0 | -53.4 | -59.2 | met |
-| zout_follower (Ohm), 2 MHz | opamp_zout | <= 25 | 11.4 | 13.1 | 9.9 | met |
-| thd_follower (dB), by .four | opamp_four | <= -60 | -84.9 | -70.1 | -83.8 | met |
-| step_overshoot (%), 100 mV step | filter_step | <= 8 | 3.77 | 3.75 | 3.71 | met |
-| step_settling (ns), to 0.1 mV | filter_step | <= 1500 | 648 | 779 | 525 | met |
+| filter_psrr_pos (dB), vdd to filter output, 200 kHz | filter_psrr | <= -40 | -57.7 | -53.2 | -58.9 | met |
+| zout_follower (Ohm), 2 MHz | opamp_zout | <= 25 | 11.5 | 13.2 | 9.9 | met |
+| thd_follower (dB), by .four | opamp_four | <= -60 | -84.9 | -69.8 | -83.8 | met |
+| step_overshoot (%), 100 mV step | filter_step | <= 8 | 3.76 | 3.74 | 3.70 | met |
+| step_settling (ns), to 0.1 mV | filter_step | <= 1500 | 647 | 778 | 525 | met |
+| standby (nA), ena low or let go | filter_standby | <= 1000 | 0.32 | 0.25 | 1.02 | met |
+| wake (us), from a 1 us ena edge | filter_wake | <= 2 | 1.27 | 1.56 | 1.12 | met |
+| ena_high_level (% of vdd), rising threshold | ena_receiver | <= 65 | 53.5 | 59.9 | 50.4 | met |
+| ena_low_level (% of vdd), falling threshold | ena_receiver | >= 30 | 41.0 | 31.5 | 43.5 | met |
+| ena_hysteresis (mV) | ena_receiver | >= 50 | 224 | 461 | 136 | met |
 
 The stopband's worst gain is at 40 MHz at every corner, and the datasheet plots the
 response to 1 GHz on the macro. The pole ahead of the network

@@ -28,13 +28,14 @@ the 1 kOhm source (the mixer) completes it.
 
 ## Pins
 
-sakbb is one macro of 198.06 x 101.58 um (20,119 um2), drawn by layout/sakbb.py from its
+sakbb is one macro of 198.06 x 117.25 um (23,224 um2), drawn by layout/sakbb.py from its
 three leaves.
 
 | Pin | Type | Description | Edge, metal | LEF |
 |---|---|---|---|---|
 | in | analog input | signal at 0.95 V common mode, from a 1 kOhm source (the mixer) | left, met2 | INPUT, SIGNAL |
-| out | analog output | filtered signal into the ADC's 2 pF input | bottom, met3 | OUTPUT, SIGNAL, antenna gate area 40 um2, diffusion area 104.4 um2 |
+| out | analog output | filtered signal into the ADC's 2 pF input | bottom, met3 | OUTPUT, SIGNAL, antenna gate area 40 um2, diffusion area 104.6 um2 |
+| ena | 1.8 V CMOS input | high runs the filter, low or left open powers it down (Power-down below) | left, met2 | INPUT, SIGNAL, antenna gate area 1.76 um2, diffusion area 0.32 um2 |
 | vdd | power | 1.62 to 1.98 V, a filtered analog supply | top, 6 um met5 pad over met4 | INOUT, POWER |
 | vss | ground | ground and the filter's signal reference | bottom, 6 um met5 pad over met4 | INOUT, GROUND |
 
@@ -95,21 +96,21 @@ the characterisation below. Every row that is not met yet is listed in signoff/p
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run | Margin |
 |---|---|---|---|---|---|---|---|
-| f3db (MHz) | 1.6 to 2.4 | 1.935 | 1.612 | 2.388 | extracted macro | build/datasheet/macro | 0.0118 at ss_cold |
-| ol_gain (dB) | >= 60 | 65.02 | 64.49 | 63.84 | extracted leaves | build/datasheet/leaves | 3.84 at ff_hot |
-| ugf (MHz) | >= 50 | 90.34 | 90.26 | 99.89 | extracted leaves | build/datasheet/leaves | 40.3 at ss_cold |
-| phase_margin (deg) | >= 55 | 70.55 | 74.33 | 66.07 | extracted leaves | build/datasheet/leaves | 11.1 at ff_hot |
-| thd (dB) | <= -50 | -78.73 | -58.07 | -78.22 | extracted macro | build/datasheet/macro | 8.07 at ss_cold |
-| offset_sigma (mV), sigma of 30 samples | <= 4 | 1.391 | 1.357 | 1.454 | extracted leaves | build/datasheet/leaves | 2.55 at ff_hot |
-| power (mW), tt only | <= 1.6 | 0.8499 |  |  | extracted macro | build/datasheet/macro | 0.75 at tt |
-| slew (V/us), stretch | >= 30 | 49.67 | 38.18 | 65.2 | extracted leaves | build/datasheet/leaves | 8.18 at ss_cold |
-| noise (uVrms), stretch | <= 120 | 57.63 | 51.61 | 60.24 | extracted macro | build/datasheet/macro | 59.8 at ff_hot |
-| function_passband_tt (dB), tt only | -0.5 to 0.5 | -0.0023 |  |  | extracted macro | build/datasheet/macro | 0.498 at tt |
-| function_rejection_tt (dB), tt only | >= 20 | 29.63 |  |  | extracted macro | build/datasheet/macro | 9.63 at tt |
-| function_passband (dB) | -0.5 to 0.5 | -0.0023 | -0.0066 | -0.0024 | extracted macro | build/datasheet/macro | 0.493 at ss_cold |
-| function_rejection (dB) | >= 20 | 29.63 | 33.52 | 25.45 | extracted macro | build/datasheet/macro | 5.45 at ff_hot |
-| startup (us) | <= 10 | 0.2729 | 0.5077 | 0.08496 | extracted macro | build/datasheet/macro | 9.49 at ss_cold |
-| model_f3db (%) | <= 3 | 0.2637 | 0.2414 | 0.3004 | model | build/datasheet/leaves | 2.7 at ff_hot |
+| f3db (MHz) | 1.6 to 2.4 | 1.935 | 1.612 | 2.388 | extracted macro | build/datasheet/macro | 0.012 at ss_cold |
+| ol_gain (dB) | >= 60 | 65.02 | 64.49 | 63.83 | extracted leaves | build/datasheet/leaves | 3.83 at ff_hot |
+| ugf (MHz) | >= 50 | 87.96 | 90.05 | 99.68 | extracted leaves | build/datasheet/leaves | 38 at tt |
+| phase_margin (deg) | >= 55 | 69.91 | 74.04 | 65.81 | extracted leaves | build/datasheet/leaves | 10.8 at ff_hot |
+| thd (dB) | <= -50 | -78.75 | -58.03 | -78.24 | extracted macro | build/datasheet/macro | 8.03 at ss_cold |
+| offset_sigma (mV), sigma of 30 samples | <= 4 | 1.704 | 1.573 | 1.867 | extracted leaves | build/datasheet/leaves | 2.13 at ff_hot |
+| power (mW), tt only | <= 1.6 | 0.8479 |  |  | extracted macro | build/datasheet/macro | 0.752 at tt |
+| slew (V/us), stretch | >= 30 | 49.42 | 37.97 | 64.89 | extracted leaves | build/datasheet/leaves | 7.97 at ss_cold |
+| noise (uVrms), stretch | <= 120 | 57.6 | 51.58 | 60.2 | extracted macro | build/datasheet/macro | 59.8 at ff_hot |
+| function_passband_tt (dB), tt only | -0.5 to 0.5 | -0.0024 |  |  | extracted macro | build/datasheet/macro | 0.498 at tt |
+| function_rejection_tt (dB), tt only | >= 20 | 29.62 |  |  | extracted macro | build/datasheet/macro | 9.62 at tt |
+| function_passband (dB) | -0.5 to 0.5 | -0.0024 | -0.0068 | -0.0024 | extracted macro | build/datasheet/macro | 0.493 at ss_cold |
+| function_rejection (dB) | >= 20 | 29.62 | 33.51 | 25.44 | extracted macro | build/datasheet/macro | 5.44 at ff_hot |
+| startup (us) | <= 10 | 0.026 | 0.6034 | -0.1343 | extracted macro | build/datasheet/macro | 9.4 at ss_cold |
+| model_f3db (%) | <= 3 | 0.264 | 0.2419 | 0.3013 | model | build/datasheet/leaves | 2.7 at ff_hot |
 
 The specification states offset and noise on the schematic. Here offset_sigma runs on
 the extracted leaves and noise on the extracted macro, like the other rows, and the
@@ -117,34 +118,39 @@ schematic's figures are given beside them:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| offset_sigma (mV), sigma of 30 samples | <= 4 | 1.42 | 1.4 | 1.46 | schematic | build/datasheet/schematic |
-| offset_sigma (mV), sigma of 30 samples | <= 4 | 1.391 | 1.357 | 1.454 | extracted leaves | build/datasheet/leaves |
-| noise (uVrms), stretch | <= 120 | 57.95 | 51.96 | 60.47 | schematic | build/datasheet/schematic |
-| noise (uVrms), stretch | <= 120 | 57.63 | 51.61 | 60.24 | extracted macro | build/datasheet/macro |
+| offset_sigma (mV), sigma of 30 samples | <= 4 | 1.29 | 1.22 | 1.38 | schematic | build/datasheet/schematic |
+| offset_sigma (mV), sigma of 30 samples | <= 4 | 1.704 | 1.573 | 1.867 | extracted leaves | build/datasheet/leaves |
+| noise (uVrms), stretch | <= 120 | 57.92 | 51.94 | 60.44 | schematic | build/datasheet/schematic |
+| noise (uVrms), stretch | <= 120 | 57.6 | 51.58 | 60.2 | extracted macro | build/datasheet/macro |
 
 The project adds rows of its own:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run | Margin |
 |---|---|---|---|---|---|---|---|
-| stopband (dB) | <= -50 | -56.16 | -58.44 | -53.46 | extracted macro | build/datasheet/macro | 3.46 at ff_hot |
+| stopband (dB) | <= -50 | -56.09 | -58.37 | -53.41 | extracted macro | build/datasheet/macro | 3.41 at ff_hot |
 | gain_low_input (dB) | >= 60 | 65.48 | 66.1 | 64.12 | extracted leaves | build/datasheet/leaves | 4.12 at ff_hot |
-| gain_high_input (dB) | >= 60 | 64.15 | 53.52 | 63.39 | extracted leaves | build/datasheet/leaves | -6.48 at ss_cold |
-| overload_recovery_low (us) | <= 2.5 | 1.384 | 1.7 | 1.1 | extracted macro | build/datasheet/macro | 0.8 at ss_cold |
-| overload_recovery_high (us) | <= 2.5 | 1.509 | 1.599 | 1.302 | extracted macro | build/datasheet/macro | 0.901 at ss_cold |
-| trough_ringing (%) | <= 20 | 4.359 | 5.369 | 4.837 | extracted leaves | build/datasheet/leaves | 14.6 at ss_cold |
-| mz_tracking (mV) | -30 to 30 | -2.249 | -9.697 | 6.821 | extracted leaves | build/datasheet/leaves | 20.3 at ss_cold |
-| cmrr (dB) | >= 60 | 69.54 | 70.54 | 68.91 | extracted leaves | build/datasheet/leaves | 8.91 at ff_hot |
-| psrr_pos (dB) | <= -45 | -57.59 | -55.61 | -57.61 | extracted leaves | build/datasheet/leaves | 10.6 at ss_cold |
-| psrr_neg (dB) | <= -45 | -59.23 | -57.34 | -59.72 | extracted leaves | build/datasheet/leaves | 12.3 at ss_cold |
-| filter_psrr_pos (dB) | <= -40 | -57.97 | -53.37 | -59.17 | extracted macro | build/datasheet/macro | 13.4 at ss_cold |
-| zout_follower (Ohm) | <= 25 | 11.44 | 13.1 | 9.861 | extracted leaves | build/datasheet/leaves | 11.9 at ss_cold |
-| thd_follower (dB) | <= -60 | -84.85 | -70.09 | -83.79 | extracted leaves | build/datasheet/leaves | 10.1 at ss_cold |
-| step_overshoot (%) | <= 8 | 3.768 | 3.747 | 3.712 | extracted macro | build/datasheet/macro | 4.23 at tt |
-| step_settling (ns) | <= 1500 | 647.1 | 778.4 | 524.6 | extracted macro | build/datasheet/macro | 722 at ss_cold |
-| model_corner (MHz) | 1.6 to 2.4 | 1.93 | 1.608 | 2.381 | model | build/datasheet/leaves | 0.00819 at ss_cold |
-| model_open_loop_magnitude (dB) | <= 0.1 | 0.0375 | 0.04323 | 0.03476 | model | build/datasheet/leaves | 0.0568 at ss_cold |
-| model_open_loop_phase (deg) | <= 1.5 | 0.601 | 0.6904 | 0.5765 | model | build/datasheet/leaves | 0.81 at ss_cold |
-| model_noise (%) | <= 2 | 0.3176 | 0.3376 | 0.27 | model | build/datasheet/leaves | 1.66 at ss_cold |
+| gain_high_input (dB) | >= 60 | 64.15 | 53.54 | 63.39 | extracted leaves | build/datasheet/leaves | -6.46 at ss_cold |
+| overload_recovery_low (us) | <= 2.5 | 1.386 | 1.702 | 1.101 | extracted macro | build/datasheet/macro | 0.798 at ss_cold |
+| overload_recovery_high (us) | <= 2.5 | 1.509 | 1.597 | 1.304 | extracted macro | build/datasheet/macro | 0.903 at ss_cold |
+| trough_ringing (%) | <= 20 | 4.358 | 5.375 | 4.843 | extracted leaves | build/datasheet/leaves | 14.6 at ss_cold |
+| mz_tracking (mV) | -30 to 30 | -2.244 | -9.696 | 6.834 | extracted leaves | build/datasheet/leaves | 20.3 at ss_cold |
+| cmrr (dB) | >= 60 | 69.57 | 70.74 | 68.93 | extracted leaves | build/datasheet/leaves | 8.93 at ff_hot |
+| psrr_pos (dB) | <= -45 | -57.58 | -55.57 | -57.61 | extracted leaves | build/datasheet/leaves | 10.6 at ss_cold |
+| psrr_neg (dB) | <= -45 | -59.23 | -57.33 | -59.73 | extracted leaves | build/datasheet/leaves | 12.3 at ss_cold |
+| filter_psrr_pos (dB) | <= -40 | -57.68 | -53.18 | -58.9 | extracted macro | build/datasheet/macro | 13.2 at ss_cold |
+| zout_follower (Ohm) | <= 25 | 11.48 | 13.16 | 9.897 | extracted leaves | build/datasheet/leaves | 11.8 at ss_cold |
+| thd_follower (dB) | <= -60 | -84.85 | -69.8 | -83.82 | extracted leaves | build/datasheet/leaves | 9.8 at ss_cold |
+| step_overshoot (%) | <= 8 | 3.757 | 3.738 | 3.701 | extracted macro | build/datasheet/macro | 4.24 at tt |
+| step_settling (ns) | <= 1500 | 647 | 778.4 | 524.8 | extracted macro | build/datasheet/macro | 722 at ss_cold |
+| model_corner (MHz) | 1.6 to 2.4 | 1.93 | 1.608 | 2.381 | model | build/datasheet/leaves | 0.00835 at ss_cold |
+| model_open_loop_magnitude (dB) | <= 0.1 | 0.03769 | 0.04334 | 0.03493 | model | build/datasheet/leaves | 0.0567 at ss_cold |
+| model_open_loop_phase (deg) | <= 1.5 | 0.4665 | 0.6936 | 0.5781 | model | build/datasheet/leaves | 0.806 at ss_cold |
+| model_noise (%) | <= 2 | 0.3186 | 0.3382 | 0.2712 | model | build/datasheet/leaves | 1.66 at ss_cold |
+| standby (uA) | <= 1 | 0.0003198 | 0.0002362 | 0.001016 | extracted macro | build/datasheet/macro | 0.999 at ff_hot |
+| wake (us) | <= 2 | 1.269 | 1.562 | 1.123 | extracted macro | build/datasheet/macro | 0.438 at ss_cold |
+| ena_high_level (%) | <= 65 | 53.48 | 59.95 | 50.44 | extracted leaves | build/datasheet/leaves | 5.05 at ss_cold |
+| ena_low_level (%) | >= 30 | 41.01 | 31.47 | 43.55 | extracted leaves | build/datasheet/leaves | 1.47 at ss_cold |
+| ena_hysteresis (mV) | >= 50 | 224.4 | 461.4 | 136.4 | extracted leaves | build/datasheet/leaves | 86.4 at ff_hot |
 
 The feedback capacitor C1 is judged on the drawn network alone, from its port currents at
 10 kHz (bench network_ac, `signoff run signoff/sakbb_sk.toml`): 2.54, 2.86 and 2.25 pF at
@@ -159,53 +165,53 @@ negative figure is better. The op-amp's benches load it with 2 pF and drive it t
 
 | Parameter | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|
-| Input offset, systematic (mV) | 0.15768 | -0.0179041 | 0.436966 | model | model |
-| Input offset, 30 fixed seeds (mV) | -3.3043 to 2.6266, sigma 1.39 | -3.3211 to 2.2715, sigma 1.36 | -3.2132 to 3.096, sigma 1.45 | opamp_offset | extracted leaves |
-| Differential gain, 1 kHz (dB) | 65.023 | 64.489 | 63.837 | opamp_cmrr | extracted leaves |
-| Common-mode gain, 1 kHz (dB) | -4.5154 | -6.0498 | -5.0705 | opamp_cmrr | extracted leaves |
-| CMRR, 1 kHz (dB) | 69.538 | 70.539 | 68.908 | opamp_cmrr | extracted leaves |
-| CMRR, 200 kHz (dB) | 69.438 | 70.405 | 68.83 | opamp_cmrr | extracted leaves |
-| CMRR, 2 MHz (dB) | 67.904 | 68.232 | 67.53 | opamp_cmrr | extracted leaves |
-| PSRR+ of the follower, 1 kHz (dB) | -57.587 | -55.61 | -57.611 | opamp_psrr | extracted leaves |
-| PSRR+ of the follower, 200 kHz (dB) | -65.146 | -61.58 | -64.335 | opamp_psrr | extracted leaves |
-| PSRR+ of the follower, 2 MHz (dB) | -32.101 | -30.659 | -33.783 | opamp_psrr | extracted leaves |
-| PSRR- of the follower, 1 kHz (dB) | -59.228 | -57.338 | -59.723 | opamp_psrr | extracted leaves |
-| PSRR- of the follower, 200 kHz (dB) | -60.331 | -58.592 | -60.523 | opamp_psrr | extracted leaves |
-| PSRR- of the follower, 2 MHz (dB) | -72.734 | -66.295 | -75.674 | opamp_psrr | extracted leaves |
-| PSRR+ of the filter, 1 kHz (dB) | -57.587 | -55.61 | -57.611 | filter_psrr | extracted macro |
-| PSRR+ of the filter, 200 kHz (dB) | -57.972 | -53.365 | -59.172 | filter_psrr | extracted macro |
-| PSRR+ of the filter, 2 MHz (dB) | -25.425 | -24.05 | -27.211 | filter_psrr | extracted macro |
-| PSRR- of the filter, 1 kHz (dB) | -57.401 | -55.622 | -58.308 | filter_psrr | extracted macro |
-| PSRR- of the filter, 200 kHz (dB) | -16.008 | -14.445 | -17.838 | filter_psrr | extracted macro |
-| PSRR- of the filter, 2 MHz (dB) | 2.0716 | 2.2506 | 1.2924 | filter_psrr | extracted macro |
-| PSRR+ of the filter, 20 MHz (dB) | -11.357 | -10.427 | -12.546 | filter_psrr | extracted macro |
-| PSRR+ of the filter, 100 MHz (dB) | -0.074564 | -0.15781 | -0.31652 | filter_psrr | extracted macro |
-| PSRR+ of the filter, 200 MHz (dB) | 0.034098 | -0.087911 | 0.69011 | filter_psrr | extracted macro |
-| PSRR+ of the filter, worst to 200 MHz (dB) | 1.7932 | 2.1753 | 1.7991 | filter_psrr | extracted macro |
-| PSRR- of the filter, worst to 200 MHz (dB) | 2.2769 | 2.2509 | 2.2677 | filter_psrr | extracted macro |
-| Output resistance, open loop (Ohm) | 8733.6 | 9660.3 | 7285.7 | opamp_zout | extracted leaves |
-| Output impedance of the follower, 200 kHz (Ohm) | 5.6176 | 6.6403 | 5.1769 | opamp_zout | extracted leaves |
-| Output impedance of the follower, 2 MHz (Ohm) | 11.442 | 13.1 | 9.8615 | opamp_zout | extracted leaves |
-| Unity-gain frequency, 2 pF (MHz) | 90.338 | 90.26 | 99.892 | opamp_ol | extracted leaves |
-| GBW of the fitted model, gm1/(2 pi Cc) (MHz) | 84.1247 | 71.012 | 102.326 | model | model |
-| Phase margin, open loop with 2 pF (deg) | 68.945 | 73.012 | 63.986 | opamp_ol | extracted leaves |
-| Phase margin, follower loop with the network (deg) | 70.553 | 74.332 | 66.067 | filter_loop | extracted leaves |
-| Gain margin, follower loop with the network (dB) | 14.439 | 13.485 | 14.755 | filter_loop | extracted leaves |
-| Slew rate, rising (V/us) | 74.118 | 49.53 | 102.35 | opamp_slew | extracted leaves |
-| Slew rate, falling (V/us) | 49.669 | 38.183 | 65.197 | opamp_slew | extracted leaves |
-| Follower THD by .four, 0.3 Vpp 200 kHz (dB) | -84.851 | -70.09 | -83.786 | opamp_four | extracted leaves |
-| Follower HD2 by .four (dB) | -85.129 | -70.935 | -84.1 | opamp_four | extracted leaves |
-| Follower HD3 by .four (dB) | -97.336 | -79.235 | -95.754 | opamp_four | extracted leaves |
-| Filter THD by FFT, 0.3 Vpp 200 kHz (dB) | -78.73 | -58.073 | -78.218 | filter_thd | extracted macro |
-| Step overshoot, 100 mV (%) | 3.7679 | 3.7474 | 3.712 | filter_step | extracted macro |
-| Settling to 1 mV (ns) | 545.74 | 655.74 | 441.51 | filter_step | extracted macro |
-| Settling to 0.1 mV (ns) | 647.13 | 778.35 | 524.63 | filter_step | extracted macro |
-| Supply current, idle (uA) | 472.17 | 361.82 | 606.26 | filter_power | extracted macro |
-| Output noise, 10 kHz to 2 MHz (uVrms) | 57.633 | 51.609 | 60.238 | filter_noise | extracted macro |
-| Output noise of the model, 10 kHz to 2 MHz (uVrms) | 57.453 | 51.4387 | 60.0784 | model | model |
-| Model -3 dB error against the transistors (%) | 0.263664 | 0.241364 | 0.300368 | model | model |
-| Model SNDR in channel, 10 MHz blocker (dB) | 65.0706 | 57.4925 | 64.6815 | model | model |
-| Model SNDR in channel, 4 MHz blocker (dB) | 65.0606 | 56.8963 | 64.6538 | model | model |
+| Input offset, systematic (mV) | 0.155031 | -0.0210256 | 0.434169 | model | model |
+| Input offset, 30 fixed seeds (mV) | -3.4451 to 3.9217, sigma 1.7 | -3.1397 to 3.5814, sigma 1.57 | -3.7142 to 4.4067, sigma 1.87 | opamp_offset | extracted leaves |
+| Differential gain, 1 kHz (dB) | 65.019 | 64.487 | 63.833 | opamp_cmrr | extracted leaves |
+| Common-mode gain, 1 kHz (dB) | -4.5495 | -6.2494 | -5.0961 | opamp_cmrr | extracted leaves |
+| CMRR, 1 kHz (dB) | 69.568 | 70.737 | 68.929 | opamp_cmrr | extracted leaves |
+| CMRR, 200 kHz (dB) | 69.467 | 70.598 | 68.851 | opamp_cmrr | extracted leaves |
+| CMRR, 2 MHz (dB) | 67.929 | 68.368 | 67.549 | opamp_cmrr | extracted leaves |
+| PSRR+ of the follower, 1 kHz (dB) | -57.576 | -55.565 | -57.608 | opamp_psrr | extracted leaves |
+| PSRR+ of the follower, 200 kHz (dB) | -65.112 | -61.534 | -64.337 | opamp_psrr | extracted leaves |
+| PSRR+ of the follower, 2 MHz (dB) | -32.082 | -30.638 | -33.764 | opamp_psrr | extracted leaves |
+| PSRR- of the follower, 1 kHz (dB) | -59.226 | -57.327 | -59.729 | opamp_psrr | extracted leaves |
+| PSRR- of the follower, 200 kHz (dB) | -60.339 | -58.589 | -60.537 | opamp_psrr | extracted leaves |
+| PSRR- of the follower, 2 MHz (dB) | -72.531 | -66.244 | -75.385 | opamp_psrr | extracted leaves |
+| PSRR+ of the filter, 1 kHz (dB) | -57.576 | -55.565 | -57.608 | filter_psrr | extracted macro |
+| PSRR+ of the filter, 200 kHz (dB) | -57.681 | -53.179 | -58.903 | filter_psrr | extracted macro |
+| PSRR+ of the filter, 2 MHz (dB) | -25.386 | -24.012 | -27.166 | filter_psrr | extracted macro |
+| PSRR- of the filter, 1 kHz (dB) | -57.401 | -55.616 | -58.314 | filter_psrr | extracted macro |
+| PSRR- of the filter, 200 kHz (dB) | -16.011 | -14.448 | -17.841 | filter_psrr | extracted macro |
+| PSRR- of the filter, 2 MHz (dB) | 2.067 | 2.247 | 1.2867 | filter_psrr | extracted macro |
+| PSRR+ of the filter, 20 MHz (dB) | -11.318 | -10.41 | -12.532 | filter_psrr | extracted macro |
+| PSRR+ of the filter, 100 MHz (dB) | 0.1264 | -0.10757 | -0.27543 | filter_psrr | extracted macro |
+| PSRR+ of the filter, 200 MHz (dB) | -0.21159 | -0.19117 | 0.63586 | filter_psrr | extracted macro |
+| PSRR+ of the filter, worst to 200 MHz (dB) | 1.7335 | 2.185 | 1.8148 | filter_psrr | extracted macro |
+| PSRR- of the filter, worst to 200 MHz (dB) | 2.2734 | 2.2472 | 2.2634 | filter_psrr | extracted macro |
+| Output resistance, open loop (Ohm) | 8749.5 | 9680.7 | 7298.6 | opamp_zout | extracted leaves |
+| Output impedance of the follower, 200 kHz (Ohm) | 5.6318 | 6.6579 | 5.1893 | opamp_zout | extracted leaves |
+| Output impedance of the follower, 2 MHz (Ohm) | 11.484 | 13.159 | 9.8971 | opamp_zout | extracted leaves |
+| Unity-gain frequency, 2 pF (MHz) | 87.963 | 90.05 | 99.678 | opamp_ol | extracted leaves |
+| GBW of the fitted model, gm1/(2 pi Cc) (MHz) | 83.5411 | 70.8703 | 102.174 | model | model |
+| Phase margin, open loop with 2 pF (deg) | 68.228 | 72.71 | 63.718 | opamp_ol | extracted leaves |
+| Phase margin, follower loop with the network (deg) | 69.908 | 74.041 | 65.808 | filter_loop | extracted leaves |
+| Gain margin, follower loop with the network (dB) | 15.172 | 13.459 | 14.721 | filter_loop | extracted leaves |
+| Slew rate, rising (V/us) | 73.922 | 49.402 | 102.1 | opamp_slew | extracted leaves |
+| Slew rate, falling (V/us) | 49.417 | 37.972 | 64.895 | opamp_slew | extracted leaves |
+| Follower THD by .four, 0.3 Vpp 200 kHz (dB) | -84.85 | -69.797 | -83.817 | opamp_four | extracted leaves |
+| Follower HD2 by .four (dB) | -85.124 | -70.654 | -84.129 | opamp_four | extracted leaves |
+| Follower HD3 by .four (dB) | -97.402 | -78.861 | -95.81 | opamp_four | extracted leaves |
+| Filter THD by FFT, 0.3 Vpp 200 kHz (dB) | -78.747 | -58.033 | -78.243 | filter_thd | extracted macro |
+| Step overshoot, 100 mV (%) | 3.7568 | 3.738 | 3.701 | filter_step | extracted macro |
+| Settling to 1 mV (ns) | 545.48 | 655.46 | 441.36 | filter_step | extracted macro |
+| Settling to 0.1 mV (ns) | 647.02 | 778.35 | 524.75 | filter_step | extracted macro |
+| Supply current, idle (uA) | 471.08 | 360.84 | 604.89 | filter_power | extracted macro |
+| Output noise, 10 kHz to 2 MHz (uVrms) | 57.596 | 51.578 | 60.2 | filter_noise | extracted macro |
+| Output noise of the model, 10 kHz to 2 MHz (uVrms) | 57.4163 | 51.4074 | 60.0396 | model | model |
+| Model -3 dB error against the transistors (%) | 0.263973 | 0.241929 | 0.301341 | model | model |
+| Model SNDR in channel, 10 MHz blocker (dB) | 65.0766 | 57.4576 | 64.6879 | model | model |
+| Model SNDR in channel, 4 MHz blocker (dB) | 65.0666 | 56.8578 | 64.6604 | model | model |
 
 Rb, which holds node a of the Miller branch at vdd, forms a pole-zero doublet with Ca
 and Cb near 100 kHz. The open-loop gain rises about 4 dB above its DC value there before
@@ -264,10 +270,10 @@ within 0.1 mV of its final value.
 
 | Recovery | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|
-| Overshoot after 5 us at 0 V, upward (mV) | 181.02 | 219.61 | 148.04 | filter_overload | extracted macro |
-| Settling to 0.1 mV after 5 us at 0 V (us) | 1.3844 | 1.7002 | 1.1 | filter_overload | extracted macro |
-| Overshoot after 5 us at vdd, downward (mV) | 177.26 | 51.534 | 208.48 | filter_overload | extracted macro |
-| Settling to 0.1 mV after 5 us at vdd (us) | 1.5093 | 1.5992 | 1.3018 | filter_overload | extracted macro |
+| Overshoot after 5 us at 0 V, upward (mV) | 180.84 | 219.38 | 147.86 | filter_overload | extracted macro |
+| Settling to 0.1 mV after 5 us at 0 V (us) | 1.3863 | 1.7022 | 1.101 | filter_overload | extracted macro |
+| Overshoot after 5 us at vdd, downward (mV) | 176.68 | 39.846 | 207.77 | filter_overload | extracted macro |
+| Settling to 0.1 mV after 5 us at vdd (us) | 1.5093 | 1.5971 | 1.3036 | filter_overload | extracted macro |
 
 After the hold at 0 V the output overshoots once and settles. After the hold at vdd it
 rings near 130 MHz for a few tenths of a microsecond at tt and ff_hot, before it
@@ -276,11 +282,47 @@ vdd through Cb, so Mz's VSG drops, its channel carries a drop of its own and Rz 
 until Rb brings node a back (the design notes give a run with the nodes probed). The
 ringing has died out well inside the settling times above.
 
+### Power-down
+
+ena is a 1.8 V CMOS input (high runs the filter) with a Schmitt receiver and a weak
+pull-down, so a floating ena reads low. With ena low the reference's branch, the tail
+and every sink are off, out1 sits at vdd, Mz's gate g at vss, and out is joined to inp
+by a small transmission gate, so that out rests at the input's common mode. In
+filter_standby one filter has ena driven low and the other has its ena driver let go
+after 5 us with 1 pF on the pin. Each reads its supply current from the last 10 us of a
+60 us transient. In filter_wake ena rises through a 1 us edge from 10 kOhm, and the
+filter is awake once out stays within 10 mV and g within 30 mV of their rest, counted
+from the start of the edge. The thresholds, the pull-down current and the input
+capacitance come from ena_receiver on the drawn bias generator alone, and filter_standby
+reads the pin's capacitance on the macro, its route included, at 1 MHz.
+
+| Power-down | tt | ss_cold | ff_hot | Bench | Source |
+|---|---|---|---|---|---|
+| Supply current, ena low (uA) | 0.00015627 | 0.00011027 | 0.00094334 | filter_standby | extracted macro |
+| Supply current, ena let go (uA) | 0.00031984 | 0.00023619 | 0.0010164 | filter_standby | extracted macro |
+| Wake, out within 10 mV (us) | 1.0394 | 1.2075 | 0.89425 | filter_wake | extracted macro |
+| Wake, g within 30 mV (us) | 1.2694 | 1.5625 | 1.1225 | filter_wake | extracted macro |
+| Wake, both (us) | 1.2694 | 1.5625 | 1.1225 | filter_wake | extracted macro |
+| Excursion of out during wake (mV) | 743.7 | 825.63 | 616.79 | filter_wake | extracted macro |
+| ena rising threshold (V) | 0.96263 | 0.97114 | 0.99869 | ena_receiver | extracted leaves |
+| ena falling threshold (V) | 0.73827 | 0.50974 | 0.86226 | ena_receiver | extracted leaves |
+| ena hysteresis (mV) | 224.37 | 461.41 | 136.42 | ena_receiver | extracted leaves |
+| ena pull-down current, ena at vdd (uA) | 1.7753 | 1.4468 | 2.1251 | ena_receiver | extracted leaves |
+| ena input capacitance of the bias generator, ena low (fF) | 61.423 | 61.374 | 61.414 | ena_receiver | extracted leaves |
+| ena input capacitance of the bias generator, ena high (fF) | 13.243 | 13.605 | 13.043 | ena_receiver | extracted leaves |
+| ena pin capacitance of the macro, ena low (fF) | 63.131 | 63.103 | 63.103 | filter_standby | extracted macro |
+
+At wake the tail and the sink come up together on vbn, while out1 must fall from vdd
+before M6 conducts. The sink pulls out down meanwhile, so out dips for a few tens of
+nanoseconds before the loop takes it back (the excursion above). Then Mz's gate is held
+at vss until node a has recovered, taken to x past Rg and left on Rg again, each step
+timed by a ramp of the bias current.
+
 ### System model
 
 The model's open loop is held to the op-amp's runs from 10 kHz to 50 MHz and its noise to
 filter_noise by the project rows above. Finite open-loop gain and bandwidth move the
-corner by +0.80, +0.76, +0.84 % in the model and +1.07, +1.01, +1.14 % on the transistors against the model's ideal op-amp at tt, ss_cold, ff_hot (bench model, build/datasheet/leaves/sim.log).
+corner by +0.81, +0.76, +0.84 % in the model and +1.08, +1.01, +1.14 % on the transistors against the model's ideal op-amp at tt, ss_cold, ff_hot (bench model, build/datasheet/leaves/sim.log).
 
 With a 4 MHz blocker as large as the tone, the transistors' in-channel distortion is
 measured once at each corner on the extracted macro (`make blocker`, runs/blocker.txt),
@@ -290,9 +332,9 @@ distortion sets the SNDR, the blocker costs about 0.7 dB on the transistors.
 
 | Corner | SDR, tone alone (dB) | SDR, with the 4 MHz blocker (dB) | Model SNDR, 4 MHz blocker (dB) |
 |---|---|---|---|
-| tt | 78.712 | 78.596 | 65.0606 |
-| ss_cold | 58.065 | 57.352 | 56.8963 |
-| ff_hot | 78.2 | 77.69 | 64.6538 |
+| tt | 78.712 | 78.596 | 65.0666 |
+| ss_cold | 58.065 | 57.352 | 56.8578 |
+| ff_hot | 78.2 | 77.69 | 64.6604 |
 
 ### All bench figures
 
@@ -302,141 +344,161 @@ figure that the bench prints twice, such as the rising and falling slew rates.
 
 | Bench | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| filter_ac | f3db_mhz | 1.9351 | 1.6118 | 2.3878 | extracted macro |
-| filter_stopband | stopband_db | -56.157 | -58.444 | -53.46 | extracted macro |
+| filter_ac | f3db_mhz | 1.9352 | 1.612 | 2.3877 | extracted macro |
+| filter_stopband | stopband_db | -56.095 | -58.374 | -53.413 | extracted macro |
 | filter_stopband | stopband_mhz | 40 | 40 | 40 | extracted macro |
-| filter_function | passband_db | -0.0023 | -0.0066 | -0.0024 | extracted macro |
-| filter_function | rejection_db | 29.629 | 33.52 | 25.445 | extracted macro |
-| filter_thd | thd_db | -78.73 | -58.073 | -78.218 | extracted macro |
-| filter_power | idd_ua | 472.17 | 361.82 | 606.26 | extracted macro |
-| filter_power | power_mw | 0.84991 | 0.58616 | 1.2004 | extracted macro |
-| filter_startup | final | 0.95016 | 0.94998 | 0.95044 | extracted macro |
-| filter_startup | last_exit | 1.2729e-06 | 1.5077e-06 | 1.085e-06 | extracted macro |
-| filter_startup | settle_us | 0.27286 | 0.50768 | 0.084959 | extracted macro |
-| filter_noise | vn_uvrms | 57.633 | 51.609 | 60.238 | extracted macro |
-| filter_loop | crossover | 8.4209e+07 | 8.3957e+07 | 9.2734e+07 | extracted leaves |
-| filter_loop | crossover_phase | -109.45 | -105.67 | -113.93 | extracted leaves |
-| filter_loop | crossover_mhz | 84.209 | 83.957 | 92.734 | extracted leaves |
-| filter_loop | pm_deg | 70.553 | 74.332 | 66.067 | extracted leaves |
-| filter_loop | gm_db | 14.439 | 13.485 | 14.755 | extracted leaves |
-| filter_loop | gm_mhz | 281.07 | 260.01 | 307.08 | extracted leaves |
-| opamp_ol | gain_db | 65.024 | 64.49 | 63.839 | extracted leaves |
-| opamp_ol | ugf | 9.0338e+07 | 9.026e+07 | 9.9892e+07 | extracted leaves |
-| opamp_ol | phase_ugf | -111.06 | -106.99 | -116.01 | extracted leaves |
-| opamp_ol | ugf_mhz | 90.338 | 90.26 | 99.892 | extracted leaves |
-| opamp_ol | ol_pm_deg | 68.945 | 73.012 | 63.986 | extracted leaves |
-| opamp_ol | gain_low_db | 65.481 | 66.101 | 64.122 | extracted leaves |
-| opamp_ol | gain_high_db | 64.15 | 53.518 | 63.392 | extracted leaves |
-| opamp_offset | vos_mv, mismatch | -3.3043 to 2.6266, sigma 1.39 | -3.3211 to 2.2715, sigma 1.36 | -3.2132 to 3.096, sigma 1.45 | extracted leaves |
+| filter_function | passband_db | -0.0024 | -0.0068 | -0.0024 | extracted macro |
+| filter_function | rejection_db | 29.619 | 33.51 | 25.437 | extracted macro |
+| filter_thd | thd_db | -78.747 | -58.033 | -78.243 | extracted macro |
+| filter_power | idd_ua | 471.08 | 360.84 | 604.89 | extracted macro |
+| filter_power | power_mw | 0.84794 | 0.58457 | 1.1977 | extracted macro |
+| filter_startup | final | 0.95015 | 0.94998 | 0.95043 | extracted macro |
+| filter_startup | last_exit | 1.026e-06 | 1.6034e-06 | 8.6568e-07 | extracted macro |
+| filter_startup | settle_us | 0.026003 | 0.60344 | -0.13432 | extracted macro |
+| filter_noise | vn_uvrms | 57.596 | 51.578 | 60.2 | extracted macro |
+| filter_loop | crossover | 8.2118e+07 | 8.3784e+07 | 9.255e+07 | extracted leaves |
+| filter_loop | crossover_phase | -110.09 | -105.96 | -114.19 | extracted leaves |
+| filter_loop | crossover_mhz | 82.118 | 83.784 | 92.55 | extracted leaves |
+| filter_loop | pm_deg | 69.908 | 74.041 | 65.808 | extracted leaves |
+| filter_loop | gm_db | 15.172 | 13.459 | 14.721 | extracted leaves |
+| filter_loop | gm_mhz | 284.65 | 258 | 304.71 | extracted leaves |
+| opamp_ol | gain_db | 65.02 | 64.488 | 63.835 | extracted leaves |
+| opamp_ol | ugf | 8.7963e+07 | 9.005e+07 | 9.9678e+07 | extracted leaves |
+| opamp_ol | phase_ugf | -111.77 | -107.29 | -116.28 | extracted leaves |
+| opamp_ol | ugf_mhz | 87.963 | 90.05 | 99.678 | extracted leaves |
+| opamp_ol | ol_pm_deg | 68.228 | 72.71 | 63.718 | extracted leaves |
+| opamp_ol | gain_low_db | 65.477 | 66.095 | 64.118 | extracted leaves |
+| opamp_ol | gain_high_db | 64.147 | 53.539 | 63.389 | extracted leaves |
+| opamp_offset | vos_mv, mismatch | -3.4451 to 3.9217, sigma 1.7 | -3.1397 to 3.5814, sigma 1.57 | -3.7142 to 4.4067, sigma 1.87 | extracted leaves |
 | opamp_slew | low | 0.59917 | 0.59854 | 0.59956 | extracted leaves |
-| opamp_slew | high | 1.3001 | 1.2721 | 1.3003 | extracted leaves |
+| opamp_slew | high | 1.3001 | 1.2717 | 1.3003 | extracted leaves |
 | opamp_slew | rise20 | 1.0011e-06 | 1.0012e-06 | 1.0011e-06 | extracted leaves |
 | opamp_slew | rise80 | 1.0068e-06 | 1.0093e-06 | 1.0052e-06 | extracted leaves |
 | opamp_slew | fall80 | 3.0055e-06 | 3.0071e-06 | 3.0046e-06 | extracted leaves |
-| opamp_slew | fall20 | 3.014e-06 | 3.0176e-06 | 3.0111e-06 | extracted leaves |
-| opamp_slew | sr_rise_vus | 74.118 | 49.53 | 102.35 | extracted leaves |
-| opamp_slew | sr_fall_vus | 49.669 | 38.183 | 65.197 | extracted leaves |
-| opamp_slew | sr_vus | 49.669 to 74.118 | 38.183 to 49.53 | 65.197 to 102.35 | extracted leaves |
-| filter_overload | low_final | 0.95016 | 0.94998 | 0.95044 | extracted macro |
-| filter_overload | high_final | 0.95016 | 0.94998 | 0.95044 | extracted macro |
-| filter_overload | low_peak | 1.1312 | 1.1696 | 1.0985 | extracted macro |
-| filter_overload | high_trough | 0.7729 | 0.89845 | 0.74196 | extracted macro |
-| filter_overload | overload_low_overshoot_mv | 181.02 | 219.61 | 148.04 | extracted macro |
-| filter_overload | overload_high_overshoot_mv | 177.26 | 51.534 | 208.48 | extracted macro |
-| filter_overload | overload_low_settle_us | 1.3844 | 1.7002 | 1.1 | extracted macro |
-| filter_overload | overload_high_settle_us | 1.5093 | 1.5992 | 1.3018 | extracted macro |
-| filter_trough | vsgz_rest | 0.91799 | 1.0595 | 0.79637 | extracted leaves |
-| filter_trough | vsgz_trough | 0.91364 | 1.0527 | 0.79386 | extracted leaves |
-| filter_trough | vsgz_drop_mv | 4.3517 | 6.787 | 2.511 | extracted leaves |
-| filter_trough | kick_peak | -0.0058322 | -0.0063015 | -0.0053013 | extracted leaves |
-| filter_trough | tail_max | -0.00015299 | -0.00018747 | -0.0001195 | extracted leaves |
-| filter_trough | tail_min | -0.00040721 | -0.00052577 | -0.00037593 | extracted leaves |
-| filter_trough | trough_ring_pct | 4.3588 | 5.3686 | 4.8372 | extracted leaves |
-| opamp_dc | mz_vsg_error_mv | -2.2486 | -9.6966 | 6.8214 | extracted leaves |
-| opamp_dc | mz_vds_mv | 2.3015e-09 | 2.089e-09 | 2.2953e-09 | extracted leaves |
-| opamp_dc | vsg6_mv | 935.58 | 1085.3 | 803.28 | extracted leaves |
-| opamp_cmrr | dm_gain_db | 65.023 | 64.489 | 63.837 | extracted leaves |
-| opamp_cmrr | cm_gain_db | -4.5154 | -6.0498 | -5.0705 | extracted leaves |
-| opamp_cmrr | cmrr_db | 69.538 | 70.539 | 68.908 | extracted leaves |
-| opamp_cmrr | cmrr_200k_db | 69.438 | 70.405 | 68.83 | extracted leaves |
-| opamp_cmrr | cmrr_2m_db | 67.904 | 68.232 | 67.53 | extracted leaves |
-| opamp_psrr | psrr_pos_db | -57.587 | -55.61 | -57.611 | extracted leaves |
-| opamp_psrr | psrr_neg_db | -59.228 | -57.338 | -59.723 | extracted leaves |
-| opamp_psrr | psrr_pos_200k_db | -65.146 | -61.58 | -64.335 | extracted leaves |
-| opamp_psrr | psrr_neg_200k_db | -60.331 | -58.592 | -60.523 | extracted leaves |
-| opamp_psrr | psrr_pos_2m_db | -32.101 | -30.659 | -33.783 | extracted leaves |
-| opamp_psrr | psrr_neg_2m_db | -72.734 | -66.295 | -75.674 | extracted leaves |
-| filter_psrr | filter_psrr_pos_db | -57.587 | -55.61 | -57.611 | extracted macro |
-| filter_psrr | filter_psrr_neg_db | -57.401 | -55.622 | -58.308 | extracted macro |
-| filter_psrr | filter_psrr_pos_200k_db | -57.972 | -53.365 | -59.172 | extracted macro |
-| filter_psrr | filter_psrr_neg_200k_db | -16.008 | -14.445 | -17.838 | extracted macro |
-| filter_psrr | filter_psrr_pos_2m_db | -25.425 | -24.05 | -27.211 | extracted macro |
-| filter_psrr | filter_psrr_neg_2m_db | 2.0716 | 2.2506 | 1.2924 | extracted macro |
-| filter_psrr | filter_psrr_pos_20m_db | -11.357 | -10.427 | -12.546 | extracted macro |
-| filter_psrr | filter_psrr_neg_20m_db | -0.51367 | -0.74248 | -0.37614 | extracted macro |
-| filter_psrr | filter_psrr_pos_100m_db | -0.074564 | -0.15781 | -0.31652 | extracted macro |
-| filter_psrr | filter_psrr_neg_100m_db | -2.1199 | -2.2469 | -1.5321 | extracted macro |
-| filter_psrr | filter_psrr_pos_200m_db | 0.034098 | -0.087911 | 0.69011 | extracted macro |
-| filter_psrr | filter_psrr_neg_200m_db | -8.3988 | -7.8517 | -7.1594 | extracted macro |
-| filter_psrr | filter_psrr_pos_worst_db | 1.7932 | 2.1753 | 1.7991 | extracted macro |
-| filter_psrr | filter_psrr_pos_worst_mhz | 151.71 | 151.71 | 158.86 | extracted macro |
-| filter_psrr | filter_psrr_neg_worst_db | 2.2769 | 2.2509 | 2.2677 | extracted macro |
+| opamp_slew | fall20 | 3.014e-06 | 3.0177e-06 | 3.0111e-06 | extracted leaves |
+| opamp_slew | sr_rise_vus | 73.922 | 49.402 | 102.1 | extracted leaves |
+| opamp_slew | sr_fall_vus | 49.417 | 37.972 | 64.895 | extracted leaves |
+| opamp_slew | sr_vus | 49.417 to 73.922 | 37.972 to 49.402 | 64.895 to 102.1 | extracted leaves |
+| filter_overload | low_final | 0.95015 | 0.94998 | 0.95043 | extracted macro |
+| filter_overload | high_final | 0.95015 | 0.94998 | 0.95043 | extracted macro |
+| filter_overload | low_peak | 1.131 | 1.1694 | 1.0983 | extracted macro |
+| filter_overload | high_trough | 0.77348 | 0.91013 | 0.74267 | extracted macro |
+| filter_overload | overload_low_overshoot_mv | 180.84 | 219.38 | 147.86 | extracted macro |
+| filter_overload | overload_high_overshoot_mv | 176.68 | 39.846 | 207.77 | extracted macro |
+| filter_overload | overload_low_settle_us | 1.3863 | 1.7022 | 1.101 | extracted macro |
+| filter_overload | overload_high_settle_us | 1.5093 | 1.5971 | 1.3036 | extracted macro |
+| filter_trough | vsgz_rest | 0.91784 | 1.0594 | 0.7962 | extracted leaves |
+| filter_trough | vsgz_trough | 0.9135 | 1.0526 | 0.7937 | extracted leaves |
+| filter_trough | vsgz_drop_mv | 4.3414 | 6.783 | 2.5014 | extracted leaves |
+| filter_trough | kick_peak | -0.0058526 | -0.0063267 | -0.0053202 | extracted leaves |
+| filter_trough | tail_max | -0.00015314 | -0.00018779 | -0.00011958 | extracted leaves |
+| filter_trough | tail_min | -0.00040821 | -0.00052785 | -0.00037723 | extracted leaves |
+| filter_trough | trough_ring_pct | 4.3583 | 5.3749 | 4.843 | extracted leaves |
+| opamp_dc | mz_vsg_error_mv | -2.2439 | -9.6958 | 6.8341 | extracted leaves |
+| opamp_dc | mz_vds_mv | 1.1324e-10 | 2.176e-11 | 1.2923e-10 | extracted leaves |
+| opamp_dc | vsg6_mv | 935.42 | 1085.1 | 803.09 | extracted leaves |
+| opamp_cmrr | dm_gain_db | 65.019 | 64.487 | 63.833 | extracted leaves |
+| opamp_cmrr | cm_gain_db | -4.5495 | -6.2494 | -5.0961 | extracted leaves |
+| opamp_cmrr | cmrr_db | 69.568 | 70.737 | 68.929 | extracted leaves |
+| opamp_cmrr | cmrr_200k_db | 69.467 | 70.598 | 68.851 | extracted leaves |
+| opamp_cmrr | cmrr_2m_db | 67.929 | 68.368 | 67.549 | extracted leaves |
+| opamp_psrr | psrr_pos_db | -57.576 | -55.565 | -57.608 | extracted leaves |
+| opamp_psrr | psrr_neg_db | -59.226 | -57.327 | -59.729 | extracted leaves |
+| opamp_psrr | psrr_pos_200k_db | -65.112 | -61.534 | -64.337 | extracted leaves |
+| opamp_psrr | psrr_neg_200k_db | -60.339 | -58.589 | -60.537 | extracted leaves |
+| opamp_psrr | psrr_pos_2m_db | -32.082 | -30.638 | -33.764 | extracted leaves |
+| opamp_psrr | psrr_neg_2m_db | -72.531 | -66.244 | -75.385 | extracted leaves |
+| filter_psrr | filter_psrr_pos_db | -57.576 | -55.565 | -57.608 | extracted macro |
+| filter_psrr | filter_psrr_neg_db | -57.401 | -55.616 | -58.314 | extracted macro |
+| filter_psrr | filter_psrr_pos_200k_db | -57.681 | -53.179 | -58.903 | extracted macro |
+| filter_psrr | filter_psrr_neg_200k_db | -16.011 | -14.448 | -17.841 | extracted macro |
+| filter_psrr | filter_psrr_pos_2m_db | -25.386 | -24.012 | -27.166 | extracted macro |
+| filter_psrr | filter_psrr_neg_2m_db | 2.067 | 2.247 | 1.2867 | extracted macro |
+| filter_psrr | filter_psrr_pos_20m_db | -11.318 | -10.41 | -12.532 | extracted macro |
+| filter_psrr | filter_psrr_neg_20m_db | -0.50075 | -0.74456 | -0.37771 | extracted macro |
+| filter_psrr | filter_psrr_pos_100m_db | 0.1264 | -0.10757 | -0.27543 | extracted macro |
+| filter_psrr | filter_psrr_neg_100m_db | -2.1533 | -2.2238 | -1.5165 | extracted macro |
+| filter_psrr | filter_psrr_pos_200m_db | -0.21159 | -0.19117 | 0.63586 | extracted macro |
+| filter_psrr | filter_psrr_neg_200m_db | -9.3098 | -7.9994 | -7.2711 | extracted macro |
+| filter_psrr | filter_psrr_pos_worst_db | 1.7335 | 2.185 | 1.8148 | extracted macro |
+| filter_psrr | filter_psrr_pos_worst_mhz | 144.88 | 151.71 | 155.24 | extracted macro |
+| filter_psrr | filter_psrr_neg_worst_db | 2.2734 | 2.2472 | 2.2634 | extracted macro |
 | filter_psrr | filter_psrr_neg_worst_mhz | 2.4028 | 1.9985 | 2.9562 | extracted macro |
-| opamp_zout | rout_ohm | 8733.6 | 9660.3 | 7285.7 | extracted leaves |
-| opamp_zout | zout_200k_ohm | 5.6176 | 6.6403 | 5.1769 | extracted leaves |
-| opamp_zout | zout_2m_ohm | 11.442 | 13.1 | 9.8615 | extracted leaves |
-| opamp_four | thd_four_db | -84.851 | -70.09 | -83.786 | extracted leaves |
-| opamp_four | hd2_db | -85.129 | -70.935 | -84.1 | extracted leaves |
-| opamp_four | hd3_db | -97.336 | -79.235 | -95.754 | extracted leaves |
+| opamp_zout | rout_ohm | 8749.5 | 9680.7 | 7298.6 | extracted leaves |
+| opamp_zout | zout_200k_ohm | 5.6318 | 6.6579 | 5.1893 | extracted leaves |
+| opamp_zout | zout_2m_ohm | 11.484 | 13.159 | 9.8971 | extracted leaves |
+| opamp_four | thd_four_db | -84.85 | -69.797 | -83.817 | extracted leaves |
+| opamp_four | hd2_db | -85.124 | -70.654 | -84.129 | extracted leaves |
+| opamp_four | hd3_db | -97.402 | -78.861 | -95.81 | extracted leaves |
 | filter_step | initial | 0.90017 | 0.89999 | 0.90045 | extracted macro |
 | filter_step | final | 1.0001 | 0.99996 | 1.0004 | extracted macro |
 | filter_step | peak | 1.0039 | 1.0037 | 1.0041 | extracted macro |
-| filter_step | step_overshoot_pct | 3.7679 | 3.7474 | 3.712 | extracted macro |
-| filter_step | exit_1pct | 4.0546e-05 | 4.0656e-05 | 4.0442e-05 | extracted macro |
+| filter_step | step_overshoot_pct | 3.7568 | 3.738 | 3.701 | extracted macro |
+| filter_step | exit_1pct | 4.0545e-05 | 4.0655e-05 | 4.0441e-05 | extracted macro |
 | filter_step | exit_01pct | 4.0647e-05 | 4.0778e-05 | 4.0525e-05 | extracted macro |
-| filter_step | settle_1pct_ns | 545.74 | 655.74 | 441.51 | extracted macro |
-| filter_step | settle_01pct_ns | 647.13 | 778.35 | 524.63 | extracted macro |
-| model | f3db_mhz | 1.93545 | 1.61208 | 2.38828 | model |
-| model | model_f3db_mhz | 1.93035 | 1.60819 | 2.38111 | model |
-| model | f3db_error_pct | 0.263664 | 0.241364 | 0.300368 | model |
-| model | r1_kohm | 40.508 | 43.4255 | 36.8826 | model |
-| model | r2_kohm | 41.5815 | 44.5747 | 37.861 | model |
-| model | r1_pole_kohm | 10.1273 | 10.8568 | 9.22077 | model |
+| filter_step | settle_1pct_ns | 545.48 | 655.46 | 441.36 | extracted macro |
+| filter_step | settle_01pct_ns | 647.02 | 778.35 | 524.75 | extracted macro |
+| model | f3db_mhz | 1.93558 | 1.61225 | 2.38815 | model |
+| model | model_f3db_mhz | 1.93047 | 1.60835 | 2.38095 | model |
+| model | f3db_error_pct | 0.263973 | 0.241929 | 0.301341 | model |
+| model | r1_kohm | 40.4682 | 43.383 | 36.8463 | model |
+| model | r2_kohm | 41.5417 | 44.5321 | 37.8247 | model |
+| model | r1_pole_kohm | 10.1173 | 10.8462 | 9.2117 | model |
 | model | c_pole_pf | 1.27668 | 1.43295 | 1.12892 | model |
 | model | c1_pf | 2.54288 | 2.85519 | 2.2476 | model |
 | model | c2_pf | 1.27735 | 1.43365 | 1.12957 | model |
-| model | gm1_ms | 1.01296 | 0.960191 | 1.08911 | model |
-| model | r_out1_kohm | 47.5487 | 43.1375 | 43.0733 | model |
-| model | c_out1_pf | 0.896186 | 0.923205 | 0.879239 | model |
-| model | cc_pf | 1.91641 | 2.15202 | 1.69397 | model |
-| model | ca_pf | 5.75763 | 6.45349 | 5.09949 | model |
-| model | cb_pf | 2.87252 | 3.22867 | 2.53658 | model |
-| model | rz_kohm | 1.03973 | 1.18314 | 0.936961 | model |
-| model | rb_kohm | 47.8532 | 51.2802 | 43.5647 | model |
-| model | gm6_ms | 4.23748 | 4.19158 | 4.54985 | model |
-| model | r_out_kohm | 8.73811 | 9.65897 | 7.29005 | model |
-| model | c_load_pf | 2.51459 | 2.56305 | 2.49758 | model |
-| model | c_input_ff | 68.3058 | 74.6431 | 66.4644 | model |
-| model | dc_gain_db | 65.0251 | 64.4904 | 63.8402 | model |
-| model | gbw_mhz | 84.1247 | 71.012 | 102.326 | model |
-| model | mirror_pole_mhz | 137.174 | 133.204 | 145.84 | model |
-| model | open_loop_misfit_db | 0.0374967 | 0.0545126 | 0.0347626 | model |
-| model | open_loop_magnitude_error_db | 0.0374967 | 0.0432253 | 0.0347626 | model |
-| model | open_loop_phase_error_deg | 0.600963 | 0.690352 | 0.576525 | model |
-| model | f3db_shift_model_pct | 0.802082 | 0.762362 | 0.836813 | model |
-| model | f3db_shift_transistor_pct | 1.06856 | 1.00615 | 1.14061 | model |
-| model | gain_error_pct | 0.0560404 | 0.0595964 | 0.0642262 | model |
-| model | offset_mv | 0.15768 | -0.0179041 | 0.436966 | model |
-| model | noise_1m_nv | 8.67708 | 7.45522 | 9.50249 | model |
-| model | vn_uvrms | 57.453 | 51.4387 | 60.0784 | model |
-| model | filter_vn_uvrms | 57.6361 | 51.613 | 60.2411 | model |
-| model | noise_error_pct | 0.317597 | 0.337643 | 0.270043 | model |
-| model | hd2_db | -78.9236 | -59.9973 | -78.3777 | model |
-| model | hd3_db | -92.5625 | -63.3883 | -93.0323 | model |
-| model | hd4_db | -106.346 | -70.5749 | -103.854 | model |
-| model | hd5_db | -113.763 | -79.6775 | -114.031 | model |
-| model | sndr_db | 65.0706 | 57.4925 | 64.6815 | model |
-| model | sndr_4m_db | 65.0606 | 56.8963 | 64.6538 | model |
+| model | gm1_ms | 1.00526 | 0.958325 | 1.0876 | model |
+| model | r_out1_kohm | 47.8754 | 43.2158 | 43.1166 | model |
+| model | c_out1_pf | 0.86097 | 0.927542 | 0.882575 | model |
+| model | cc_pf | 1.91514 | 2.15213 | 1.69414 | model |
+| model | ca_pf | 5.7435 | 6.45348 | 5.09972 | model |
+| model | cb_pf | 2.87318 | 3.22892 | 2.5369 | model |
+| model | rz_kohm | 1.03184 | 1.18542 | 0.93832 | model |
+| model | rb_kohm | 47.664 | 51.2782 | 43.5614 | model |
+| model | gm6_ms | 4.22652 | 4.18227 | 4.54137 | model |
+| model | r_out_kohm | 8.7634 | 9.67955 | 7.30316 | model |
+| model | c_load_pf | 2.5254 | 2.56962 | 2.50441 | model |
+| model | c_input_ff | 69.6046 | 75.9774 | 67.7131 | model |
+| model | dc_gain_db | 65.021 | 64.4885 | 63.8362 | model |
+| model | gbw_mhz | 83.5411 | 70.8703 | 102.174 | model |
+| model | mirror_pole_mhz | 124.247 | 133.374 | 145.947 | model |
+| model | open_loop_misfit_db | 0.0376898 | 0.0547232 | 0.0349335 | model |
+| model | open_loop_magnitude_error_db | 0.0376898 | 0.0433412 | 0.0349335 | model |
+| model | open_loop_phase_error_deg | 0.466474 | 0.693586 | 0.578142 | model |
+| model | f3db_shift_model_pct | 0.809025 | 0.764853 | 0.839142 | model |
+| model | f3db_shift_transistor_pct | 1.07584 | 1.00922 | 1.14393 | model |
+| model | gain_error_pct | 0.0560671 | 0.0596099 | 0.0642554 | model |
+| model | offset_mv | 0.155031 | -0.0210256 | 0.434169 | model |
+| model | noise_1m_nv | 8.68308 | 7.46164 | 9.50854 | model |
+| model | vn_uvrms | 57.4163 | 51.4074 | 60.0396 | model |
+| model | filter_vn_uvrms | 57.5998 | 51.5819 | 60.2029 | model |
+| model | noise_error_pct | 0.318572 | 0.338233 | 0.271224 | model |
+| model | hd2_db | -78.9395 | -59.956 | -78.402 | model |
+| model | hd3_db | -92.5987 | -63.3548 | -93.0819 | model |
+| model | hd4_db | -106.387 | -70.5162 | -103.921 | model |
+| model | hd5_db | -113.824 | -79.5848 | -114.108 | model |
+| model | sndr_db | 65.0766 | 57.4576 | 64.6879 | model |
+| model | sndr_4m_db | 65.0666 | 56.8578 | 64.6604 | model |
+| filter_standby | standby_low_ua | 0.00015627 | 0.00011027 | 0.00094334 | extracted macro |
+| filter_standby | standby_float_ua | 0.00031984 | 0.00023619 | 0.0010164 | extracted macro |
+| filter_standby | ena_float_v | 6.223e-07 | 1.6932e-07 | 9.7689e-07 | extracted macro |
+| filter_standby | out_low_v | 0.95 | 0.95001 | 0.94991 | extracted macro |
+| filter_standby | standby_ua | 0.00031984 | 0.00023619 | 0.0010164 | extracted macro |
+| filter_standby | cin_ena_ff | 63.131 | 63.103 | 63.103 | extracted macro |
+| filter_wake | out_rest | 0.95015 | 0.94998 | 0.95043 | extracted macro |
+| filter_wake | g_rest | 0.86683 | 0.54456 | 1.1701 | extracted macro |
+| filter_wake | wake_out_us | 1.0394 | 1.2075 | 0.89425 | extracted macro |
+| filter_wake | wake_g_us | 1.2694 | 1.5625 | 1.1225 | extracted macro |
+| filter_wake | wake_us | 1.2694 | 1.5625 | 1.1225 | extracted macro |
+| filter_wake | excursion_mv | 743.7 | 825.63 | 616.79 | extracted macro |
+| ena_receiver | vth_rise_v | 0.96263 | 0.97114 | 0.99869 | extracted leaves |
+| ena_receiver | vth_fall_v | 0.73827 | 0.50974 | 0.86226 | extracted leaves |
+| ena_receiver | iena_ua | 1.7753 | 1.4468 | 2.1251 | extracted leaves |
+| ena_receiver | hysteresis_mv | 224.37 | 461.41 | 136.42 | extracted leaves |
+| ena_receiver | vth_rise_pct | 53.48 | 59.947 | 50.439 | extracted leaves |
+| ena_receiver | vth_fall_pct | 41.015 | 31.465 | 43.549 | extracted leaves |
+| ena_receiver | cin_low_ff | 61.423 | 61.374 | 61.414 | extracted leaves |
+| ena_receiver | cin_high_ff | 13.243 | 13.605 | 13.043 | extracted leaves |
 
 ## Plots
 
@@ -513,15 +575,15 @@ The changes and their reasons are:
 
 | Parameter | Bipolar original | sakbb at tt |
 |---|---|---|
-| Open-loop DC gain | 79.6 dB (9513 V/V), no load | 65.024 dB, 2 pF |
-| GBW | 1.1 MHz | 90.338 MHz, unity-gain frequency with 2 pF |
-| Phase margin | 44.3 deg, open loop, no load | 68.945 deg, open loop with 2 pF |
-| Slew rate, rising | 0.343 V/us, follower with 5 kOhm | 74.118 V/us, follower with 2 pF |
-| Slew rate, falling | 0.454 V/us, follower with 5 kOhm | 49.669 V/us, follower with 2 pF |
-| Follower THD by .four | -49.2 dB (0.3479 %), 4 V amplitude at 10 kHz, 5 kOhm | -84.851 dB, 0.15 V amplitude at 200 kHz, 2 pF |
-| CMRR | 89.1 dB, DC | 69.538 dB at 1 kHz |
-| Input offset, systematic | 8.278 mV | 0.15768 mV, follower |
-| Output resistance, open loop | 81.56 kOhm | 8733.6 Ohm |
+| Open-loop DC gain | 79.6 dB (9513 V/V), no load | 65.02 dB, 2 pF |
+| GBW | 1.1 MHz | 87.963 MHz, unity-gain frequency with 2 pF |
+| Phase margin | 44.3 deg, open loop, no load | 68.228 deg, open loop with 2 pF |
+| Slew rate, rising | 0.343 V/us, follower with 5 kOhm | 73.922 V/us, follower with 2 pF |
+| Slew rate, falling | 0.454 V/us, follower with 5 kOhm | 49.417 V/us, follower with 2 pF |
+| Follower THD by .four | -49.2 dB (0.3479 %), 4 V amplitude at 10 kHz, 5 kOhm | -84.85 dB, 0.15 V amplitude at 200 kHz, 2 pF |
+| CMRR | 89.1 dB, DC | 69.568 dB at 1 kHz |
+| Input offset, systematic | 8.278 mV | 0.155031 mV, follower |
+| Output resistance, open loop | 81.56 kOhm | 8749.5 Ohm |
 
 The original's figures are from Investigation of operational amplifier parameters, a
 PSPICE example (sections "Simulation results for presented OA", in open loop without

@@ -404,8 +404,8 @@ about 0.1 % of the corner, and the schematic now gives the lengths as drawn.
 ``make wires`` had the corner 0.38 to 0.45 % low with wire resistance. ``make
 wires-split`` (runs/wires_split.txt) takes the rc netlist of filter_ac and simulates it
 with parts of the network's resistance removed. Shorting every resistor of the network
-gives the capacitance-only corner back within 0.01 %, so the op-amp's wiring has no part
-in it. Magic puts 16.4 Ohm on the li of each contact end of a piece, 262 Ohm over the
+gives the capacitance-only corner back within 0.01 % on the leaves and 0.025 % on the
+macro, so the op-amp's wiring has almost no part in it. Magic puts 16.4 Ohm on the li of each contact end of a piece, 262 Ohm over the
 16 ends, and the kit's model already holds them in its end resistance (rcon, 590 Ohm a
 piece). The rest is real wiring: about 13 Ohm on in (its met2 track), 11 Ohm on mid (one
 via1 at each pad and the met2 between them), 14 Ohm from R2 to C2 on inp, and the
@@ -415,21 +415,23 @@ plates' returns. On the macro the move splits as follows:
 Share of the move (%)                   tt        ss_cold   ff_hot
 ======================================  ========  ========  ========
 heads, held by the kit's model          -0.314    -0.294    -0.346
-the network's wiring                    -0.097    -0.090    -0.111
+the network's wiring                    -0.096    -0.090    -0.111
 ======================================  ========  ========  ========
 
 The wiring's share is what silicon would show, so we centred the network on the rc
 corner with the heads at 1 mOhm. The pieces went from 9.225 and 9.495 um to 9.21 and
-9.48 um. The signed-off figures (capacitance only) now sit about 0.1 % above the ones
-that silicon would give, and their margins are unequal by the same amount:
+9.48 um, and to 9.20 and 9.47 um once the standby gate from out to inp (about 1.6 fF on
+inp) had lowered the corner by 0.09 %. The signed-off figures (capacitance only) sit
+about 0.1 % above the ones that silicon would give, and their margins are unequal by the
+same amount (``make wires-split`` after the gate went in):
 
 =============================================  ========  ========  ========  ============
 f3db (MHz)                                     tt        ss_cold   ff_hot    margins (%)
 =============================================  ========  ========  ========  ============
-macro, capacitance only                        1.9351    1.6118    2.3878    0.74, 0.51
-macro, wiring without the heads                1.9332    1.6104    2.3852    0.65, 0.62
-leaves, capacitance only                       1.9355    1.6121    2.3883    0.76, 0.49
-leaves, wiring without the heads               1.9336    1.6107    2.3856    0.67, 0.60
+macro, capacitance only                        1.9352    1.6120    2.3877    0.75, 0.51
+macro, wiring without the heads                1.9333    1.6105    2.3850    0.66, 0.62
+leaves, capacitance only                       1.9356    1.6122    2.3881    0.76, 0.50
+leaves, wiring without the heads               1.9336    1.6109    2.3855    0.68, 0.61
 =============================================  ========  ========  ========  ============
 
 The capacitance-only rows are from ``signoff sim`` of filter_ac on signoff/sakbb_top.toml

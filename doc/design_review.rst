@@ -14,7 +14,9 @@ reviews and are covered by the drawn macro. Cases 32 to 40 come from the review 
 drawn core, the model and the filter past its passband, and are covered on the drawn
 leaves and the macro. Cases 41 to 43 come from the review of the drawn leaves and the
 plan for the macro's views, and are covered by the network's layout, ``make wires-split``
-and the views. The table keeps each failing case, its severity, the fix and the run
+and the views. Cases 44 to 50 are the review's findings on the plan for power-down (its
+findings 39, 41, 47, 48, 49, 51 and 52), covered by the drawn ena receiver, the core's
+switches and the power-down rows on the macro. The table keeps each failing case, its severity, the fix and the run
 that covers it. Runs named as benches are in CI (``signoff run``) at tt, ss_cold and
 ff_hot, with the op-amp core extracted from its layout. ``make crossings``, ``make
 mismatch``, ``make startup``, ``make headroom``, ``make load``, ``make blocker``, ``make wires-split`` and
@@ -396,8 +398,9 @@ mismatch``, ``make startup``, ``make headroom``, ``make load``, ``make blocker``
      - One dummy piece of the same length at each end of each array, both heads tied
        to vss, and the network centred again with them in place.
      - layout/sakbb_sk.py draws six pieces an array. LVS of sakbb_sk and of the macro
-       passes with the dummies dropped, and the macro's f3db (locked) reads 1.9351,
-       1.6118 and 2.3878 MHz in ``signoff run signoff/sakbb_top.toml``.
+       passes with the dummies dropped, and the macro's f3db (locked) read 1.9351,
+       1.6118 and 2.3878 MHz in ``signoff run signoff/sakbb_top.toml`` (1.9352, 1.6120
+       and 2.3877 MHz once case 49's gate was in and the network centred again).
    * - 42
      - With wire resistance extracted, f3db moved by -0.37 to -0.44 % at the three
        corners (runs/wires.txt), for a reason not known.
@@ -407,7 +410,8 @@ mismatch``, ``make startup``, ``make headroom``, ``make load``, ``make blocker``
      - ``make wires-split`` (runs/wires_split.txt) on the macro and the leaves: the
        resistor heads, which the kit's model already holds, give -0.29 to -0.35 % and
        the network's wiring -0.09 to -0.11 %. The network is centred on the corner
-       without the heads (1.9332, 1.6104 and 2.3852 MHz on the macro).
+       without the heads (1.9333, 1.6105 and 2.3850 MHz on the macro with case 49's
+       gate in place).
    * - 43
      - A Magic LEF obstructs no layer that the macro leaves empty, so a chip's met5 grid
        and routes may cross C2 (inp), C1 (mid) and Cg (g). Without fill-block the kit's
@@ -422,3 +426,74 @@ mismatch``, ``make startup``, ``make headroom``, ``make load``, ``make blocker``
        fill-blocks of met1 to met4, diffusion and poly are not, because the sign-off's
        extraction reads them as obstructions and loses the wires' coupling. That part
        stays open in signoff/pending.
+   * - 44
+     - In a power-down stand-in with vbn at vss and Cg left charged, g rests at 1.1 to
+       1.55 V, Mz is off when the bias returns and the output rings for 3.4 to 3.6 us
+       (the review's finding 39).
+     - minor
+     - ena low pulls g to vss, and g stays there through the first step of the wake,
+       while out1 falls and node a recovers.
+     - wake on the macro (``signoff run signoff/sakbb_top.toml``): 1.27, 1.56 and
+       1.12 us at tt, ss_cold and ff_hot against 2 us, in ``make datasheet``
+       (build/datasheet/macro/sim.log).
+   * - 45
+     - With g at vss, Rg (about 0.9 MOhm) hangs g from the gate diode M9, which then
+       draws (vdd - VSG9)/Rg, 1.09 uA at tt and 1.59 uA at ff_hot, over the 1 uA
+       budget (finding 41).
+     - major
+     - A transmission gate between x and Rg, open with ena low. Rg carries no current in
+       operation, so the gate leaves VSGz at VSG9.
+     - standby on the macro: 0.32, 0.24 and 1.02 nA at the three corners, the larger of
+       ena low and ena let go (same run). The planted fault x_switch_left_out (the gate
+       left out of the schematic and the layout script) reads 49 to 89 uA in
+       ``signoff run signoff/sakbb_top.toml``, because the wake's bypass then ties M9
+       straight to the grounded g, and is caught by standby.
+   * - 46
+     - ena ends on small gates and a chip's route to it may be long, and a LEF with no
+       antenna values lets the chip's router leave it unprotected (finding 47).
+     - minor
+     - The kit's pw2nd antenna diode at the receiver, which the pin meets first, and a
+       second one on enb inside the core, whose long line ends on one small gate.
+     - ``make antenna`` finds no violation on the macro (it found enb's line at a ratio
+       of 612 against 400 before the second diode). The LEF's ena pin carries
+       ANTENNAGATEAREA and ANTENNADIFFAREA (tests/test_views.py).
+   * - 47
+     - After ena rises g climbs through Rg·Cg and is within 30 mV of rest only after 4.9
+       to 5.6 us, a lone pfet between x and Rg is off at ss_cold, and phase_margin's AC
+       run cannot see either (finding 48).
+     - major
+     - The x switch is a transmission gate. The wake runs in three steps timed by two
+       ramps of the bias current: g held at vss, then taken to x past Rg, then left on
+       Rg. The wake row counts the filter awake only once g is within 30 mV too.
+     - wake on the macro, where g is within 30 mV after 1.27, 1.56 and 1.12 us and out
+       within 10 mV after 1.04, 1.21 and 0.89 us (same run).
+   * - 48
+     - The reference's series pfet holds the whole supply in standby, and at L of
+       0.15 um the width it needs leaks about 1.1 uA at ff_hot (finding 49).
+     - major
+     - Every device that holds off the supply with ena low has L of 0.26 um or more, and
+       the design notes list each one's channel current at ff_hot.
+     - standby at ff_hot, 1.02 nA on the macro. ``make leakage`` (runs/leakage.txt)
+       gives 7.1 pA for the reference's switch and 0.88 nA for the whole filter at
+       ff_hot, on the schematic.
+   * - 49
+     - Held at vss in power-down, out stores the whole common mode on C1 and overshoots
+       to 1.28 to 1.49 V at wake (finding 51).
+     - minor
+     - A small transmission gate joins out to inp with ena low, and the network is
+       centred again with its capacitance on inp.
+     - out rests at 0.950 V in standby (filter_standby, out_low_v). The wake's excursion
+       is stated in the datasheet: out dips by 617 to 826 mV for a few tens of
+       nanoseconds, below its rest and not above it, because the sink comes up with the
+       tail while out1 still sits at vdd (design notes, power-down and wake). f3db on
+       the macro is 1.9352, 1.6120 and 2.3877 MHz with the gate in place.
+   * - 50
+     - Separate inverters in each cell switch apart on a slow edge and a floating ena
+       leaves them conducting (finding 52).
+     - minor
+     - One Schmitt receiver with a weak pull-down in the bias generator, which the pin
+       meets first, drives en and enb to the core.
+     - wake with the 1 us edge through 10 kOhm (above); standby with ena's driver let go
+       (0.32, 0.24 and 1.02 nA); ena_receiver on the drawn bias generator gives rising
+       thresholds of 50 to 60 % of vdd, falling ones of 31 to 44 % and 136 to 461 mV of
+       hysteresis (rows ena_high_level, ena_low_level and ena_hysteresis).

@@ -615,6 +615,18 @@ ff_hot, from the schematic's operating point with ena low. Every such device has
      - 1 / 0.26, 0.42 / 0.26
      - 1.4, 18
 
+With ena high the new devices moved the extracted leaves' rows a little (``make
+datasheet``, build/datasheet/leaves/sim.log, against the run before them). The UGF at tt
+went from 90.3 to 88.0 MHz and by 0.2 % at ss_cold and ff_hot, the loop's phase margin
+by 0.3 to 0.7 degrees down to 69.9, 74.0 and 65.8 degrees, and the supply power at tt
+from 0.850 to 0.848 mW, the reference switch's drop. The extracted core gained 7 to
+14 fF on a, out, x, g and vbn from the new devices and their wiring. We have not
+found why the UGF at tt alone moved by 2.6 %. On the schematic it moved by 0.15 %.
+The offset's sigma over the 30 seeds reads 1.70, 1.57 and 1.87 mV on the extracted
+leaves, against 1.39, 1.36 and 1.45 mV before. The added devices take their own draws,
+so each seed now gives the pair other values, and a sigma from 30 samples carries about
+13 % of sampling error on its own. On the schematic it reads 1.29, 1.22 and 1.38 mV.
+
 M7's current flows from out, which the transmission gate holds at the input's common
 mode, so it comes from the input's source and not from vdd. M5's comes through the load
 and the pair. The supply current at the same operating point is 0.88 nA

@@ -623,9 +623,9 @@ from 0.850 to 0.848 mW, the reference switch's drop. The extracted core gained 7
 14 fF on a, out, x, g and vbn from the new devices and their wiring. We have not
 found why the UGF at tt alone moved by 2.6 %. On the schematic it moved by 0.15 %.
 The offset's sigma over the 30 seeds reads 1.70, 1.57 and 1.87 mV on the extracted
-leaves, against 1.39, 1.36 and 1.45 mV before. The added devices take their own draws,
-so each seed now gives the pair other values, and a sigma from 30 samples carries about
-13 % of sampling error on its own. On the schematic it reads 1.29, 1.22 and 1.38 mV.
+leaves, against 1.39, 1.36 and 1.45 mV before. The added devices take mismatch draws of
+their own, which most likely gives the pair other values at each seed (not checked), and
+a sigma from 30 samples carries about 13 % of sampling error on its own. On the schematic it reads 1.29, 1.22 and 1.38 mV.
 
 M7's current flows from out, which the transmission gate holds at the input's common
 mode, so it comes from the input's source and not from vdd. M5's comes through the load

@@ -283,27 +283,29 @@ degrees or more against the 55 degree row, and the start-up 87 ns against 10 us.
 These are recorded under runs/ by make targets on the drawn leaves (signoff/sakbb.toml)
 and are not part of CI.
 
-- `make startup` (runs/startup.txt): from supply ramps of 1, 10 and 100 us the output
-  settles to within 10 mV by 0.51 us after the end of the ramp at worst (ss_cold, 1 us
-  ramp). From the slower ramps it has settled before the ramp ends.
+- `make startup` (runs/startup.txt): from supply ramps of 1, 10 and 100 us, with ena
+  rising with the supply, the output settles to within 10 mV by 0.60 us after the end of
+  the ramp at worst (ss_cold, 1 us ramp). From the slower ramps it has settled before
+  the ramp ends.
 - `make headroom` (runs/headroom.txt): THD at ss_cold holds with the tone about 0.95 V
-  (-58.1 dB) and 0.90 V (-67.0 dB), but reads -48.2 dB about 1.00 V.
+  (-58.0 dB) and 0.90 V (-66.9 dB), but reads -48.1 dB about 1.00 V.
 - `make crossings` (runs/crossings.txt): six corners that cross the locked ones, with
   the passives against the transistors and the supply against the temperature. The
-  op-amp's resting gain (61.6 dB or more), UGF (59 MHz or more) and the loop's phase
-  margin (63.9 degrees or more) hold. The untrimmed -3 dB corner does not: it reads
-  2.676 MHz at ss, 1.62 V, -40 C with res and cap low, and 1.434 MHz at ff, 1.98 V,
+  op-amp's resting gain (61.6 dB or more), UGF (57.7 MHz or more) and the loop's phase
+  margin (63.6 degrees or more) hold. The untrimmed -3 dB corner does not: it reads
+  2.676 MHz at ss, 1.62 V, -40 C with res and cap low, and 1.4345 MHz at ff, 1.98 V,
   85 C with res and cap high. The gain with the input at 1.1 V reads 51.2 dB at ss,
   1.62 V, -40 C and 59.9 dB at ff, 1.62 V, 85 C.
 - `make mismatch` (runs/mismatch.txt): 30 fixed seeds of the offset at the three
-  corners (sigma 1.39, 1.36 and 1.45 mV, systematic 0.16, -0.02 and 0.44 mV), of the
-  loop at ss_cold (phase margin 71.7 to 76.2 degrees) and of Rz·gm6 at ss_cold.
+  corners (sigma 1.70, 1.57 and 1.87 mV, systematic 0.16, -0.02 and 0.43 mV), of the
+  loop at ss_cold (phase margin 70.3 to 75.7 degrees) and of Rz·gm6 at ss_cold (5.23 to
+  5.82, sigma 0.15).
 - `make load` (runs/load.txt): filter_loop with 0.5 to 10 pF on out. The phase margin
-  stays above 50 degrees up to 5 pF, and falls to 45.0, 50.0 and 41.1 degrees with
+  stays above 50 degrees up to 5 pF, and falls to 44.4, 49.8 and 41.0 degrees with
   10 pF at tt, ss_cold and ff_hot.
 - `make blocker` (runs/blocker.txt): the in-channel signal-to-distortion ratio on the
   macro with a 4 MHz blocker as large as the 200 kHz tone, and with the tone alone. At
-  ss_cold it falls from 58.07 to 57.35 dB, and at tt and ff_hot by 0.12 and 0.51 dB.
+  ss_cold it falls from 58.04 to 57.32 dB, and at tt and ff_hot by 0.12 and 0.51 dB.
 - `make attempts` (runs/attempts/): three attempts at the gain with the input at 1.1 V,
   also run at the two crossings where it misses, three at the -3 dB window over the
   crossings, and two layouts of Mz beside the kept one at the wire-resistance budget.
@@ -430,7 +432,7 @@ Mz sits between two Miller plates, out1 to node a (Ca) and node b to out (Cb), w
 res_high_po Rb holding a at vdd. Its channel therefore rests at vdd. Its gate is driven
 from a pfet_01v8 diode whose source and well are on vdd and which carries a copy of the
 bias current at M6's current density. VSG of Mz then equals VSG of M6 and Rz tracks
-1/gm6. Rz·gm6 is 5.5 at ss_cold with a sigma of 0.19 over 30 seeds (opamp_rz, run on the schematic by `make mismatch`). M8 is
+1/gm6. Rz·gm6 is 5.5 at ss_cold with a sigma of 0.15 over 30 seeds (opamp_rz, run on the schematic by `make mismatch`). M8 is
 drawn inside M7's row and a finger of M9 on either side of Mz, in the same 15 um
 fingers, because the ratio of M8 to M7 and the threshold of M9 against Mz set Rz·gm6.
 

@@ -255,11 +255,11 @@ falls below 45 degrees at ff_hot.
 
 | Load (pF) | tt (deg) | ss_cold (deg) | ff_hot (deg) |
 |---|---|---|---|
-| 0.5 | 85.8 | 90.1 | 81.5 |
-| 1 | 79.9 | 83.9 | 75.5 |
-| 2 | 70.6 | 74.3 | 66.1 |
-| 5 | 55.4 | 60 | 51.1 |
-| 10 | 45 | 50 | 41.1 |
+| 0.5 | 84.7 | 89.8 | 81.2 |
+| 1 | 79 | 83.5 | 75.2 |
+| 2 | 69.9 | 74 | 65.8 |
+| 5 | 54.9 | 59.8 | 50.9 |
+| 10 | 44.4 | 49.8 | 41 |
 
 ### Overload recovery
 
@@ -332,9 +332,9 @@ distortion sets the SNDR, the blocker costs about 0.7 dB on the transistors.
 
 | Corner | SDR, tone alone (dB) | SDR, with the 4 MHz blocker (dB) | Model SNDR, 4 MHz blocker (dB) |
 |---|---|---|---|
-| tt | 78.712 | 78.596 | 65.0666 |
-| ss_cold | 58.065 | 57.352 | 56.8578 |
-| ff_hot | 78.2 | 77.69 | 64.6604 |
+| tt | 78.742 | 78.626 | 65.0666 |
+| ss_cold | 58.04 | 57.315 | 56.8578 |
+| ff_hot | 78.238 | 77.728 | 64.6604 |
 
 ### All bench figures
 

@@ -260,23 +260,25 @@ network carries no DC current.
 capacitance-only run, at the three corners (runs/wires.txt):
 
 - On the macro (filter_power, filter_startup and filter_ac on the whole extraction) the
-  supply current moves by -0.79 to -0.91 % and the -3 dB corner by -0.38 to -0.45 %. The
-  start-up time moves by +1.19 and +0.81 % at tt and ss_cold, but by +2.73 % at ff_hot
-  (85.0 to 87.3 ns), over the 2 % that the project allows.
+  supply current moves by -0.85 to -0.99 % and the -3 dB corner by -0.38 to -0.45 %. The
+  start-up time moves by +1.21 and +1.76 % at ss_cold and ff_hot, but by +8.43 % at tt,
+  over the 2 % that the project allows. There ena rises with the supply and the output
+  settles 26.0 ns after the end of the ramp, and the wires add 2.2 ns.
 - `make wires-split` (runs/wires_split.txt) splits the corner's move on both
   configurations. About three quarters of it (-0.29 to -0.35 %) is the 16.4 Ohm that
   Magic puts at each of the 16 resistor heads, which the kit's model already holds, and
   the rest (-0.09 to -0.11 %) is the network's own wiring (the in and inp tracks and the
   via1s at mid). Shorting every resistor of the network gives the capacitance-only
-  corner back within 0.01 %, so the op-amp's wiring has no part in it.
+  corner back within 0.01 % on the leaves and 0.025 % on the macro, so the op-amp's
+  wiring has almost no part in it.
 - On the leaves (filter_power, opamp_ol, opamp_slew, filter_loop and filter_ac) the supply
-  current, the falling slew and the corner move by 0.38 to 1.22 %. The UGF moves by +1.94
-  to +3.02 % and the phase margin by -2.51 to -3.60 %. The wiring itself moves them by
-  under 0.2 %. The rest is the resistance that Magic puts at the core's device
+  current, the falling slew and the corner move by 0.38 to 1.28 %. The UGF moves by +1.88
+  to +4.98 % and the phase margin by -2.10 to -3.63 %. Before the power-down devices the
+  wiring itself moved them by under 0.2 %. The rest is the resistance that Magic puts at the core's device
   terminals, and the design notes give the split and the three layouts that were tried.
 
-Both misses stay in signoff/pending. The phase margin with wire resistance is 64.4
-degrees or more against the 55 degree row, and the start-up 87 ns against 10 us.
+Both misses stay in signoff/pending. The phase margin with wire resistance is 64.1
+degrees or more against the 55 degree row, and the start-up 0.61 us against 10 us.
 
 ### Other runs
 

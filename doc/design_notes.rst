@@ -329,6 +329,14 @@ A scratch run with M6 in 48 fingers of 7.5 um, for a quarter of its gate resista
 gave -2.7 % at tt and -3.8 % at ss_cold, no better. The phase margin with wire
 resistance is still 64.4 degrees or more, against the 55 degree row.
 
+With the power-down devices in the core, ``make wires`` and ``make attempts`` were run
+again. The kept layout now moves the UGF by +4.98, +2.94 and +1.88 % and the phase margin
+by -2.10, -3.63 and -2.53 % at tt, ss_cold and ff_hot. The first redraw moves them by up
+to +8.63 and -7.33 %, and the 7.5 um fingers by up to +3.64 and -3.95 %. The UGF's
+capacitance-only base at tt differs between the three (87.96, 90.75 and 90.18 MHz), while
+with wire resistance the kept and the 7.5 um layouts land near 92.3 and 92.8 MHz. The
+phase margin with wire resistance is 64.1 degrees or more.
+
 The macro
 ---------
 
@@ -381,7 +389,10 @@ ff_hot with a 0.5 ns step, against the bench's 2 ns, gave the same move (85.67 t
 87.97 ns), so it is not the time step. The two other layouts of Mz in ``make attempts``, which move
 the loop by up to twice as much, move the start-up by +2.68 and +2.72 %, so it is not Mz's
 terminals either. We have not split it yet, and the miss stays open in signoff/pending.
-With the network's dummies (below) it reads +2.73 % (85.0 to 87.3 ns).
+With the network's dummies (below) it reads +2.73 % (85.0 to 87.3 ns). Since ena rises
+with the supply in filter_startup, the output settles 26.0 ns after the end of the ramp
+at tt and 0.60 us at ss_cold, and before it ends at ff_hot. The wires then move it by
++8.43, +1.21 and +1.76 %, where the +8.43 % at tt is 2.2 ns.
 
 Dummies on R1 and R2, and the corner with wire resistance
 ---------------------------------------------------------

@@ -52,7 +52,7 @@ left edge, where the core brings out the nets that join them.
 |---|---|---|---|---|
 | in | analog input | filter input, 0.95 V common mode, from the mixer's 1 kOhm | left, met2 | INPUT, SIGNAL |
 | out | analog output | filter output into the ADC's 2 pF | bottom, met3 | OUTPUT, SIGNAL, gate area 40 um2, diffusion area 104.6 um2 |
-| ena | 1.8 V CMOS input | high runs the filter, low or open powers it down (thresholds below) | left, met2 | INPUT, SIGNAL, gate area 1.76 um2, diffusion area 0.32 um2 |
+| ena | 1.8 V CMOS input | high runs the filter, low or open powers it down; Schmitt thresholds 0.96 to 1.00 V rising and 0.51 to 0.86 V falling over the corners, 63 fF with ena low (below) | left, met2 | INPUT, SIGNAL, gate area 1.76 um2, diffusion area 0.32 um2 |
 | vdd | power | 1.62 to 1.98 V, a filtered analog supply | top, met5 pad over met4 | INOUT, POWER |
 | vss | ground | ground and the filter's signal reference | bottom, met5 pad over met4 | INOUT, GROUND |
 

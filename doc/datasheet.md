@@ -35,7 +35,7 @@ three leaves.
 |---|---|---|---|---|
 | in | analog input | signal at 0.95 V common mode, from a 1 kOhm source (the mixer) | left, met2 | INPUT, SIGNAL |
 | out | analog output | filtered signal into the ADC's 2 pF input | bottom, met3 | OUTPUT, SIGNAL, antenna gate area 40 um2, diffusion area 104.6 um2 |
-| ena | 1.8 V CMOS input | high runs the filter, low or left open powers it down (Power-down below) | left, met2 | INPUT, SIGNAL, antenna gate area 1.76 um2, diffusion area 0.32 um2 |
+| ena | 1.8 V CMOS input | high runs the filter, low or left open powers it down; Schmitt thresholds, pull-down and capacitance under Power-down | left, met2 | INPUT, SIGNAL, antenna gate area 1.76 um2, diffusion area 0.32 um2 |
 | vdd | power | 1.62 to 1.98 V, a filtered analog supply | top, 6 um met5 pad over met4 | INOUT, POWER |
 | vss | ground | ground and the filter's signal reference | bottom, 6 um met5 pad over met4 | INOUT, GROUND |
 

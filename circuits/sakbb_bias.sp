@@ -52,7 +52,8 @@ xr11 r10 vbn vss sky130_fd_pr__res_high_po w=0.69 l=9.0
 * diode at 0.7 uA/um keeps every vbn mirror near weak inversion, so VDsat stays low at ss_cold
 xm1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
-* vbn to vss with ena low, so that the tail and every sink in the core are off
+* vbn to vss with ena low, so that the tail and every sink in the core are off; the smallest
+* width, and L of 0.5 um keeps its leakage off vbn in operation
 xmd vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends sakbb_bias

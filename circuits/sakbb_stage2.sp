@@ -56,22 +56,27 @@ xms1p x hold xs vdd sky130_fd_pr__pfet_01v8 w=1 l=0.26 ad=0.29 as=0.29 pd=2.58 p
 xms2n xs byp g vss sky130_fd_pr__nfet_01v8 w=1 l=0.26 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xms2p xs bypb g vdd sky130_fd_pr__pfet_01v8 w=1 l=0.26 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* clamp of a to vdd through steps A and B, beside Rb: it refills Ca once out1 has fallen, slowly
-* enough that the tail's current still takes out1 down
+* clamp of a to vdd through steps A and B, beside Rb: W 0.42 um at L 1 um refills Ca in a few
+* hundred ns, slowly enough that the tail's current still takes out1 down
 xmpa a bypb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Two ramps, each held at vdd with en low and discharged at wake by a small copy of the sink
 * current: step A ends when dlya crosses its inverter, step B when dlyb, which falls at 2/3 of
-* the rate, crosses its own. The ramps share the bias, the capacitor and the inverter, so the
-* steps keep their ratio over the corners.
+* the rate, crosses its own. Both ramps run on the same bias with equal capacitors and equal
+* inverters, so the steps keep their order and ratio over the corners.
+* precharge, the smallest pfet, on in standby and off in operation
 xmpca dlya en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.26 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1.5/2 against the diode's 30/2, about 1.1 uA at tt, ends step A 0.6 us after en at tt (0.46 to 0.87 us)
 xmdna dlya vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* MOS capacitor, 60 um2 of gate (about 0.5 pF), denser than a MIM plate
 xmcda vss dlya vss vss sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* inverters near mid-supply, the pfet wider for the nfet's mobility, L of 0.26 um for standby
 xmp5 holdb dlya vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.26 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn5 holdb dlya vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.26 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp6 hold holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.26 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn6 hold holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.26 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* the same for step B, with a sink of 1/2 for 2/3 of the rate
 xmpcb dlyb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.26 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdnb dlyb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcdb vss dlyb vss vss sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58

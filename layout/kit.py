@@ -65,6 +65,16 @@ def boxes(layout, cell, layer):
     return [shape.bbox() for shape in cell.shapes(index).each()]
 
 
+
+def hline(canvas, layer, left, right, y, width=320):
+    """A horizontal wire from left to right at y, either way round."""
+    canvas.rect(layer, min(left, right), y - width // 2, max(left, right), y + width // 2)
+
+
+def vline(canvas, layer, x, bottom, top, width=320):
+    """A vertical wire from bottom to top at x, either way round."""
+    canvas.rect(layer, x - width // 2, min(bottom, top), x + width // 2, max(bottom, top))
+
 class Device:
     """A generated cell copied into the layout, with its pins in its own frame.
 

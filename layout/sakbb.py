@@ -5,7 +5,7 @@ import json
 
 import klayout.db as db
 
-from kit import GDS, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, Canvas
+from kit import GDS, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, Canvas, hline
 
 # The network and the bias generator sit left of the core, each GAP from its left edge,
 # where the core brings inp, out, vbn, vdd and the sinks' vss rail out to meet them.
@@ -64,10 +64,6 @@ def edges():
     if not path.exists():
         raise SystemExit(f"sakbb: {path} is missing, so the core was not drawn by layout/sakbb_ota.py")
     return json.loads(path.read_text())
-
-
-def hline(canvas, layer, left, right, y, width):
-    canvas.rect(layer, min(left, right), y - width // 2, max(left, right), y + width // 2)
 
 
 def jog(canvas, start, end_y):

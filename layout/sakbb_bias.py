@@ -3,7 +3,7 @@
 
 import klayout.db as db
 
-from kit import MCON, MET1, MET2, MET2_LABEL, MET3, RING_WIDTH, Canvas, boxes, centre_x, snap
+from kit import MCON, MET1, MET2, MET2_LABEL, MET3, RING_WIDTH, Canvas, boxes, centre_x, hline, snap, vline
 
 # Device cells from the kit's Magic generators, widths per finger.
 # The reference is straight pieces in series, listed piece by piece in the schematic too.
@@ -94,14 +94,6 @@ def gate_lines(canvas, placed, top):
         lines[gate] = line
         canvas.rect(MET1, line.left, line.bottom, line.right, line.top)
     return lines
-
-
-def hline(canvas, layer, left, right, y, width=320):
-    canvas.rect(layer, min(left, right), y - width // 2, max(left, right), y + width // 2)
-
-
-def vline(canvas, layer, x, bottom, top, width=320):
-    canvas.rect(layer, x - width // 2, min(bottom, top), x + width // 2, max(bottom, top))
 
 
 def draw():

@@ -364,12 +364,12 @@ filtered analog supply, because PSRR+ reaches 0 dB near 100 MHz, and that vss is
 filter's signal reference (C2 and the pole's plate return to it), so it must be the same
 ground as the mixer's and the ADC's reference.
 
-One clean run of `.ci/run`, in a fresh clone of f543152 with ../shared beside it, an
-empty HOME and CI=true, took 4 min 50 s on this machine (8 cores), with SIGNOFF PASS for
+One clean run of `.ci/run`, in a fresh clone of 58fb46b with ../shared beside it, an
+empty HOME and CI=true, took 4 min 51 s on this machine (8 cores), with SIGNOFF PASS for
 the macro (its lef check included) and the three leaves, no antenna violation, both
 faults of the macro caught (x_switch_left_out by standby), and SIGNOFF OPEN for
 signoff/sakbb.toml (gain_high_input alone open). The rows of signoff/sakbb.toml take
-109 s of it and the macro's rows 66 s. Its 112 values of signoff/sakbb.toml and 27 of
+111 s of it and the macro's rows 63 s. Its 112 values of signoff/sakbb.toml and 27 of
 signoff/sakbb_top.toml (build/signoff/*/spec/values.csv) equal those of the same rows in
 `make datasheet`. `make sim` took 1 min 29 s in a fresh
 clone of a00205c, with the GDS built first.

@@ -68,7 +68,7 @@ mismatch``, ``make startup``, ``make headroom``, ``make load``, ``make blocker``
        (1.9318 MHz on the extracted core, see the design notes and case 18).
      - filter_ac at the three corners. ``make crossings`` (runs/crossings.txt) covers six
        crossings, including passives against transistors, and the window is missed at
-       five of them. signoff/pending keeps the case with its figures.
+       four of them. signoff/pending keeps the case with its figures.
    * - 5
      - The model's agreement fails if it takes the op-amp's input capacitance from an
        open-loop run or its output as a resistor after A(s).

@@ -30,6 +30,7 @@ LAYOUTS = {
 }
 RECORDS = ROOT / "runs"
 CROSSINGS = RECORDS / "crossings.txt"
+CROSSING_CORNERS = ROOT / "sweeps" / "crossings.toml"
 LOADS = RECORDS / "load.txt"
 BLOCKER = RECORDS / "blocker.txt"
 
@@ -393,6 +394,54 @@ def read_crossings(path=CROSSINGS):
 
 
 @dataclass
+class Crossings:
+    """The record of make crossings, and its corners whose passives move with the process
+    as in the locked corners (named as "ss, 1.62 V, 85 C")."""
+
+    figures: dict
+    paired: dict
+
+    def misses(self, row):
+        """[(margin, corner)] of a row at the paired crossings where the record misses it."""
+        misses = []
+        for (corner, qualifier), printed in self.figures.get(row.bench, {}).items():
+            if corner not in self.paired:
+                continue
+            figure = printed.get(row.figure)
+            if qualifier or figure is None or figure.value is None:
+                raise ValueError(
+                    f"make crossings: {row.bench} at {corner} {qualifier} has no plain {row.figure}"
+                )
+            margin = limit_margin(figure.value, row.minimum, row.maximum)
+            if margin < 0:
+                misses.append((margin, self.paired[corner]))
+        return misses
+
+
+def read_crossing_record(specification, path=CROSSINGS, corners_path=CROSSING_CORNERS):
+    if not path.is_file():
+        raise ValueError(f"{path}: missing, run make crossings")
+    figures = parse_sim_log(path.read_text(encoding="utf-8"), source=str(path))
+    entries = _load_toml(corners_path).get("corner", [])
+    if not entries:
+        raise ValueError(f"{corners_path}: no [[corner]] entries")
+    names = {entry["name"] for entry in entries}
+    unknown = {corner for lines in figures.values() for corner, _ in lines} - names
+    if unknown:
+        raise ValueError(f"{path}: corners not in {corners_path.name}: {sorted(unknown)}")
+
+    locked = {}
+    for entry in specification.corner_entries:
+        locked.setdefault(entry["process"], set()).add((entry.get("res"), entry.get("cap")))
+    paired = {
+        entry["name"]: f"{entry['process']}, {entry['vdd']} V, {entry['temp']} C"
+        for entry in entries
+        if locked.get(entry["process"]) == {(entry.get("res"), entry.get("cap"))}
+    }
+    return Crossings(figures, paired)
+
+
+@dataclass
 class Run:
     """The figures of one configuration's run in make datasheet."""
 
@@ -507,8 +556,19 @@ def _row_label(row, corners):
     return label
 
 
-def spec_table(leaves, macro, project):
-    """The rows of signoff/sakbb.toml, each on the macro where the macro runs its bench."""
+def margin_text(margin, corner, misses=()):
+    text = f"{_number(margin, 3)} at {corner}"
+    if not misses:
+        return text
+    missed = " and ".join(f"{_number(value, 3)} at {where}" for value, where in misses)
+    return f"{missed} (make crossings), {text}"
+
+
+def spec_table(leaves, macro, project, crossings=None):
+    """The rows of signoff/sakbb.toml, each on the macro where the macro runs its bench.
+
+    With crossings, a row's margin names first the paired crossings where it is missed.
+    """
     corners = leaves.specification.corners
     lines = []
     for row in leaves.specification.rows:
@@ -528,9 +588,10 @@ def spec_table(leaves, macro, project):
         corner, margin = worst_margin(judged, row.minimum, row.maximum)
         cells = [_number(figures[corner_name]) if corner_name in row.corners else ""
                  for corner_name in corners]
+        misses = crossings.misses(row) if crossings else []
         lines.append([
             _row_label(row, corners), _limit_text(row), *cells, source, run.place,
-            f"{_number(margin, 3)} at {corner}",
+            margin_text(margin, corner, misses),
         ])
     if not lines:
         raise ValueError("no rows for the table")
@@ -960,7 +1021,9 @@ def build(folder):
     sections = {
         "corners": corner_table(leaves.specification),
         "runs": run_list(leaves, macro),
-        "spec_table": spec_table(leaves, macro, project=False),
+        "spec_table": spec_table(
+            leaves, macro, project=False, crossings=read_crossing_record(leaves.specification)
+        ),
         "project_table": spec_table(leaves, macro, project=True),
         "parameters": figure_table(PARAMETERS, leaves, macro),
         "overload": figure_table(OVERLOAD, leaves, macro, first="Recovery"),

@@ -120,7 +120,7 @@ specification's row. The others are the project's own rows on the macro.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| f3db (MHz) | filter_ac | 1.6 to 2.4 | 1.9352 | 1.6120 | 2.3877 | met |
+| f3db (MHz) | filter_ac | 1.6 to 2.4 | 1.9352 | 1.6120 | 2.3877 | met here, missed at slow-hot and fast-cold (pending) |
 | startup (us) | filter_startup | <= 10 | 0.03 | 0.60 | -0.13 | met |
 | thd (dB) | filter_thd | <= -50 | -78.7 | -58.0 | -78.2 | met |
 | step_overshoot (%), 100 mV step | filter_step | <= 8 | 3.76 | 3.74 | 3.70 | met |
@@ -167,7 +167,7 @@ signoff/sakbb.toml` simulates the same netlists.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| f3db (MHz) | filter_ac | 1.6 to 2.4 | 1.9356 | 1.6122 | 2.3881 | met |
+| f3db (MHz) | filter_ac | 1.6 to 2.4 | 1.9356 | 1.6122 | 2.3881 | met here, missed at slow-hot and fast-cold (pending) |
 | ol_gain (dB) | opamp_ol | >= 60 | 65.0 | 64.5 | 63.8 | met |
 | ugf (MHz) | opamp_ol | >= 50 | 88.0 | 90.1 | 99.7 | met |
 | phase_margin (deg) | filter_loop | >= 55 | 69.9 | 74.0 | 65.8 | met |
@@ -294,10 +294,12 @@ and are not part of CI.
 - `make crossings` (runs/crossings.txt): six corners that cross the locked ones, with
   the passives against the transistors and the supply against the temperature. The
   op-amp's resting gain (61.6 dB or more), UGF (57.7 MHz or more) and the loop's phase
-  margin (63.6 degrees or more) hold. The untrimmed -3 dB corner does not: it reads
-  2.676 MHz at ss, 1.62 V, -40 C with res and cap low, and 1.4345 MHz at ff, 1.98 V,
-  85 C with res and cap high. The gain with the input at 1.1 V reads 51.2 dB at ss,
-  1.62 V, -40 C and 59.9 dB at ff, 1.62 V, 85 C.
+  margin (63.6 degrees or more) hold. The untrimmed -3 dB corner does not. With the
+  passives against the transistors it reads 2.676 MHz at ss, 1.62 V, -40 C with res
+  and cap low, and 1.4345 MHz at ff, 1.98 V, 85 C with res and cap high. With the
+  passives paired as in the locked corners (high with ss, low with ff) it reads
+  1.533 MHz at ss, 1.62 V, 85 C and 2.5157 MHz at ff, 1.98 V, -40 C. The gain with the
+  input at 1.1 V reads 51.2 dB at ss, 1.62 V, -40 C and 59.9 dB at ff, 1.62 V, 85 C.
 - `make mismatch` (runs/mismatch.txt): 30 fixed seeds of the offset at the three
   corners (sigma 1.70, 1.57 and 1.87 mV, systematic 0.16, -0.02 and 0.43 mV), of the
   loop at ss_cold (phase margin 70.3 to 75.7 degrees) and of Rz·gm6 at ss_cold (5.23 to

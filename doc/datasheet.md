@@ -23,8 +23,10 @@ The op-amp's nulling resistor is a triode pfet_01v8 (Mz) biased at the current d
 of the output device M6, so the compensation zero follows 1/gm6 over process and
 temperature. The -3 dB corner is placed at 1.932 MHz at tt on the extracted macro, and
 the kit's process, supply and temperature spread keeps it between 1.6 and 2.4 MHz at the
-slow-cold and fast-hot corners without trimming. R1 is 1 kOhm shorter than R2, because
-the 1 kOhm source (the mixer) completes it.
+slow-cold and fast-hot corners without trimming, but not at slow-hot or fast-cold, where
+it reads 1.533 MHz (ss, 1.62 V, 85 C) and 2.516 MHz (ff, 1.98 V, -40 C) and misses the
+window, as signoff/pending lists. R1 is 1 kOhm shorter than R2, because the 1 kOhm
+source (the mixer) completes it.
 
 ## Pins
 
@@ -92,11 +94,15 @@ op-amp's benches, the follower loop, the trough bench and the model run on the l
 The rows of the specification, with their limits. The margin is the distance from the
 limit at the worst corner, in the row's unit, and is negative where the row is missed. A
 row limited to tt is judged there alone, and its figures at the other corners are in
-the characterisation below. Every row that is not met yet is listed in signoff/pending.
+the characterisation below. Where a row misses its limit at a crossing of supply and
+temperature in `make crossings` (runs/crossings.txt, on the extracted leaves), with the
+passives paired with the process as in the locked corners (high with ss, low with ff),
+the margin names that crossing first. Every row that is not met yet is listed in
+signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run | Margin |
 |---|---|---|---|---|---|---|---|
-| f3db (MHz) | 1.6 to 2.4 | 1.935 | 1.612 | 2.388 | extracted macro | build/datasheet/macro | 0.012 at ss_cold |
+| f3db (MHz) | 1.6 to 2.4 | 1.935 | 1.612 | 2.388 | extracted macro | build/datasheet/macro | -0.067 at ss, 1.62 V, 85 C and -0.116 at ff, 1.98 V, -40 C (make crossings), 0.012 at ss_cold |
 | ol_gain (dB) | >= 60 | 65.02 | 64.49 | 63.83 | extracted leaves | build/datasheet/leaves | 3.83 at ff_hot |
 | ugf (MHz) | >= 50 | 87.96 | 90.05 | 99.68 | extracted leaves | build/datasheet/leaves | 38 at tt |
 | phase_margin (deg) | >= 55 | 69.91 | 74.04 | 65.81 | extracted leaves | build/datasheet/leaves | 10.8 at ff_hot |
@@ -111,6 +117,10 @@ the characterisation below. Every row that is not met yet is listed in signoff/p
 | function_rejection (dB) | >= 20 | 29.62 | 33.51 | 25.44 | extracted macro | build/datasheet/macro | 5.44 at ff_hot |
 | startup (us) | <= 10 | 0.026 | 0.6034 | -0.1343 | extracted macro | build/datasheet/macro | 9.4 at ss_cold |
 | model_f3db (%) | <= 3 | 0.264 | 0.2419 | 0.3013 | model | build/datasheet/leaves | 2.7 at ff_hot |
+
+With the passives set against the transistors, f3db is missed at two more crossings,
+which the -3 dB frequency plot under Plots shows. signoff/pending lists all four as
+f3db_crossings.
 
 The specification states offset and noise on the schematic. Here offset_sigma runs on
 the extracted leaves and noise on the extracted macro, like the other rows, and the

@@ -23,8 +23,10 @@ The op-amp's nulling resistor is a triode pfet_01v8 (Mz) biased at the current d
 of the output device M6, so the compensation zero follows 1/gm6 over process and
 temperature. The -3 dB corner is placed at 1.932 MHz at tt on the extracted macro, and
 the kit's process, supply and temperature spread keeps it between 1.6 and 2.4 MHz at the
-slow-cold and fast-hot corners without trimming. R1 is 1 kOhm shorter than R2, because
-the 1 kOhm source (the mixer) completes it.
+slow-cold and fast-hot corners without trimming, but not at slow-hot or fast-cold, where
+it reads 1.533 MHz (ss, 1.62 V, 85 C) and 2.516 MHz (ff, 1.98 V, -40 C) and misses the
+window, as signoff/pending lists. R1 is 1 kOhm shorter than R2, because the 1 kOhm
+source (the mixer) completes it.
 
 ## Pins
 
@@ -84,9 +86,17 @@ op-amp's benches, the follower loop, the trough bench and the model run on the l
 The rows of the specification, with their limits. The margin is the distance from the
 limit at the worst corner, in the row's unit, and is negative where the row is missed. A
 row limited to tt is judged there alone, and its figures at the other corners are in
-the characterisation below. Every row that is not met yet is listed in signoff/pending.
+the characterisation below. Where a row misses its limit at a crossing of supply and
+temperature in `make crossings` (runs/crossings.txt, on the extracted leaves), with the
+passives paired with the process as in the locked corners (high with ss, low with ff),
+the margin names that crossing first. Every row that is not met yet is listed in
+signoff/pending.
 
 {{spec_table}}
+
+With the passives set against the transistors, f3db is missed at two more crossings,
+which the -3 dB frequency plot under Plots shows. signoff/pending lists all four as
+f3db_crossings.
 
 The specification states offset and noise on the schematic. Here offset_sigma runs on
 the extracted leaves and noise on the extracted macro, like the other rows, and the

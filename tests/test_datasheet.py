@@ -374,4 +374,3 @@ def test_margin_text_names_the_missed_crossings_first():
         "-0.067 at ss, 1.62 V, 85 C and -0.116 at ff, 1.98 V, -40 C (make crossings), "
         "0.012 at ss_cold"
     )
-
